@@ -1,0 +1,58 @@
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+PDK ?= ihp-sg13g2
+export PDK
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS := lna_core gain_switch follower mixer if_buffer bias
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+DRAWN := $(CELLS:%=build/xschem/%.sch)
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all netlist probes drawn schematics signoff test clean
+
+all: netlist probes
+
+netlist: $(NETLISTS)
+
+probes: build/probes/pegrin.save build/probes/wakeup_tails.save
+
+# The schematics are drawn by their scripts; signoff checks that the committed ones equal these
+drawn: $(DRAWN)
+
+build/xschem/%.sch: xschem/%.py xschem/sheet.py
+	@mkdir -p $(@D)
+	python3 xschem/$*.py $(@D)
+
+schematics:
+	for cell in $(CELLS); do python3 xschem/$$cell.py xschem || exit 1; done
+
+# xschem exits 0 even when it writes nothing, so the netlist is checked for its .subckt line
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	@rm -f $@
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(abspath $(@D)) -N $(@F) $< >$@.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { cat $@.log; echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+
+# .save lines for the collector, base and emitter of every npn13G2 of the channel, as the benches name it (xdut)
+build/probes/pegrin.save: $(NETLISTS) $(wildcard circuits/*.sp) benches/measure.tcl
+	@mkdir -p $(@D)
+	{ echo '* channel as the benches hold it'; \
+	  for file in $(wildcard circuits/*.sp); do echo ".include ../../$$file"; done; \
+	  for file in $(NETLISTS); do echo ".include ../../$$file"; done; \
+	  echo 'xdut rf_p rf_n lo_p lo_n if_p if_n code0 code1 code2 code3 pd iref vcc 0 pegrin'; } > build/probes/top.sp
+	tclsh benches/measure.tcl saves build/probes/top.sp > $@.new
+	@mv $@.new $@
+
+build/probes/wakeup_tails.save: benches/wakeup_tails.txt
+	@mkdir -p $(@D)
+	awk '!/^#/ && NF == 3 { for (i = 2; i <= 3; i++) if ($$i != "0") print ".save v(" $$i ")" }' $< > $@
+
+signoff: all
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+test:
+	tclsh tests/run.tcl
+
+clean:
+	rm -rf build

@@ -1,0 +1,103 @@
+Design review
+=============
+
+The plan of the channel was reviewed before design work by readers who had no part in it and worked from the
+specification and the plan alone, by hand and without simulation. A second reading of the plan added four cases
+(S1 to S4). The table keeps each case that held for the plan, the fix now in the design, and the bench, row or test
+that covers it. A case whose cover is not built yet says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - npn tails under the follower and IF buffer start wake-up with the supply across them, because power-down
+       parks their emitters at vcc.
+     - serious
+     - rppd tails switched by sg13_hv NMOS footers in the follower and the IF buffer.
+     - wakeup bench, row vce_wakeup (every npn13G2 from the first step after release, worst device named).
+   * - R2
+     - A model without FB1's feedforward, (a g_m - 1/R_f) R_L', misses the low codes by up to 1.8 dB.
+     - serious
+     - The model's gain law carries the feedforward term.
+     - Not covered yet. The model, its bench (row model_agreement) and the unit test of its gain law are on the
+       pending list.
+   * - R3
+     - Unbypassed steering bases with equal switches break the split by emitter area, and code 8 falls below code 7.
+     - serious
+     - Each steering base line is bypassed inside lna_core, and bypass and switch both scale with the bit weight.
+     - lna bench with gain_switch and bias as transistors, rows gain_monotonic and gain_monotonic_mismatch; the
+       post command also prints the smallest step at 12 GHz.
+   * - R4
+     - A follower load capacitor of 1.3 to 2.3 pF cuts the follower off every cycle at 12 GHz.
+     - serious
+     - C_L of 0.5 pF at most, with the peaking coils doing most of the lift.
+     - conversion bench at every RF point prints the gain at -40 dBm (cg_db) and at -30 dBm (cg_m30_db).
+       The linearity bench is not built yet.
+   * - R5
+     - The DC hold was worked at one corner and one code, and missed idle steering devices and the follower tail.
+     - serious
+     - The CE collector is held at vcc - 1.3 V by a replica, and the DC plan is worked at both cold and hot ends.
+     - conversion bench, row vce_operation, over codes 15 and 0 and the steps between them.
+   * - R6
+     - A rails-first wake-up lifts the CE collector above 1.6 V while the CE is still starting.
+     - serious
+     - The on rail follows a replica steering device on the vcc - 1.3 V reference, and in power-down the CE
+       collector, the steering bases and the rails are held together at the keeper level.
+     - wakeup bench, row vce_wakeup.
+   * - R7
+     - Opening the iref path in power-down leaves a driven node open.
+     - serious
+     - In power-down iref is diverted into a dummy that holds the pin near its operating voltage.
+     - powerdown bench with a 100 uA source of 1 Mohm and 2 pF, printing the pin voltage (iref_pin_v);
+       wakeup bench with the same source.
+   * - R8
+     - A running LO swings the quad bases by 0.15 V in power-down when only the hold switches join them.
+     - serious
+     - An sg13_hv NMOS of about 10 ohm shorts the LO port ahead of its coupling capacitors in power-down.
+     - powerdown bench with the LO at 3 and 13 GHz, row powerdown_base_hold.
+   * - R9
+     - A 0.3 V mixer load drop caps the output 1 dB point below 0 dBm.
+     - moderate
+     - The mixer is AC-coupled to the IF buffer, so its load drop is free of the buffer's bias.
+     - Not covered yet: the linearity bench (row op1db, a stretch row) is on the pending list.
+   * - R10
+     - The LNA's gain and noise budgets described two different designs.
+     - moderate
+     - One design point, with the noise budget carried at 105 C.
+     - noise bench at every corner, printing each contributor (row noise_figure).
+   * - R11
+     - The CPU budget rested on no measured step cost.
+     - moderate
+     - The README records the cost of one conversion run and the CI wall time.
+     - README, section "Verification".
+   * - S1
+     - In power-down the steering collectors sit at vcc while their emitters are held low, so wake-up starts with
+       the full supply across each steering device; dividers cut at the top pull the quad and buffer bases low.
+     - serious
+     - In power-down the CE collectors, the steering rails and the quad bases are held at the keeper level vmid
+       (about vcc/2, from a switched high-value divider), and the buffer bases are pulled to vcc.
+     - powerdown bench (vce_pd_max_v printed) and wakeup bench, row vce_wakeup.
+   * - S2
+     - Flatness taken from the pin voltage hides a slope that input mismatch puts on the conversion gain.
+     - moderate
+     - flatness_db is the worse of the pin-referred and the source-referred flatness.
+     - lna bench post command (flatness_gpin_db, flatness_gemf_db); test lna_figures_known.
+   * - S3
+     - Output and dump nodes with different loads move the input match with the code.
+     - moderate
+     - The dump node has the same peaking coil and an equal load.
+     - lna bench prints the largest complex S11 change between codes (s11_shift).
+   * - S4
+     - A code step from 15 to 0 moves the mixer bias through the coupling capacitors and can lift a buffer above
+       1.6 V.
+     - moderate
+     - The mixer's RF coupling is 0.5 pF, so a common-mode step reaches the buffer smaller. In the channel the
+       LNA output moves only as fast as the steering base lines, which their bypass capacitors slow down.
+     - conversion bench, which steps the code 15 to 0 and back with 50 ps edges while converting, inside
+       vce_max_v (row vce_operation).

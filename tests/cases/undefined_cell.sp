@@ -1,0 +1,3 @@
+An instance of a subcircuit that nothing defines
+xdut a b c 0 missing_cell
+.end

@@ -1,0 +1,330 @@
+#!/usr/bin/env tclsh
+# Tests of the bench measurements in benches/measure.tcl. Cases listed in tests/misses.txt are known misses:
+# they are run and printed, and they do not fail the run.
+
+set here [file dirname [file normalize [info script]]]
+set cases [file join $here cases]
+source [file join $here .. benches measure.tcl]
+
+set passed 0
+set failed 0
+set missed 0
+set misses [dict create]
+if {[file readable [file join $here misses.txt]]} {
+    set channel [open [file join $here misses.txt] r]
+    foreach line [split [read $channel] "\n"] {
+        if {[regexp {^\s*(\S+)\s+(.+)$} $line -> name reason] && [string index $name 0] ne "#"} {
+            dict set misses $name $reason
+        }
+    }
+    close $channel
+}
+
+proc check {name body} {
+    global passed failed missed misses
+    if {[catch {uplevel 1 $body} message]} {
+        if {[dict exists $misses $name]} {
+            puts "listed miss: $name: $message ([dict get $misses $name])"
+            incr missed
+        } else {
+            puts "FAILED: $name: $message"
+            incr failed
+        }
+    } else {
+        if {[dict exists $misses $name]} {
+            puts "listed miss now passes, take it off tests/misses.txt: $name"
+        }
+        incr passed
+    }
+}
+
+proc near {value expected tolerance what} {
+    if {![string is double -strict $value] || abs($value - $expected) > $tolerance} {
+        error "$what is $value, expected $expected within $tolerance"
+    }
+}
+
+proc same {value expected what} {
+    if {$value ne $expected} {
+        error "$what is '$value', expected '$expected'"
+    }
+}
+
+# The body must fail with a message matching the pattern.
+proc refuses {body pattern} {
+    if {![catch {uplevel 1 $body} message]} {
+        error "accepted what it should refuse"
+    }
+    if {![string match -nocase $pattern $message]} {
+        error "refused for another reason: $message"
+    }
+}
+
+proc scratch {} {
+    set folder [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] pegrin_tests_[pid]]
+    file mkdir $folder
+    return $folder
+}
+
+# A signal sampled on an uneven grid, from a fixed seed
+proc sampled {stop function} {
+    expr {srand(7)}
+    set times {}
+    set values {}
+    set t 0.0
+    while {$t < $stop} {
+        lappend times $t
+        lappend values [apply [list t $function] $t]
+        set t [expr {$t + 2e-12 + 4e-12 * rand()}]
+    }
+    lappend times $stop
+    lappend values [apply [list t $function] $stop]
+    return [list $times $values]
+}
+
+# Tones
+
+check tone_known_amplitude_and_phase {
+    lassign [sampled 3e-9 {expr {0.5 + 0.3 * cos(2 * acos(-1) * 1e9 * $t + 0.7) + 0.1 * cos(2 * acos(-1) * 8e9 * $t)}}] times values
+    set phasor [measure::tone $times $values 1e9 1e-9 3e-9]
+    near [measure::magnitude $phasor] 0.3 0.0015 "amplitude at 1 GHz"
+    near [expr {atan2([lindex $phasor 1], [lindex $phasor 0])}] 0.7 0.01 "phase at 1 GHz"
+    near [measure::magnitude [measure::tone $times $values 8e9 1e-9 3e-9]] 0.1 0.0015 "amplitude at 8 GHz"
+}
+
+check tone_sign_follows_the_signal {
+    lassign [sampled 2e-9 {expr {-0.2 * cos(2 * acos(-1) * 1e9 * $t)}}] times values
+    set phasor [measure::tone $times $values 1e9 0 2e-9]
+    near [lindex $phasor 0] -0.2 0.001 "in-phase part of a negated cosine"
+}
+
+check tone_window_outside_the_run {
+    lassign [sampled 1e-9 {expr {cos(2 * acos(-1) * 1e9 * $t)}}] times values
+    refuses {measure::tone $times $values 1e9 0 2e-9} "*not the window*"
+}
+
+check dbm_of_a_known_power {
+    near [measure::dbm [expr {sqrt(2 * 100 * 1e-3)}] 100] 0.0 1e-9 "0 dBm into 100 ohm"
+    near [measure::dbm 0.01 50] -30.0 1e-9 "10 mV peak into 50 ohm"
+}
+
+check average_of_a_ramp {
+    near [measure::average {0 1 2 3} {0 1 2 3} 0.5 2.5] 1.5 1e-12 "mean of a ramp"
+    refuses {measure::average {0 1} {0 1} 0 2} "*not the window*"
+}
+
+# Raw files from ngspice itself
+
+set folder [scratch]
+file copy -force [file join $cases tone_rc.sp] $folder
+set ngspice_log [file join $folder ngspice.log]
+set ngspice_ran [expr {![catch {exec sh -c "cd '$folder' && ngspice -b tone_rc.sp >ngspice.log 2>&1"}]}]
+
+check raw_binary_from_ngspice {
+    if {!$ngspice_ran} {
+        error "ngspice did not run the case (see $ngspice_log)"
+    }
+    set raw [measure::read_raw [file join $folder tone_rc.raw]]
+    set times [dict get $raw time]
+    near [measure::magnitude [measure::tone $times [dict get $raw v(in)] 1e9 1e-9 4e-9]] 0.2 0.001 "source amplitude"
+    # RC of 1 kohm and 0.159155 pF has its corner at 1 GHz: 1/sqrt(2) of the source, 45 degrees behind
+    set source [measure::tone $times [dict get $raw v(in)] 1e9 2e-9 4e-9]
+    set phasor [measure::tone $times [dict get $raw v(out)] 1e9 2e-9 4e-9]
+    near [measure::magnitude $phasor] [expr {0.2 / sqrt(2)}] 0.002 "RC output amplitude"
+    set lag [expr {atan2([lindex $phasor 1], [lindex $phasor 0]) - atan2([lindex $source 1], [lindex $source 0])}]
+    near $lag [expr {-acos(-1) / 4}] 0.02 "RC output phase against the source"
+}
+
+check raw_cut_short {
+    set path [file join $folder tone_rc.raw]
+    set channel [open $path rb]
+    set data [read $channel]
+    close $channel
+    set cut [file join $folder cut.raw]
+    set channel [open $cut wb]
+    puts -nonewline $channel [string range $data 0 end-100]
+    close $channel
+    refuses {measure::read_raw $cut} "*cut short*"
+}
+
+check raw_missing_file {
+    refuses {measure::read_raw [file join $folder none.raw]} "*no raw file*"
+}
+
+check raw_missing_vector {
+    refuses {measure::read_raw [file join $folder tone_rc.raw] {time v(nowhere)}} "*no vector v(nowhere)*"
+}
+
+check raw_garbled_value {
+    refuses {measure::read_raw [file join $cases garbled.raw]} "*not a number*"
+}
+
+# npn13G2 in a netlist, and the worst of them
+
+check npn_list_through_the_hierarchy {
+    set devices [lsort -index 0 [measure::npn_list [file join $cases two_npn.sp]]]
+    same $devices {{xdut.xinner.xq2 top2 base xdut.xinner.mid} {xdut.xq1 top1 base 0}} "devices"
+}
+
+check save_lines_cover_every_terminal {
+    same [measure::save_lines [file join $cases two_npn.sp]] \
+        {{.save v(top1)} {.save v(base)} {.save v(top2)} {.save v(xdut.xinner.mid)}} "save lines"
+}
+
+check npn_list_undefined_subcircuit {
+    refuses {measure::npn_list [file join $cases undefined_cell.sp]} "*no .subckt missing_cell*"
+}
+
+check npn_list_missing_netlist {
+    refuses {measure::npn_list [file join $cases none.sp]} "*no netlist*"
+}
+
+check worst_vce_second_device {
+    set devices [measure::npn_list [file join $cases two_npn.sp]]
+    set raw [measure::read_raw [file join $cases two_npn_q2_worst.raw]]
+    lassign [measure::worst_npn $raw $devices 1e-9 collector] value device
+    near $value 1.5 1e-12 "largest Vce"
+    same $device xdut.xinner.xq2 "worst device"
+}
+
+check worst_vce_first_device {
+    set devices [measure::npn_list [file join $cases two_npn.sp]]
+    set raw [measure::read_raw [file join $cases two_npn_q1_worst.raw]]
+    lassign [measure::worst_npn $raw $devices 1e-9 collector] value device
+    near $value 1.5 1e-12 "largest Vce"
+    same $device xdut.xq1 "worst device"
+}
+
+check worst_vce_counts_from_the_start_given {
+    set devices [measure::npn_list [file join $cases two_npn.sp]]
+    set raw [measure::read_raw [file join $cases two_npn_q2_worst.raw]]
+    lassign [measure::worst_npn $raw $devices 0 collector] value device
+    near $value 2.0 1e-12 "largest Vce from t = 0"
+    same $device xdut.xq1 "worst device"
+}
+
+check worst_vbe_absolute {
+    set devices [measure::npn_list [file join $cases two_npn.sp]]
+    set raw [measure::read_raw [file join $cases two_npn_q2_worst.raw]]
+    # xq1: base 0.8 to 0.85 over a grounded emitter; xq2: base less mid, 0.7 to 0.65
+    lassign [measure::worst_npn $raw $devices 0 base 1] value device
+    near $value 0.85 1e-12 "largest |Vbe|"
+    same $device xdut.xq1 "worst device"
+}
+
+check worst_npn_missing_node {
+    set devices {{xdut.xq9 nowhere base 0}}
+    set raw [measure::read_raw [file join $cases two_npn_q2_worst.raw]]
+    refuses {measure::worst_npn $raw $devices 0 collector} "*no vector v(nowhere)*"
+}
+
+# Gain steps and the lna tables
+
+check steps_smallest_first {
+    same [measure::steps {0 0.5 3 6}] {0.5 0} "smallest step at the start"
+}
+
+check steps_smallest_last {
+    same [measure::steps {0 3 6 6.5}] {0.5 2} "smallest step at the end"
+}
+
+check steps_falling_is_negative {
+    same [measure::steps {0 2 1.5 4}] {-0.5 1} "a fall"
+}
+
+# Writes lna_code0.txt to lna_code15.txt with a gain of 20 log(code/15) + 15 dB, a pin gain with 0.2 dB of ripple,
+# an EMF gain with a 1 dB slope, and S11 of -10 dB apart from code 3 at 12 GHz.
+proc lna_tables {folder {skip -1} {garble -1}} {
+    for {set code 0} {$code < 16} {incr code} {
+        if {$code == $skip} {
+            continue
+        }
+        set channel [open [file join $folder lna_code$code.txt] w]
+        puts $channel " frequency gpin_db gemf_db s11_re s11_im"
+        for {set step 0} {$step <= 100} {incr step} {
+            set f [expr {2e9 + $step * 0.1e9}]
+            set base [expr {$code == 0 ? -40.0 : 20 * log10($code / 15.0) + 15.0}]
+            set gpin [expr {$base + 0.1 * sin($step / 5.0)}]
+            set gemf [expr {$base - ($f - 2e9) / 10e9}]
+            set s11 [expr {pow(10, -10 / 20.0)}]
+            if {$code == 3 && $step == 100} {
+                set s11 [expr {pow(10, -6 / 20.0)}]
+            }
+            if {$code == $garble && $step == 50} {
+                puts $channel "$f $gpin"
+                continue
+            }
+            puts $channel "$f $gpin $gemf $s11 0.0"
+        }
+        close $channel
+    }
+}
+
+check lna_figures_known {
+    set folder [file join [scratch] lna_known]
+    file mkdir $folder
+    lna_tables $folder
+    set figures [measure::lna_figures $folder]
+    near [dict get $figures range_db] [expr {20 * log10(15)}] 1e-9 "range from code 1 to 15"
+    near [dict get $figures flatness_db] 1.0 1e-9 "flatness, the EMF gain's slope"
+    near [dict get $figures s11_max_db] -6.0 1e-9 "largest S11"
+    near [dict get $figures s11_shift] [expr {pow(10, -6 / 20.0) - pow(10, -10 / 20.0)}] 1e-9 "largest S11 change"
+    near [dict get $figures step_min_db] [expr {20 * log10(15 / 14.0)}] 1e-9 "smallest step, code 14 to 15"
+    same [dict get $figures step_min_code] 14 "code of the smallest step"
+}
+
+check lna_figures_missing_code {
+    set folder [file join [scratch] lna_missing]
+    file mkdir $folder
+    lna_tables $folder 9
+    refuses {measure::lna_figures $folder} "*no table*lna_code9.txt*"
+}
+
+check lna_figures_garbled_row {
+    set folder [file join [scratch] lna_garbled]
+    file mkdir $folder
+    lna_tables $folder -1 4
+    refuses {measure::lna_figures $folder} "*columns*"
+}
+
+# Settling of a tail
+
+proc tail_current {tau} {
+    # a step at 10 ns settling with the given time constant, with ripple at 3 GHz
+    return [sampled 300e-9 [format {expr {$t < 10e-9 ? 0.0 : 1e-3 * (1 - exp(-($t - 10e-9) / %s)) * (1 + 0.01 * sin(2 * acos(-1) * 3e9 * $t))}} $tau]]
+}
+
+check settle_known_time_constant {
+    lassign [tail_current 20e-9] times values
+    # within 2% after tau ln 50 = 78.2 ns; the one-period average trails by half a period
+    near [expr {[measure::settle $times $values 10e-9 1e-9 0.02] * 1e9}] 78.7 1.0 "settling time in ns"
+}
+
+check settle_twice_the_time_constant {
+    lassign [tail_current 40e-9] times values
+    near [expr {[measure::settle $times $values 10e-9 1e-9 0.02] * 1e9}] 157.0 1.5 "settling time in ns"
+}
+
+check settle_run_too_short {
+    lassign [tail_current 20e-9] times values
+    refuses {measure::settle $times $values 299.5e-9 1e-9 0.02} "*too short*"
+}
+
+# Deck parameters
+
+check deck_params_plain_numbers {
+    set folder [scratch]
+    set path [file join $folder params.sp]
+    set channel [open $path w]
+    puts $channel "title\n.param rf_ghz=7 win_a_start=3e-9\n.param pin_dbm = -40 window=3n\n.end"
+    close $channel
+    set params [measure::deck_params $path]
+    near [measure::param $params rf_ghz] 7 0 "rf_ghz"
+    near [measure::param $params pin_dbm] -40 0 "pin_dbm"
+    refuses {measure::param $params window} "*not a plain number*"
+    refuses {measure::param $params if_hz} "*no .param if_hz*"
+}
+
+file delete -force [scratch]
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]

@@ -1,0 +1,112 @@
+# Pegrin
+
+Pegrin is one receiver channel, as a hard macro, for a monolithic vector network analyser on IHP SG13G2. It converts
+a 2 to 12 GHz differential input down to a 1 GHz IF with flat conversion gain. A 4-bit code sets the gain without
+moving the input match, because the current that the code steers away from the output drives a second shunt-feedback
+branch into the same LNA input. The channel runs from 2.375 to 2.625 V and -40 to 105 C, and has a power-down pin with
+a defined wake-up.
+
+```
+            L1 (coil)              peaking coils on output and dump
+ rf_p/n --Cin--+--[ lna_core ]--------+--[ follower ]--Cac--[ mixer ]--Cif--[ if_buffer ]-- if_p/n
+               C1  CE pair, 2 x 4      |   EF, C_L          Gilbert cell     EF into 100 ohm
+                   steering pairs      |                        ^
+                   FB1 out -> base     |                        |
+                   FB2 dump -> base    |        lo_p/n --[pd short]--Clo, 100 ohm termination
+ code[3:0] --[ gain_switch ]-- steering base lines
+ iref, pd  --[ bias ]-- vb_ce, v_on/v_off, vb_mix, vb_quad, vb_buf, vmid, pdx/pdb
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Running it
+
+The project needs the machine's `signoff` command, ngspice, xschem, Tcl and Python 3, with the IHP SG13G2 kit
+under `$PDK_ROOT` (default `/opt/pdk`). `signoff` is the sign-off of this project. Its last line is the verdict, and
+only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`.
+
+```
+make signoff    # draws and netlists the schematics, then runs signoff on every configuration in signoff/
+make test       # tests of the bench measurements; prints 'N passed, N failed'
+```
+
+`bash .ci/run` does both from a clean tree, as CI does. While designing, one bench at one corner is run with
+`signoff sim signoff/pegrin.toml BENCH --corner tt` (add `--samples 0` to skip the mismatch samples).
+
+## Ports
+
+| Pin | Direction | Description |
+|---|---|---|
+| rf_p, rf_n | in | RF input, 100 ohm differential, AC-coupled on chip |
+| lo_p, lo_n | in | LO at RF + 1 GHz, 0 dBm into the on-chip 100 ohm termination; shorted in power-down |
+| if_p, if_n | out | 1 GHz IF, emitter-follower outputs into a floating 100 ohm load |
+| code0 to code3 | in | gain code, CMOS levels of vcc, 15 is full gain and 0 is isolation |
+| pd | in | power-down when high, CMOS levels of vcc |
+| iref | in | 100 uA reference current from the host, sunk by the bias cell and diverted into a dummy in power-down |
+| vcc, gnd | supply | 2.375 to 2.625 V |
+
+## Design
+
+The LNA is a differential common-emitter stage (npn13G2 with 16 emitters per side at 6 mA, 3 ohm of rsil
+degeneration) whose collector current is split by four cascode steering pairs of 1, 2, 4 and 8 unit emitters. A set
+bit sends its share to the 72 ohm output load, a cleared bit to an equal dump load. FB1 (461 ohm with 3.8 pF) returns
+the output to the base and FB2, its twin, returns the dump node to the same base. The base therefore draws
+(2 + A) v / R_f whatever the code, where A is the full-code gain, and the input resistance R_f / (2 + A) stays put
+while the gain scales with the code. The dump node carries the same peaking coil and a load equal to the follower
+input, so both branches see the same impedance. An L1-C1 section completes a pi network with the base capacitance,
+as in the receiver of Dietz et al., "A 1 to 32 GHz broadband multi-octave receiver for monolithic integrated vector
+network analyzers in SiGe technology", section "Broadband input matching".
+
+The steering bases are RF grounds. Each base line is bypassed inside the core, and both its bypass and its switch in
+gain_switch scale with the bit weight, so every unit emitter sees the same base impedance and the gain stays
+monotonic. The CE collector is held at vcc - 1.3 V by the on rail, which a replica steering device in the bias cell
+sets. The follower drives the mixer through a coupling capacitor because the LNA output level moves with the code.
+The Gilbert mixer has a degenerated RF pair on an rppd tail, a quad of single-emitter devices and 200 ohm loads; it
+is AC-coupled to the IF buffer, a 6 mA emitter follower per side into the 100 ohm load.
+
+In power-down every npn base is switched to its own emitter. The CE collectors, the steering rails and the quad
+emitters are held at vmid, about vcc/2 from a switched megaohm divider, so no npn sits across the whole supply when
+pd is released. The follower and buffer tails are rppd resistors with sg13_hv footers, iref is diverted into a dummy,
+and an sg13_hv NMOS shorts the LO port ahead of its coupling capacitors.
+
+Leaf cells are xschem schematics in `xschem/`, drawn by one Python script each on `xschem/sheet.py`; signoff checks
+that the committed schematics equal the drawn ones. The coil model, the LNA with its coils and the channel top level
+are SPICE in `circuits/`. The coils are lumped models with a Q of 10 at 7 GHz, because the kit has no inductor model
+for ngspice. The kit's MOS subcircuits compute their junction areas from w and ng when none are given, so the
+schematics give none.
+
+## Verification
+
+The benches are plain ngspice decks in `benches/`, judged by `signoff` in `signoff/pegrin.toml` (kind models), which
+includes the locked limits in `signoff/pegrin.limits.toml`. Measurements that plain `.meas` can't make are in
+`benches/measure.tcl` and are tested by `make test`.
+
+| Bench | What it runs | Rows |
+|---|---|---|
+| conversion | whole channel from its operating point at code 15: gain, LO leakage and power over 3 to 5 ns at -40 dBm, gain again at -30 dBm over 6 to 8 ns, then code steps 15 to 0 and back with the signal running; Vce of every npn13G2 over the whole run | conversion_gain, power, vce_operation, lo_leakage |
+| lna | LNA, follower and the real mixer input as its load, with gain_switch and bias as transistors; AC over all 16 codes | flatness, s11, gain_range, gain_monotonic, gain_monotonic_mismatch |
+| noise | the same circuit, .noise at 6 GHz and code 15, each contributor printed as its share of the noise factor | noise_figure |
+| powerdown | whole channel with pd high: supply current from a settled transient, then the LO at 3 and 13 GHz | powerdown_current, powerdown_base_hold |
+| wakeup | whole channel from a settled power-down with the LO running, pd released at 2 ns, 250 ns of conversion at 2 GHz | function_typical, function_corners, vce_wakeup, wakeup_time |
+
+Flatness is the worse of the gain referred to the LNA pin voltage and the gain referred to the source EMF, so input
+mismatch can't hide a slope. The lna bench also prints the largest complex change of S11 between any two codes
+(`s11_shift`) and the smallest gain step at 12 GHz.
+
+COST_NOTE
+
+Still open, and printed by CI from `signoff/pending`: the stability and model benches, the drawn LNA core with its
+DRC, LVS and extracted S11, the linearity bench, the datasheet and the planted faults.
+
+## Repository
+
+| Folder | Contents |
+|---|---|
+| xschem/ | leaf schematics and the scripts that draw them |
+| circuits/ | coil model, LNA with its coils, channel top level (SPICE) |
+| benches/ | ngspice decks and the measurement script |
+| signoff/ | configuration, the copy of the locked limits, the pending list |
+| tests/ | measurement tests and their cases |
+| doc/ | design review table, design failures |
