@@ -156,7 +156,7 @@ check raw_missing_vector {
 }
 
 check raw_garbled_value {
-    refuses {measure::read_raw [file join $cases garbled.raw]} "*not a number*"
+    refuses {measure::read_raw [file join $cases garbled.txt]} "*not a number*"
 }
 
 # npn13G2 in a netlist, and the worst of them
@@ -181,7 +181,7 @@ check npn_list_missing_netlist {
 
 check worst_vce_second_device {
     set devices [measure::npn_list [file join $cases two_npn.sp]]
-    set raw [measure::read_raw [file join $cases two_npn_q2_worst.raw]]
+    set raw [measure::read_raw [file join $cases two_npn_q2_worst.txt]]
     lassign [measure::worst_npn $raw $devices 1e-9 collector] value device
     near $value 1.5 1e-12 "largest Vce"
     same $device xdut.xinner.xq2 "worst device"
@@ -189,7 +189,7 @@ check worst_vce_second_device {
 
 check worst_vce_first_device {
     set devices [measure::npn_list [file join $cases two_npn.sp]]
-    set raw [measure::read_raw [file join $cases two_npn_q1_worst.raw]]
+    set raw [measure::read_raw [file join $cases two_npn_q1_worst.txt]]
     lassign [measure::worst_npn $raw $devices 1e-9 collector] value device
     near $value 1.5 1e-12 "largest Vce"
     same $device xdut.xq1 "worst device"
@@ -197,7 +197,7 @@ check worst_vce_first_device {
 
 check worst_vce_counts_from_the_start_given {
     set devices [measure::npn_list [file join $cases two_npn.sp]]
-    set raw [measure::read_raw [file join $cases two_npn_q2_worst.raw]]
+    set raw [measure::read_raw [file join $cases two_npn_q2_worst.txt]]
     lassign [measure::worst_npn $raw $devices 0 collector] value device
     near $value 2.0 1e-12 "largest Vce from t = 0"
     same $device xdut.xq1 "worst device"
@@ -205,7 +205,7 @@ check worst_vce_counts_from_the_start_given {
 
 check worst_vbe_absolute {
     set devices [measure::npn_list [file join $cases two_npn.sp]]
-    set raw [measure::read_raw [file join $cases two_npn_q2_worst.raw]]
+    set raw [measure::read_raw [file join $cases two_npn_q2_worst.txt]]
     # xq1: base 0.8 to 0.85 over a grounded emitter; xq2: base less mid, 0.7 to 0.65
     lassign [measure::worst_npn $raw $devices 0 base 1] value device
     near $value 0.85 1e-12 "largest |Vbe|"
@@ -214,7 +214,7 @@ check worst_vbe_absolute {
 
 check worst_npn_missing_node {
     set devices {{xdut.xq9 nowhere base 0}}
-    set raw [measure::read_raw [file join $cases two_npn_q2_worst.raw]]
+    set raw [measure::read_raw [file join $cases two_npn_q2_worst.txt]]
     refuses {measure::worst_npn $raw $devices 0 collector} "*no vector v(nowhere)*"
 }
 
