@@ -11,7 +11,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all netlist probes drawn schematics signoff test clean
 
-all: netlist probes
+all: drawn netlist probes
 
 netlist: $(NETLISTS)
 

@@ -4,32 +4,34 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -600 0 0 0 {name=p1 lab=in_p}
-C {iopin.sym} -600 20 0 0 {name=p2 lab=in_n}
-C {iopin.sym} -600 40 0 0 {name=p3 lab=base_p}
-C {iopin.sym} -600 60 0 0 {name=p4 lab=base_n}
-C {iopin.sym} -600 80 0 0 {name=p5 lab=load_p}
-C {iopin.sym} -600 100 0 0 {name=p6 lab=load_n}
-C {iopin.sym} -600 120 0 0 {name=p7 lab=out_p}
-C {iopin.sym} -600 140 0 0 {name=p8 lab=out_n}
-C {iopin.sym} -600 160 0 0 {name=p9 lab=dload_p}
-C {iopin.sym} -600 180 0 0 {name=p10 lab=dload_n}
-C {iopin.sym} -600 200 0 0 {name=p11 lab=dump_p}
-C {iopin.sym} -600 220 0 0 {name=p12 lab=dump_n}
-C {iopin.sym} -600 240 0 0 {name=p13 lab=main0}
-C {iopin.sym} -600 260 0 0 {name=p14 lab=main1}
-C {iopin.sym} -600 280 0 0 {name=p15 lab=main2}
-C {iopin.sym} -600 300 0 0 {name=p16 lab=main3}
-C {iopin.sym} -600 320 0 0 {name=p17 lab=dump0}
-C {iopin.sym} -600 340 0 0 {name=p18 lab=dump1}
-C {iopin.sym} -600 360 0 0 {name=p19 lab=dump2}
-C {iopin.sym} -600 380 0 0 {name=p20 lab=dump3}
-C {iopin.sym} -600 400 0 0 {name=p21 lab=vb_ce}
-C {iopin.sym} -600 420 0 0 {name=p22 lab=vmid}
-C {iopin.sym} -600 440 0 0 {name=p23 lab=pdx}
-C {iopin.sym} -600 460 0 0 {name=p24 lab=pdb}
-C {iopin.sym} -600 480 0 0 {name=p25 lab=vcc}
-C {iopin.sym} -600 500 0 0 {name=p26 lab=gnd}
+T {lna_core: drawn by xschem/lna_core.py, change that script and run make schematics} -600 -1100 0 0 0.4 0.4 {}
+C {iopin.sym} -600 -900 0 0 {name=p1 lab=in_p}
+C {iopin.sym} -600 -880 0 0 {name=p2 lab=in_n}
+C {iopin.sym} -600 -860 0 0 {name=p3 lab=base_p}
+C {iopin.sym} -600 -840 0 0 {name=p4 lab=base_n}
+C {iopin.sym} -600 -820 0 0 {name=p5 lab=load_p}
+C {iopin.sym} -600 -800 0 0 {name=p6 lab=load_n}
+C {iopin.sym} -600 -780 0 0 {name=p7 lab=out_p}
+C {iopin.sym} -600 -760 0 0 {name=p8 lab=out_n}
+C {iopin.sym} -600 -740 0 0 {name=p9 lab=dload_p}
+C {iopin.sym} -600 -720 0 0 {name=p10 lab=dload_n}
+C {iopin.sym} -600 -700 0 0 {name=p11 lab=dump_p}
+C {iopin.sym} -600 -680 0 0 {name=p12 lab=dump_n}
+C {iopin.sym} -600 -660 0 0 {name=p13 lab=main0}
+C {iopin.sym} -600 -640 0 0 {name=p14 lab=main1}
+C {iopin.sym} -600 -620 0 0 {name=p15 lab=main2}
+C {iopin.sym} -600 -600 0 0 {name=p16 lab=main3}
+C {iopin.sym} -600 -580 0 0 {name=p17 lab=dump0}
+C {iopin.sym} -600 -560 0 0 {name=p18 lab=dump1}
+C {iopin.sym} -600 -540 0 0 {name=p19 lab=dump2}
+C {iopin.sym} -600 -520 0 0 {name=p20 lab=dump3}
+C {iopin.sym} -600 -500 0 0 {name=p21 lab=vb_ce}
+C {iopin.sym} -600 -480 0 0 {name=p22 lab=vmid}
+C {iopin.sym} -600 -460 0 0 {name=p23 lab=pdx}
+C {iopin.sym} -600 -440 0 0 {name=p24 lab=pdb}
+C {iopin.sym} -600 -420 0 0 {name=p25 lab=vcc}
+C {iopin.sym} -600 -400 0 0 {name=p26 lab=gnd}
+T {side p} 0 -100 0 0 0.3 0.3 {}
 C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Qce_p model=npn13G2 spiceprefix=X Nx=16}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=coll_p}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=base_p}
@@ -37,83 +39,83 @@ C {lab_pin.sym} 20 30 0 1 {name=l3 lab=emit_p}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=gnd}
 T {CE, 16 emitters keep r_b near 8 ohm at 6 mA} 40 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 300 0 0 0 {name=Re_p w=10e-6 l=3e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 300 -30 0 0 {name=l5 lab=emit_p}
-C {lab_pin.sym} 300 30 0 0 {name=l6 lab=gnd}
-T {3 ohm, about 5 ohm with re, sets A near 6} 320 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=Rbias_p w=1e-6 l=1.74e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 600 -30 0 0 {name=l7 lab=vb_ce}
-C {lab_pin.sym} 600 30 0 0 {name=l8 lab=base_p}
-T {500 ohm feed from vb_ce, short enough that the base settles in 150 ns against the Miller load of C_f; 0.1 of noise factor} 620 -10 0 0 0.2 0.2 {}
+C {lab_pin.sym} 300 -30 0 1 {name=l5 lab=emit_p}
+C {lab_pin.sym} 300 30 0 1 {name=l6 lab=gnd}
+T {3 ohm, about 5 ohm with re, sets A near 6} 340 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=Rbias_p w=1e-6 l=1.28e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 -30 0 1 {name=l7 lab=vb_ce}
+C {lab_pin.sym} 600 30 0 1 {name=l8 lab=base_p}
+T {400 ohm feed from vb_ce, low because C_f with its Miller gain sets the wake-up time; 0.12 of noise factor} 640 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 900 0 0 0 {name=C1_p model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 900 -30 0 0 {name=l9 lab=in_p}
-C {lab_pin.sym} 900 30 0 0 {name=l10 lab=gnd}
-T {150 fF, pad side of the pi with L1} 920 -10 0 0 0.2 0.2 {}
+C {lab_pin.sym} 900 -30 0 1 {name=l9 lab=in_p}
+C {lab_pin.sym} 900 30 0 1 {name=l10 lab=gnd}
+T {150 fF, pad side of the pi with L1} 940 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 300 0 0 {name=Rl_p w=20e-6 l=5.3e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 270 0 0 {name=l11 lab=vcc}
-C {lab_pin.sym} 0 330 0 0 {name=l12 lab=load_p}
-T {72 ohm, I R_L 0.43 V; rppd keeps the peaking steady over temperature} 20 290 0 0 0.2 0.2 {}
+C {lab_pin.sym} 0 270 0 1 {name=l11 lab=vcc}
+C {lab_pin.sym} 0 330 0 1 {name=l12 lab=load_p}
+T {72 ohm, I R_L 0.43 V; rppd keeps the peaking steady over temperature} 40 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 300 300 0 0 {name=Rd_p w=20e-6 l=5.3e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 300 270 0 0 {name=l13 lab=vcc}
-C {lab_pin.sym} 300 330 0 0 {name=l14 lab=dload_p}
-T {dump load equal to R_L so FB2 mirrors FB1} 320 290 0 0 0.2 0.2 {}
+C {lab_pin.sym} 300 270 0 1 {name=l13 lab=vcc}
+C {lab_pin.sym} 300 330 0 1 {name=l14 lab=dload_p}
+T {dump load equal to R_L so FB2 mirrors FB1} 340 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 600 300 0 0 {name=Rf1_p w=2e-6 l=3.3e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 600 270 0 0 {name=l15 lab=out_p}
-C {lab_pin.sym} 600 330 0 0 {name=l16 lab=fb1_p}
-T {461 ohm, R_in = R_f/(2+A) near 50 ohm (FB1)} 620 290 0 0 0.2 0.2 {}
+C {lab_pin.sym} 600 270 0 1 {name=l15 lab=out_p}
+C {lab_pin.sym} 600 330 0 1 {name=l16 lab=fb1_p}
+T {461 ohm, R_in = R_f/(2+A) near 50 ohm (FB1)} 640 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 900 300 0 0 {name=Cf1_p model=cap_cmim w=50e-6 l=50e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 900 270 0 0 {name=l17 lab=fb1_p}
-C {lab_pin.sym} 900 330 0 0 {name=l18 lab=base_p}
-T {3.8 pF, 11 ohm at 2 GHz} 920 290 0 0 0.2 0.2 {}
+C {lab_pin.sym} 900 270 0 1 {name=l17 lab=fb1_p}
+C {lab_pin.sym} 900 330 0 1 {name=l18 lab=base_p}
+T {3.8 pF, 21 ohm at 2 GHz} 940 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1200 300 0 0 {name=Rf2_p w=2e-6 l=3.3e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1200 270 0 0 {name=l19 lab=dump_p}
-C {lab_pin.sym} 1200 330 0 0 {name=l20 lab=fb2_p}
-T {FB2 equal to FB1 so the input sees (2+A)/R_f at every code} 1220 290 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1200 270 0 1 {name=l19 lab=dump_p}
+C {lab_pin.sym} 1200 330 0 1 {name=l20 lab=fb2_p}
+T {FB2 equal to FB1 so the input sees (2+A)/R_f at every code} 1240 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1500 300 0 0 {name=Cf2_p model=cap_cmim w=50e-6 l=50e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1500 270 0 0 {name=l21 lab=fb2_p}
-C {lab_pin.sym} 1500 330 0 0 {name=l22 lab=base_p}
-T {C_f equal to FB1} 1520 290 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1500 270 0 1 {name=l21 lab=fb2_p}
+C {lab_pin.sym} 1500 330 0 1 {name=l22 lab=base_p}
+T {C_f equal to FB1} 1540 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1800 300 0 0 {name=Rbleed_p w=0.5e-6 l=192e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1800 270 0 1 {name=l23 lab=coll_p}
+C {lab_pin.sym} 1800 330 0 1 {name=l24 lab=bleed_p}
+T {100 kohm bleed keeps the steering emitters from floating up on wake-up} 1840 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 600 0 0 {name=Mhold_p l=0.45e-6 w=2e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 570 0 1 {name=l23 lab=base_p}
-C {lab_pin.sym} 20 630 0 1 {name=l24 lab=emit_p}
-C {lab_pin.sym} -20 600 0 0 {name=l25 lab=pdx}
-C {lab_pin.sym} 20 600 0 1 {name=l26 lab=gnd}
+C {lab_pin.sym} 20 570 0 1 {name=l25 lab=base_p}
+C {lab_pin.sym} -20 600 0 0 {name=l26 lab=pdx}
+C {lab_pin.sym} 20 630 0 1 {name=l27 lab=emit_p}
+C {lab_pin.sym} 20 600 0 1 {name=l28 lab=gnd}
 T {holds the CE base to its emitter in power-down} 40 590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 600 0 0 {name=Mmid_p l=0.45e-6 w=2e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 570 0 1 {name=l27 lab=coll_p}
-C {lab_pin.sym} 420 630 0 1 {name=l28 lab=vmid}
-C {lab_pin.sym} 380 600 0 0 {name=l29 lab=pdx}
-C {lab_pin.sym} 420 600 0 1 {name=l30 lab=gnd}
+C {lab_pin.sym} 420 570 0 1 {name=l29 lab=coll_p}
+C {lab_pin.sym} 380 600 0 0 {name=l30 lab=pdx}
+C {lab_pin.sym} 420 630 0 1 {name=l31 lab=vmid}
+C {lab_pin.sym} 420 600 0 1 {name=l32 lab=gnd}
 T {parks the CE collector at vmid in power-down} 440 590 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1800 300 0 0 {name=Rbleed_p w=0.5e-6 l=192e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1800 270 0 0 {name=l31 lab=coll_p}
-C {lab_pin.sym} 1800 330 0 0 {name=l32 lab=bleed_p}
-T {100 kohm bleed keeps the steering emitters from floating up on wake-up} 1820 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1800 600 0 0 {name=Mbleed_p l=0.45e-6 w=0.5e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 570 0 1 {name=l33 lab=bleed_p}
-C {lab_pin.sym} 1820 630 0 1 {name=l34 lab=gnd}
-C {lab_pin.sym} 1780 600 0 0 {name=l35 lab=bleed_en}
+C {lab_pin.sym} 1780 600 0 0 {name=l34 lab=bleed_en}
+C {lab_pin.sym} 1820 630 0 1 {name=l35 lab=gnd}
 C {lab_pin.sym} 1820 600 0 1 {name=l36 lab=gnd}
 T {opens the bleed in power-down} 1840 590 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 800 600 0 0 {name=Cw_out_p model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 800 570 0 0 {name=l37 lab=out_p}
-C {lab_pin.sym} 800 630 0 0 {name=l38 lab=gnd}
-T {output line to follower and coil} 820 590 0 0 0.2 0.2 {}
+C {lab_pin.sym} 800 570 0 1 {name=l37 lab=out_p}
+C {lab_pin.sym} 800 630 0 1 {name=l38 lab=gnd}
+T {output line to follower and coil} 840 590 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1000 600 0 0 {name=Cw_dump_p model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1000 570 0 0 {name=l39 lab=dump_p}
-C {lab_pin.sym} 1000 630 0 0 {name=l40 lab=gnd}
-T {dump line, same as output} 1020 590 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1000 570 0 1 {name=l39 lab=dump_p}
+C {lab_pin.sym} 1000 630 0 1 {name=l40 lab=gnd}
+T {dump line, same as output} 1040 590 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1200 600 0 0 {name=Cw_base_p model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1200 570 0 0 {name=l41 lab=base_p}
-C {lab_pin.sym} 1200 630 0 0 {name=l42 lab=gnd}
-T {base node} 1220 590 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1200 570 0 1 {name=l41 lab=base_p}
+C {lab_pin.sym} 1200 630 0 1 {name=l42 lab=gnd}
+T {base node} 1240 590 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1400 600 0 0 {name=Cw_coll_p model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 1400 570 0 0 {name=l43 lab=coll_p}
-C {lab_pin.sym} 1400 630 0 0 {name=l44 lab=gnd}
-T {steering emitter bus} 1420 590 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1400 570 0 1 {name=l43 lab=coll_p}
+C {lab_pin.sym} 1400 630 0 1 {name=l44 lab=gnd}
+T {steering emitter bus} 1440 590 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1600 600 0 0 {name=Cw_in_p model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1600 570 0 0 {name=l45 lab=in_p}
-C {lab_pin.sym} 1600 630 0 0 {name=l46 lab=gnd}
-T {pad side of L1} 1620 590 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1600 570 0 1 {name=l45 lab=in_p}
+C {lab_pin.sym} 1600 630 0 1 {name=l46 lab=gnd}
+T {pad side of L1} 1640 590 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 0 900 0 0 {name=Qm0_0_p model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 20 870 0 1 {name=l47 lab=out_p}
 C {lab_pin.sym} -20 900 0 0 {name=l48 lab=main0}
@@ -294,6 +296,7 @@ C {lab_pin.sym} 1780 1450 0 0 {name=l164 lab=dump3}
 C {lab_pin.sym} 1820 1480 0 1 {name=l165 lab=coll_p}
 C {lab_pin.sym} 1820 1450 0 1 {name=l166 lab=gnd}
 T {bit 3 dump unit, 0.4 mA} 1840 1440 0 0 0.2 0.2 {}
+T {side n} 3000 -100 0 0 0.3 0.3 {}
 C {sg13g2_pr/npn13G2.sym} 3000 0 0 0 {name=Qce_n model=npn13G2 spiceprefix=X Nx=16}
 C {lab_pin.sym} 3020 -30 0 1 {name=l167 lab=coll_n}
 C {lab_pin.sym} 2980 0 0 0 {name=l168 lab=base_n}
@@ -301,83 +304,83 @@ C {lab_pin.sym} 3020 30 0 1 {name=l169 lab=emit_n}
 C {lab_pin.sym} 3020 0 0 1 {name=l170 lab=gnd}
 T {CE, 16 emitters keep r_b near 8 ohm at 6 mA} 3040 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 3300 0 0 0 {name=Re_n w=10e-6 l=3e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3300 -30 0 0 {name=l171 lab=emit_n}
-C {lab_pin.sym} 3300 30 0 0 {name=l172 lab=gnd}
-T {3 ohm, about 5 ohm with re, sets A near 6} 3320 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3600 0 0 0 {name=Rbias_n w=1e-6 l=1.74e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3600 -30 0 0 {name=l173 lab=vb_ce}
-C {lab_pin.sym} 3600 30 0 0 {name=l174 lab=base_n}
-T {500 ohm feed from vb_ce, short enough that the base settles in 150 ns against the Miller load of C_f; 0.1 of noise factor} 3620 -10 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3300 -30 0 1 {name=l171 lab=emit_n}
+C {lab_pin.sym} 3300 30 0 1 {name=l172 lab=gnd}
+T {3 ohm, about 5 ohm with re, sets A near 6} 3340 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3600 0 0 0 {name=Rbias_n w=1e-6 l=1.28e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3600 -30 0 1 {name=l173 lab=vb_ce}
+C {lab_pin.sym} 3600 30 0 1 {name=l174 lab=base_n}
+T {400 ohm feed from vb_ce, low because C_f with its Miller gain sets the wake-up time; 0.12 of noise factor} 3640 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 3900 0 0 0 {name=C1_n model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 3900 -30 0 0 {name=l175 lab=in_n}
-C {lab_pin.sym} 3900 30 0 0 {name=l176 lab=gnd}
-T {150 fF, pad side of the pi with L1} 3920 -10 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3900 -30 0 1 {name=l175 lab=in_n}
+C {lab_pin.sym} 3900 30 0 1 {name=l176 lab=gnd}
+T {150 fF, pad side of the pi with L1} 3940 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 3000 300 0 0 {name=Rl_n w=20e-6 l=5.3e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3000 270 0 0 {name=l177 lab=vcc}
-C {lab_pin.sym} 3000 330 0 0 {name=l178 lab=load_n}
-T {72 ohm, I R_L 0.43 V; rppd keeps the peaking steady over temperature} 3020 290 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3000 270 0 1 {name=l177 lab=vcc}
+C {lab_pin.sym} 3000 330 0 1 {name=l178 lab=load_n}
+T {72 ohm, I R_L 0.43 V; rppd keeps the peaking steady over temperature} 3040 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 3300 300 0 0 {name=Rd_n w=20e-6 l=5.3e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3300 270 0 0 {name=l179 lab=vcc}
-C {lab_pin.sym} 3300 330 0 0 {name=l180 lab=dload_n}
-T {dump load equal to R_L so FB2 mirrors FB1} 3320 290 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3300 270 0 1 {name=l179 lab=vcc}
+C {lab_pin.sym} 3300 330 0 1 {name=l180 lab=dload_n}
+T {dump load equal to R_L so FB2 mirrors FB1} 3340 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 3600 300 0 0 {name=Rf1_n w=2e-6 l=3.3e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3600 270 0 0 {name=l181 lab=out_n}
-C {lab_pin.sym} 3600 330 0 0 {name=l182 lab=fb1_n}
-T {461 ohm, R_in = R_f/(2+A) near 50 ohm (FB1)} 3620 290 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3600 270 0 1 {name=l181 lab=out_n}
+C {lab_pin.sym} 3600 330 0 1 {name=l182 lab=fb1_n}
+T {461 ohm, R_in = R_f/(2+A) near 50 ohm (FB1)} 3640 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 3900 300 0 0 {name=Cf1_n model=cap_cmim w=50e-6 l=50e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 3900 270 0 0 {name=l183 lab=fb1_n}
-C {lab_pin.sym} 3900 330 0 0 {name=l184 lab=base_n}
-T {3.8 pF, 11 ohm at 2 GHz} 3920 290 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3900 270 0 1 {name=l183 lab=fb1_n}
+C {lab_pin.sym} 3900 330 0 1 {name=l184 lab=base_n}
+T {3.8 pF, 21 ohm at 2 GHz} 3940 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 4200 300 0 0 {name=Rf2_n w=2e-6 l=3.3e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 4200 270 0 0 {name=l185 lab=dump_n}
-C {lab_pin.sym} 4200 330 0 0 {name=l186 lab=fb2_n}
-T {FB2 equal to FB1 so the input sees (2+A)/R_f at every code} 4220 290 0 0 0.2 0.2 {}
+C {lab_pin.sym} 4200 270 0 1 {name=l185 lab=dump_n}
+C {lab_pin.sym} 4200 330 0 1 {name=l186 lab=fb2_n}
+T {FB2 equal to FB1 so the input sees (2+A)/R_f at every code} 4240 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 4500 300 0 0 {name=Cf2_n model=cap_cmim w=50e-6 l=50e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 4500 270 0 0 {name=l187 lab=fb2_n}
-C {lab_pin.sym} 4500 330 0 0 {name=l188 lab=base_n}
-T {C_f equal to FB1} 4520 290 0 0 0.2 0.2 {}
+C {lab_pin.sym} 4500 270 0 1 {name=l187 lab=fb2_n}
+C {lab_pin.sym} 4500 330 0 1 {name=l188 lab=base_n}
+T {C_f equal to FB1} 4540 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 4800 300 0 0 {name=Rbleed_n w=0.5e-6 l=192e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 4800 270 0 1 {name=l189 lab=coll_n}
+C {lab_pin.sym} 4800 330 0 1 {name=l190 lab=bleed_n}
+T {100 kohm bleed keeps the steering emitters from floating up on wake-up} 4840 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3000 600 0 0 {name=Mhold_n l=0.45e-6 w=2e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 3020 570 0 1 {name=l189 lab=base_n}
-C {lab_pin.sym} 3020 630 0 1 {name=l190 lab=emit_n}
-C {lab_pin.sym} 2980 600 0 0 {name=l191 lab=pdx}
-C {lab_pin.sym} 3020 600 0 1 {name=l192 lab=gnd}
+C {lab_pin.sym} 3020 570 0 1 {name=l191 lab=base_n}
+C {lab_pin.sym} 2980 600 0 0 {name=l192 lab=pdx}
+C {lab_pin.sym} 3020 630 0 1 {name=l193 lab=emit_n}
+C {lab_pin.sym} 3020 600 0 1 {name=l194 lab=gnd}
 T {holds the CE base to its emitter in power-down} 3040 590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3400 600 0 0 {name=Mmid_n l=0.45e-6 w=2e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 3420 570 0 1 {name=l193 lab=coll_n}
-C {lab_pin.sym} 3420 630 0 1 {name=l194 lab=vmid}
-C {lab_pin.sym} 3380 600 0 0 {name=l195 lab=pdx}
-C {lab_pin.sym} 3420 600 0 1 {name=l196 lab=gnd}
+C {lab_pin.sym} 3420 570 0 1 {name=l195 lab=coll_n}
+C {lab_pin.sym} 3380 600 0 0 {name=l196 lab=pdx}
+C {lab_pin.sym} 3420 630 0 1 {name=l197 lab=vmid}
+C {lab_pin.sym} 3420 600 0 1 {name=l198 lab=gnd}
 T {parks the CE collector at vmid in power-down} 3440 590 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 4800 300 0 0 {name=Rbleed_n w=0.5e-6 l=192e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 4800 270 0 0 {name=l197 lab=coll_n}
-C {lab_pin.sym} 4800 330 0 0 {name=l198 lab=bleed_n}
-T {100 kohm bleed keeps the steering emitters from floating up on wake-up} 4820 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 4800 600 0 0 {name=Mbleed_n l=0.45e-6 w=0.5e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 4820 570 0 1 {name=l199 lab=bleed_n}
-C {lab_pin.sym} 4820 630 0 1 {name=l200 lab=gnd}
-C {lab_pin.sym} 4780 600 0 0 {name=l201 lab=bleed_en}
+C {lab_pin.sym} 4780 600 0 0 {name=l200 lab=bleed_en}
+C {lab_pin.sym} 4820 630 0 1 {name=l201 lab=gnd}
 C {lab_pin.sym} 4820 600 0 1 {name=l202 lab=gnd}
 T {opens the bleed in power-down} 4840 590 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 3800 600 0 0 {name=Cw_out_n model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 3800 570 0 0 {name=l203 lab=out_n}
-C {lab_pin.sym} 3800 630 0 0 {name=l204 lab=gnd}
-T {output line to follower and coil} 3820 590 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3800 570 0 1 {name=l203 lab=out_n}
+C {lab_pin.sym} 3800 630 0 1 {name=l204 lab=gnd}
+T {output line to follower and coil} 3840 590 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 4000 600 0 0 {name=Cw_dump_n model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 4000 570 0 0 {name=l205 lab=dump_n}
-C {lab_pin.sym} 4000 630 0 0 {name=l206 lab=gnd}
-T {dump line, same as output} 4020 590 0 0 0.2 0.2 {}
+C {lab_pin.sym} 4000 570 0 1 {name=l205 lab=dump_n}
+C {lab_pin.sym} 4000 630 0 1 {name=l206 lab=gnd}
+T {dump line, same as output} 4040 590 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 4200 600 0 0 {name=Cw_base_n model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 4200 570 0 0 {name=l207 lab=base_n}
-C {lab_pin.sym} 4200 630 0 0 {name=l208 lab=gnd}
-T {base node} 4220 590 0 0 0.2 0.2 {}
+C {lab_pin.sym} 4200 570 0 1 {name=l207 lab=base_n}
+C {lab_pin.sym} 4200 630 0 1 {name=l208 lab=gnd}
+T {base node} 4240 590 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 4400 600 0 0 {name=Cw_coll_n model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 4400 570 0 0 {name=l209 lab=coll_n}
-C {lab_pin.sym} 4400 630 0 0 {name=l210 lab=gnd}
-T {steering emitter bus} 4420 590 0 0 0.2 0.2 {}
+C {lab_pin.sym} 4400 570 0 1 {name=l209 lab=coll_n}
+C {lab_pin.sym} 4400 630 0 1 {name=l210 lab=gnd}
+T {steering emitter bus} 4440 590 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 4600 600 0 0 {name=Cw_in_n model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 4600 570 0 0 {name=l211 lab=in_n}
-C {lab_pin.sym} 4600 630 0 0 {name=l212 lab=gnd}
-T {pad side of L1} 4620 590 0 0 0.2 0.2 {}
+C {lab_pin.sym} 4600 570 0 1 {name=l211 lab=in_n}
+C {lab_pin.sym} 4600 630 0 1 {name=l212 lab=gnd}
+T {pad side of L1} 4640 590 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 3000 900 0 0 {name=Qm0_0_n model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 3020 870 0 1 {name=l213 lab=out_n}
 C {lab_pin.sym} 2980 900 0 0 {name=l214 lab=main0}
@@ -558,75 +561,75 @@ C {lab_pin.sym} 4780 1450 0 0 {name=l330 lab=dump3}
 C {lab_pin.sym} 4820 1480 0 1 {name=l331 lab=coll_n}
 C {lab_pin.sym} 4820 1450 0 1 {name=l332 lab=gnd}
 T {bit 3 dump unit, 0.4 mA} 4840 1440 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2000 1700 0 0 {name=Rben w=0.5e-6 l=389e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2000 1670 0 0 {name=l333 lab=pdb}
-C {lab_pin.sym} 2000 1730 0 0 {name=l334 lab=bleed_en}
-T {200 kohm; the bleed would pull the steering emitters down faster than the steering rails rise from vmid} 2020 1690 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2000 1700 0 0 {name=Rben w=0.5e-6 l=253e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2000 1670 0 1 {name=l333 lab=pdb}
+C {lab_pin.sym} 2000 1730 0 1 {name=l334 lab=bleed_en}
+T {130 kohm; an early bleed pulls the steering emitters down faster than the steering rails rise from vmid} 2040 1690 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2300 1700 0 0 {name=Cben model=cap_cmim w=11.5e-6 l=11.5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2300 1670 0 0 {name=l335 lab=bleed_en}
-C {lab_pin.sym} 2300 1730 0 0 {name=l336 lab=gnd}
-T {0.2 pF, the bleed turns on about 20 ns after release} 2320 1690 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2300 1670 0 1 {name=l335 lab=bleed_en}
+C {lab_pin.sym} 2300 1730 0 1 {name=l336 lab=gnd}
+T {0.2 pF, the bleed turns on about 10 ns after release} 2340 1690 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 2000 0 0 {name=Cbm0 model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 0 1970 0 0 {name=l337 lab=main0}
-C {lab_pin.sym} 0 2030 0 0 {name=l338 lab=gnd}
-T {0.22 pF per unit pair, scaled by bit weight} 20 1990 0 0 0.2 0.2 {}
+C {lab_pin.sym} 0 1970 0 1 {name=l337 lab=main0}
+C {lab_pin.sym} 0 2030 0 1 {name=l338 lab=gnd}
+T {0.22 pF per unit pair, scaled by bit weight} 40 1990 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 2200 0 0 {name=Cbd0 model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 0 2170 0 0 {name=l339 lab=dump0}
-C {lab_pin.sym} 0 2230 0 0 {name=l340 lab=gnd}
-T {same as the main line} 20 2190 0 0 0.2 0.2 {}
+C {lab_pin.sym} 0 2170 0 1 {name=l339 lab=dump0}
+C {lab_pin.sym} 0 2230 0 1 {name=l340 lab=gnd}
+T {same as the main line} 40 2190 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1400 2000 0 0 {name=Cw_main0 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1400 1970 0 0 {name=l341 lab=main0}
-C {lab_pin.sym} 1400 2030 0 0 {name=l342 lab=gnd}
-T {line to gain_switch} 1420 1990 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1400 1970 0 1 {name=l341 lab=main0}
+C {lab_pin.sym} 1400 2030 0 1 {name=l342 lab=gnd}
+T {line to gain_switch} 1440 1990 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1400 2200 0 0 {name=Cw_dump0 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1400 2170 0 0 {name=l343 lab=dump0}
-C {lab_pin.sym} 1400 2230 0 0 {name=l344 lab=gnd}
-T {line to gain_switch} 1420 2190 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1400 2170 0 1 {name=l343 lab=dump0}
+C {lab_pin.sym} 1400 2230 0 1 {name=l344 lab=gnd}
+T {line to gain_switch} 1440 2190 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 300 2000 0 0 {name=Cbm1 model=cap_cmim w=12e-6 l=12e-6 m=2 spiceprefix=X}
-C {lab_pin.sym} 300 1970 0 0 {name=l345 lab=main1}
-C {lab_pin.sym} 300 2030 0 0 {name=l346 lab=gnd}
-T {0.22 pF per unit pair, scaled by bit weight} 320 1990 0 0 0.2 0.2 {}
+C {lab_pin.sym} 300 1970 0 1 {name=l345 lab=main1}
+C {lab_pin.sym} 300 2030 0 1 {name=l346 lab=gnd}
+T {0.22 pF per unit pair, scaled by bit weight} 340 1990 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 300 2200 0 0 {name=Cbd1 model=cap_cmim w=12e-6 l=12e-6 m=2 spiceprefix=X}
-C {lab_pin.sym} 300 2170 0 0 {name=l347 lab=dump1}
-C {lab_pin.sym} 300 2230 0 0 {name=l348 lab=gnd}
-T {same as the main line} 320 2190 0 0 0.2 0.2 {}
+C {lab_pin.sym} 300 2170 0 1 {name=l347 lab=dump1}
+C {lab_pin.sym} 300 2230 0 1 {name=l348 lab=gnd}
+T {same as the main line} 340 2190 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1600 2000 0 0 {name=Cw_main1 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1600 1970 0 0 {name=l349 lab=main1}
-C {lab_pin.sym} 1600 2030 0 0 {name=l350 lab=gnd}
-T {line to gain_switch} 1620 1990 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1600 1970 0 1 {name=l349 lab=main1}
+C {lab_pin.sym} 1600 2030 0 1 {name=l350 lab=gnd}
+T {line to gain_switch} 1640 1990 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1600 2200 0 0 {name=Cw_dump1 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1600 2170 0 0 {name=l351 lab=dump1}
-C {lab_pin.sym} 1600 2230 0 0 {name=l352 lab=gnd}
-T {line to gain_switch} 1620 2190 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1600 2170 0 1 {name=l351 lab=dump1}
+C {lab_pin.sym} 1600 2230 0 1 {name=l352 lab=gnd}
+T {line to gain_switch} 1640 2190 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 600 2000 0 0 {name=Cbm2 model=cap_cmim w=12e-6 l=12e-6 m=4 spiceprefix=X}
-C {lab_pin.sym} 600 1970 0 0 {name=l353 lab=main2}
-C {lab_pin.sym} 600 2030 0 0 {name=l354 lab=gnd}
-T {0.22 pF per unit pair, scaled by bit weight} 620 1990 0 0 0.2 0.2 {}
+C {lab_pin.sym} 600 1970 0 1 {name=l353 lab=main2}
+C {lab_pin.sym} 600 2030 0 1 {name=l354 lab=gnd}
+T {0.22 pF per unit pair, scaled by bit weight} 640 1990 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 600 2200 0 0 {name=Cbd2 model=cap_cmim w=12e-6 l=12e-6 m=4 spiceprefix=X}
-C {lab_pin.sym} 600 2170 0 0 {name=l355 lab=dump2}
-C {lab_pin.sym} 600 2230 0 0 {name=l356 lab=gnd}
-T {same as the main line} 620 2190 0 0 0.2 0.2 {}
+C {lab_pin.sym} 600 2170 0 1 {name=l355 lab=dump2}
+C {lab_pin.sym} 600 2230 0 1 {name=l356 lab=gnd}
+T {same as the main line} 640 2190 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1800 2000 0 0 {name=Cw_main2 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1800 1970 0 0 {name=l357 lab=main2}
-C {lab_pin.sym} 1800 2030 0 0 {name=l358 lab=gnd}
-T {line to gain_switch} 1820 1990 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1800 1970 0 1 {name=l357 lab=main2}
+C {lab_pin.sym} 1800 2030 0 1 {name=l358 lab=gnd}
+T {line to gain_switch} 1840 1990 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1800 2200 0 0 {name=Cw_dump2 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1800 2170 0 0 {name=l359 lab=dump2}
-C {lab_pin.sym} 1800 2230 0 0 {name=l360 lab=gnd}
-T {line to gain_switch} 1820 2190 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1800 2170 0 1 {name=l359 lab=dump2}
+C {lab_pin.sym} 1800 2230 0 1 {name=l360 lab=gnd}
+T {line to gain_switch} 1840 2190 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 900 2000 0 0 {name=Cbm3 model=cap_cmim w=12e-6 l=12e-6 m=8 spiceprefix=X}
-C {lab_pin.sym} 900 1970 0 0 {name=l361 lab=main3}
-C {lab_pin.sym} 900 2030 0 0 {name=l362 lab=gnd}
-T {0.22 pF per unit pair, scaled by bit weight} 920 1990 0 0 0.2 0.2 {}
+C {lab_pin.sym} 900 1970 0 1 {name=l361 lab=main3}
+C {lab_pin.sym} 900 2030 0 1 {name=l362 lab=gnd}
+T {0.22 pF per unit pair, scaled by bit weight} 940 1990 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 900 2200 0 0 {name=Cbd3 model=cap_cmim w=12e-6 l=12e-6 m=8 spiceprefix=X}
-C {lab_pin.sym} 900 2170 0 0 {name=l363 lab=dump3}
-C {lab_pin.sym} 900 2230 0 0 {name=l364 lab=gnd}
-T {same as the main line} 920 2190 0 0 0.2 0.2 {}
+C {lab_pin.sym} 900 2170 0 1 {name=l363 lab=dump3}
+C {lab_pin.sym} 900 2230 0 1 {name=l364 lab=gnd}
+T {same as the main line} 940 2190 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 2000 2000 0 0 {name=Cw_main3 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 2000 1970 0 0 {name=l365 lab=main3}
-C {lab_pin.sym} 2000 2030 0 0 {name=l366 lab=gnd}
-T {line to gain_switch} 2020 1990 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2000 1970 0 1 {name=l365 lab=main3}
+C {lab_pin.sym} 2000 2030 0 1 {name=l366 lab=gnd}
+T {line to gain_switch} 2040 1990 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 2000 2200 0 0 {name=Cw_dump3 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 2000 2170 0 0 {name=l367 lab=dump3}
-C {lab_pin.sym} 2000 2230 0 0 {name=l368 lab=gnd}
-T {line to gain_switch} 2020 2190 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2000 2170 0 1 {name=l367 lab=dump3}
+C {lab_pin.sym} 2000 2230 0 1 {name=l368 lab=gnd}
+T {line to gain_switch} 2040 2190 0 0 0.2 0.2 {}

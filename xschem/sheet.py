@@ -1,5 +1,4 @@
-"""Draws the leaf schematics as xschem text: kit symbols with a net label on every pin and a reason beside each
-device. Each cell's script (xschem/CELL.py) describes its devices and writes CELL.sch with `python3 CELL.py DIR`."""
+"""Draws leaf schematics as xschem text, with a net label on every pin and a reason beside each device."""
 
 import os
 import sys
