@@ -7,6 +7,8 @@ Pegrin conversion bench
 .include $ROOT/circuits/lna.sp
 .include $ROOT/circuits/pegrin.sp
 .include $ROOT/build/probes/pegrin.save
+.include $ROOT/benches/host.sp
+.include $ROOT/benches/channel.sp
 
 .param if_hz=1e9 rload=100 pin_dbm=-40 pin_high_dbm=-30
 .param win_a_start=3e-9 win_a_stop=5e-9 t_high=5e-9 win_c_start=6e-9 win_c_stop=8e-9
@@ -15,14 +17,8 @@ Pegrin conversion bench
 * peak EMF of a 100 ohm differential source for a given available power
 .param a_low={sqrt(800*pow(10, pin_dbm/10)*1e-3)}
 .param a_step={sqrt(800*pow(10, pin_high_dbm/10)*1e-3)-a_low}
+* LO of 0 dBm into 100 ohm
 .param a_lo={sqrt(800*1e-3)}
-
-vvcc vcc 0 {vdd}
-
-* host reference: 100 uA from the host's own 5 V supply through its own resistance, 2 pF on the pin
-vhost host 0 5
-rhost host iref 38.5k
-chost iref 0 2p
 
 * RF, 100 ohm differential; the step source starts in phase because f_rf t_high is whole
 vrf_p rf_a_p 0 dc 0 sin(0 {a_low/2} {f_rf})
@@ -32,24 +28,9 @@ vstep_n rf_b_n rf_a_n dc 0 sin(0 {-a_step/2} {f_rf} {t_high})
 rrf_p rf_b_p rf_p 50
 rrf_n rf_b_n rf_n 50
 
-* LO, 0 dBm into 100 ohm from a 100 ohm differential source
-vlo_p lo_a_p 0 dc 0 sin(0 {a_lo/2} {f_lo})
-vlo_n lo_a_n 0 dc 0 sin(0 {-a_lo/2} {f_lo})
-rlo_p lo_a_p lo_p 50
-rlo_n lo_a_n lo_n 50
-
 * code 15, then 0, then 15, with real edges
 vcode code_a 0 pwl(0 {vdd} {t_down} {vdd} {t_down+t_edge} 0 {t_up} 0 {t_up+t_edge} {vdd})
-rcode0 code_a code0 100
-rcode1 code_a code1 100
-rcode2 code_a code2 100
-rcode3 code_a code3 100
 vpd pd_a 0 0
-rpd pd_a pd 100
-
-rload if_p if_n {rload}
-
-xdut rf_p rf_n lo_p lo_n if_p if_n code0 code1 code2 code3 pd iref vcc 0 pegrin
 
 .save v(if_p) v(if_n) i(vvcc)
 .tran 1p {t_stop} 0 {0.05/f_lo}

@@ -4,24 +4,16 @@ Pegrin LNA bench
 .include $ROOT/circuits/coil.sp
 .include $ROOT/circuits/lna.sp
 
-.param code=15
-.param bit0={floor(code/1)%2} bit1={floor(code/2)%2} bit2={floor(code/4)%2} bit3={floor(code/8)%2}
+* the code pins' high level, for the control section
+.csparam high={vdd}
 
-vvcc vcc 0 {vdd}
+.include $ROOT/benches/host.sp
+.include $ROOT/benches/lna_load.sp
 
-* host reference: 100 uA from the host's own 5 V supply through its own resistance, 2 pF on the pin
-vhost host 0 5
-rhost host iref 38.5k
-chost iref 0 2p
-vpd pd_a 0 0
-rpd pd_a pd 100
-
-xbias iref pd pdx pdb vb_ce v_on v_off vb_mix vb_quad vb_buf vmid vcc 0 bias
-
-vcode0 code0 0 {vdd*bit0}
-vcode1 code1 0 {vdd*bit1}
-vcode2 code2 0 {vdd*bit2}
-vcode3 code3 0 {vdd*bit3}
+vcode0 code0 0 dc 0
+vcode1 code1 0 dc 0
+vcode2 code2 0 dc 0
+vcode3 code3 0 dc 0
 
 * 100 ohm differential port, 1 V of EMF
 vrf_p rf_a_p 0 dc 0 ac 0.5
@@ -29,25 +21,24 @@ vrf_n rf_a_n 0 dc 0 ac 0.5 180
 rrf_p rf_a_p rf_p 50
 rrf_n rf_a_n rf_n 50
 
-xlna rf_p rf_n lna_p lna_n code0 code1 code2 code3 vb_ce v_on v_off vmid pdx pdb vcc 0 lna
-xwire_lna_p lna_p 0 cparasitic C=10f
-xwire_lna_n lna_n 0 cparasitic C=10f
-xfollower lna_p lna_n follower_p follower_n pdx pdb vcc 0 follower
 
-* the mixer loads the follower; its LO port sees the bench's 100 ohm source with no LO
-xwire_follower_p follower_p 0 cparasitic C=10f
-xwire_follower_n follower_n 0 cparasitic C=10f
-rlo_p lo_p 0 50
-rlo_n lo_n 0 50
-xmixer follower_p follower_n lo_p lo_n mixer_p mixer_n vb_mix vb_quad vmid pdx pdb vcc 0 mixer
+* At ff_hot the operating point at code 1 does not converge with reltol=1e-4 unless every node has a 10 Gohm
+* path to ground, so the deck adds one.
+.option rshunt=1e10
 
 .control
 set wr_singlescale
 set wr_vecnames
 let code = 0
 while code < 16
-  alterparam code = $&code
-  reset
+  let level0 = (code - 2*floor(code/2))*high
+  let level1 = (floor(code/2) - 2*floor(code/4))*high
+  let level2 = (floor(code/4) - 2*floor(code/8))*high
+  let level3 = floor(code/8)*high
+  alter vcode0 dc = $&level0
+  alter vcode1 dc = $&level1
+  alter vcode2 dc = $&level2
+  alter vcode3 dc = $&level3
   ac lin 101 2e9 12e9
   let vpin = v(rf_p) - v(rf_n)
   let vout = v(follower_p) - v(follower_n)

@@ -4,22 +4,13 @@ Pegrin LNA noise bench
 .include $ROOT/circuits/coil.sp
 .include $ROOT/circuits/lna.sp
 
-vvcc vcc 0 {vdd}
+.include $ROOT/benches/host.sp
+.include $ROOT/benches/lna_load.sp
 
-* host reference: 100 uA from the host's own 5 V supply through its own resistance, 2 pF on the pin
-vhost host 0 5
-rhost host iref 38.5k
-chost iref 0 2p
-vpd pd_a 0 0
-rpd pd_a pd 100
-
-xbias iref pd pdx pdb vb_ce v_on v_off vb_mix vb_quad vb_buf vmid vcc 0 bias
-
-vcode code_a 0 {vdd}
-rcode0 code_a code0 100
-rcode1 code_a code1 100
-rcode2 code_a code2 100
-rcode3 code_a code3 100
+vcode0 code0 0 {vdd}
+vcode1 code1 0 {vdd}
+vcode2 code2 0 {vdd}
+vcode3 code3 0 {vdd}
 
 * 100 ohm differential port at 290 K; rref only gives the floating source a DC path
 vrf rf_a_p rf_a_n dc 0 ac 1
@@ -27,17 +18,6 @@ rref rf_a_n 0 1g noisy=0
 rrf_p rf_a_p rf_p 50 temp=16.85
 rrf_n rf_a_n rf_n 50 temp=16.85
 
-xlna rf_p rf_n lna_p lna_n code0 code1 code2 code3 vb_ce v_on v_off vmid pdx pdb vcc 0 lna
-xwire_lna_p lna_p 0 cparasitic C=10f
-xwire_lna_n lna_n 0 cparasitic C=10f
-xfollower lna_p lna_n follower_p follower_n pdx pdb vcc 0 follower
-
-* the mixer loads the follower; its LO port sees the bench's 100 ohm source with no LO
-xwire_follower_p follower_p 0 cparasitic C=10f
-xwire_follower_n follower_n 0 cparasitic C=10f
-rlo_p lo_p 0 50
-rlo_n lo_n 0 50
-xmixer follower_p follower_n lo_p lo_n mixer_p mixer_n vb_mix vb_quad vmid pdx pdb vcc 0 mixer
 
 .control
 noise v(follower_p, follower_n) vrf lin 1 6e9 6e9 1

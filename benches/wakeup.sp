@@ -7,40 +7,21 @@ Pegrin wake-up bench
 .include $ROOT/circuits/lna.sp
 .include $ROOT/circuits/pegrin.sp
 .include $ROOT/build/probes/pegrin.save
+.include $ROOT/benches/host.sp
+.include $ROOT/benches/channel.sp
 
 .param if_hz=1e9 rload=100 pin_dbm=-40 t_release=2e-9 t_stop=252e-9 t_edge=100e-12
 .param f_rf={rf_ghz*1e9} f_lo={rf_ghz*1e9+if_hz}
 .param a_rf={sqrt(800*pow(10, pin_dbm/10)*1e-3)}
 .param a_lo={sqrt(800*1e-3)}
 
-vvcc vcc 0 {vdd}
-
-* host reference: 100 uA from the host's own 5 V supply through its own resistance, 2 pF on the pin
-vhost host 0 5
-rhost host iref 38.5k
-chost iref 0 2p
-
 vrf_p rf_a_p 0 dc 0 sin(0 {a_rf/2} {f_rf})
 vrf_n rf_a_n 0 dc 0 sin(0 {-a_rf/2} {f_rf})
 rrf_p rf_a_p rf_p 50
 rrf_n rf_a_n rf_n 50
 
-vlo_p lo_a_p 0 dc 0 sin(0 {a_lo/2} {f_lo})
-vlo_n lo_a_n 0 dc 0 sin(0 {-a_lo/2} {f_lo})
-rlo_p lo_a_p lo_p 50
-rlo_n lo_a_n lo_n 50
-
 vcode code_a 0 {vdd}
-rcode0 code_a code0 100
-rcode1 code_a code1 100
-rcode2 code_a code2 100
-rcode3 code_a code3 100
 vpd pd_a 0 pwl(0 {vdd} {t_release} {vdd} {t_release+t_edge} 0)
-rpd pd_a pd 100
-
-rload if_p if_n {rload}
-
-xdut rf_p rf_n lo_p lo_n if_p if_n code0 code1 code2 code3 pd iref vcc 0 pegrin
 
 .save v(if_p) v(if_n) i(vvcc)
 .include $ROOT/build/probes/wakeup_tails.save

@@ -22,3 +22,87 @@ Load resistors in rsil
 Coil model constant
    ngspice parameter expressions have no pi, so the coil's series resistance read as an unknown parameter. The coil
    model writes the constant out.
+
+CE collector pulled down at release
+   At wake-up the 100 kohm bleed on each CE collector acted at once, while the steering rails still climbed from
+   vmid through the gain_switch switches. The collector fell to about 0.9 V and the idle dump units saw vcc - 0.9 V,
+   1.598 V at tt and 1.685 V at ff_cold. The bleed switches now take an enable delayed by about 10 ns behind pdb.
+
+CE current settling at 239 ns
+   The 2 kohm base feed charged the input coupling and the two C_f, whose share the stage gain multiplies, about
+   45 pF in all. The feed is 400 ohm, with the replica feeds in the bias cell scaled to match, and the slowest tail
+   now settles in 98 to 169 ns. The lower feed costs about 0.13 of noise factor.
+
+CE replica sized for the old degeneration
+   The replica emitter resistors stayed at 16 times the first 5.1 ohm plan after the CE went to 3 ohm, which ran the
+   CE about 20% hot. With the IF buffer raised by the new vb_buf, power reached 123 mW at ff_cold in a trial run.
+   The replica resistors are 48 ohm (16 x 3 ohm) and the follower tail is 360 ohm.
+
+Mixer and IF buffer
+-------------------
+
+Low conversion gain in the first cut
+   The mixer gave 4.3 dB and the buffer -2.7 dB. The npn13G2 card carries an emitter resistance of 7.13 ohm x 4/Nx,
+   14 ohm in an Nx=2 RF pair. The RF pair has four emitters and 24 ohm of degeneration, and the buffer ten emitters.
+
+RF pair at 1.64 V on wake-up
+   With vb_quad at vcc - 0.6 V the quad lifted the RF collectors while the RF pair was still off (ff_hot). The quad
+   emitters have 1 Mohm keepers to vmid, and vb_quad follows Vbe + 0.44 vcc.
+
+Quad at 1.57 V as the RF pair turns on
+   At tens of microamps the loads have not dropped, so the quad sees vcc - vb_quad + Vbe (ff_cold). The same
+   vb_quad law, which is higher at the cold fast corner, fixes it.
+
+Keeper capacitance at the quad emitters
+   A single long rppd keeper put about 90 fF on each quad emitter and cost 1.2 dB at 12 GHz. A 50 kohm section now
+   sits at the emitter, with the long part behind it.
+
+Quad base hold in power-down
+   With each emitter node held to one base only, the quad Vbe reached 0.052 V with the LO at 3 GHz (ff_hot). Every
+   base has its own switch to its own emitter, and the LO short is 250 um wide.
+
+Hold-switch charge at release
+   2 um quad hold switches kicked the small quad emitter nodes down by 0.2 V at release, and a quad reached 1.53 V.
+   The switches are 0.5 um.
+
+Buffer overstress in deep compression
+   With vb_buf at vcc - 0.25 V a buffer reached 1.63 V when the mixer was driven far into compression (ff_cold).
+   vb_buf is vcc - 0.15 V.
+
+Fast common-mode steps at the mixer input
+   A 0.45 V step in 100 ps at the mixer input drove a buffer to 1.73 V at ff_cold in a block test. The RF coupling
+   capacitor went from 1 pF to 0.5 pF, at 0.35 dB of gain. In the channel the step is slowed by the steering line
+   bypass, and the conversion bench, which switches the code with 50 ps edges, stays under 1.47 V.
+
+Bias cell
+---------
+
+iref pass switch
+   A lone PMOS pass switch, with its body at vcc and the pin near 1.2 V, barely conducted. The pin rose to 1.72 V and
+   iref fell to 85 uA. An NMOS on pdb now sits beside it.
+
+CE current overshoot at start-up
+   The CE current spiked to 9 to 14 mA in the first 10 to 40 ns. The CE loop wound up because the replica gives no
+   feedback near zero current, and a shunt with its base kicked high lifted vb_ce. A diode-connected replica sits on
+   vb_ce, the shunt is held on until the slow internal rail is up, and the rail is split into a fast and a slow part.
+
+Error-pair offset over corners
+   The error pair's load current did not track its resistor tail, and the CE current read 7.0 mA at ff_hot and
+   5.1 mA at ss_cold. The load is fed from a node that tracks the tail.
+
+Cascode Vce at release
+   A cascode and an error-pair device reached 1.76 to 2.06 V in the first nanosecond as the internal rail jumped.
+   The pair's collector moved onto an existing cascode, and the rail turn-on is slowed by a gate RC.
+
+vb_quad spread over corners
+   A first vb_quad source missed its law by -60 to +48 mV over the corners, because the diode current moved the
+   divider tap and base current mattered at the slow corners. A 1.2 Vbe multiplier, a stiffer divider and a
+   re-centred tap bring it within -30 to +26 mV.
+
+Benches
+-------
+
+Operating point of the lna bench at ff_hot
+   At ff_hot the operating point at code 1 failed to converge with reltol=1e-4: gmin and source stepping both gave
+   up, and the run gave no figures. The circuit converges once every node has a 10 Gohm path to ground, so the lna
+   deck sets rshunt=1e10; its figures at tt are unchanged to five digits.
