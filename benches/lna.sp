@@ -22,10 +22,6 @@ rrf_p rf_a_p rf_p 50
 rrf_n rf_a_n rf_n 50
 
 
-* At ff_hot the operating point at code 1 does not converge with reltol=1e-4 unless every node has a 10 Gohm
-* path to ground, so the deck adds one.
-.option rshunt=1e10
-
 .control
 set wr_singlescale
 set wr_vecnames

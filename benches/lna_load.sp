@@ -17,3 +17,14 @@ xwire_follower_n follower_n 0 cparasitic C=10f
 rlo_p lo_p 0 50
 rlo_n lo_n 0 50
 xmixer follower_p follower_n lo_p lo_n mixer_p mixer_n vb_mix vb_quad vmid pdx pdb vcc 0 mixer
+
+* Starting guesses for the operating point. Without them the solver's first iterations can reach a NaN in the
+* npn13G2 self-heating network, and the operating point fails at some codes, corners and mismatch samples.
+.nodeset v(v_on)={vdd-0.45} v(v_off)={vdd-0.85} v(vb_ce)=0.87 v(vb_mix)=1.13 v(vb_quad)={0.85+0.44*vdd}
++ v(vb_buf)={vdd-0.15} v(vmid)={vdd/2} v(pdx)=0 v(pdb)={vdd}
++ v(xbias.ref)=1.13 v(xbias.vsw)={vdd} v(xbias.vswf)={vdd} v(xbias.vref)={0.52*vdd} v(xbias.vcas)={0.74*vdd}
++ v(xbias.xt)={0.52*vdd} v(xbias.von)={vdd-0.45} v(xbias.x2t)={0.52*vdd} v(xbias.x)={0.52*vdd-0.2}
++ v(xbias.x2)={0.52*vdd-0.2}
++ v(xlna.xcore.coll_p)={vdd-1.3} v(xlna.xcore.coll_n)={vdd-1.3} v(xlna.base_p)=0.85 v(xlna.base_n)=0.85
++ v(xlna.xcore.emit_p)=0.02 v(xlna.xcore.emit_n)=0.02 v(lna_p)={vdd-0.2} v(lna_n)={vdd-0.2}
++ v(follower_p)={vdd-1.05} v(follower_n)={vdd-1.05}

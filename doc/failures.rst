@@ -102,7 +102,11 @@ vb_quad spread over corners
 Benches
 -------
 
-Operating point of the lna bench at ff_hot
-   At ff_hot the operating point at code 1 failed to converge with reltol=1e-4: gmin and source stepping both gave
-   up, and the run gave no figures. The circuit converges once every node has a 10 Gohm path to ground, so the lna
-   deck sets rshunt=1e10; its figures at tt are unchanged to five digits.
+Operating point of the lna and noise benches
+   Once the bias cell had its second revision, the operating point failed at some codes, corners and mismatch
+   samples (ff_hot code 1, ss_hot, tt sample 6). The solver's first iterations reached a NaN in the npn13G2
+   self-heating network, after which gmin and source stepping and the transient operating point all failed. A
+   looser reltol, a 10 Gohm shunt on every node or a transient operating point from power-on each fixed some cases
+   and not others; the last also ended at wrong states at ff_cold. Starting guesses (.nodeset) for the bias lines,
+   the bias cell's loop nodes and the LNA's nodes make every run converge, to the same figures as a plain operating
+   point where that converged (ff_hot to five digits).
