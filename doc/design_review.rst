@@ -37,8 +37,8 @@ that covers it. A case whose cover is not built yet says so.
      - A follower load capacitor of 1.3 to 2.3 pF cuts the follower off every cycle at 12 GHz.
      - serious
      - C_L of 0.5 pF at most, with the peaking coils doing most of the lift.
-     - conversion bench at every RF point prints the gain at -40 dBm (cg_db) and at -30 dBm (cg_m30_db).
-       The linearity bench is not built yet.
+     - conversion bench at every RF point prints the gain at -40 dBm (cg_db) and at -30 dBm (cg_m30_db); in the
+       run the README names they agree within 0.13 dB. The linearity bench is not built yet.
    * - R5
      - The DC hold was worked at one corner and one code, and missed idle steering devices and the follower tail.
      - serious
@@ -47,8 +47,9 @@ that covers it. A case whose cover is not built yet says so.
    * - R6
      - A rails-first wake-up lifts the CE collector above 1.6 V while the CE is still starting.
      - serious
-     - The on rail follows a replica steering device on the vcc - 1.3 V reference, and in power-down the CE
-       collector, the steering bases and the rails are held together at the keeper level.
+     - The on rail is regulated so that a replica steering unit's emitter sits on a 0.52 vcc reference (about
+       vcc - 1.25 V), and in power-down the CE collector, the steering bases and the rails are held together at the
+       keeper level.
      - wakeup bench, row vce_wakeup.
    * - R7
      - Opening the iref path in power-down leaves a driven node open.
@@ -81,7 +82,8 @@ that covers it. A case whose cover is not built yet says so.
        the full supply across each steering device; dividers cut at the top pull the quad and buffer bases low.
      - serious
      - In power-down the CE collectors, the steering rails and the quad bases are held at the keeper level vmid
-       (about vcc/2, from a switched high-value divider), and the buffer bases are pulled to vcc.
+       (about vcc/2, from a 5 Mohm divider), and the buffer bases are pulled to vcc. A bleed on each CE
+       collector, enabled about 10 ns after release, keeps the steering emitters from floating up.
      - powerdown bench (vce_pd_max_v printed) and wakeup bench, row vce_wakeup.
    * - S2
      - Flatness taken from the pin voltage hides a slope that input mismatch puts on the conversion gain.

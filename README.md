@@ -19,7 +19,45 @@ a defined wake-up.
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from one `signoff run signoff/pegrin.toml` of the current schematics (no block is drawn
+yet, so every figure is from the schematic, with estimated wire loads), made by `.ci/run` in a clean clone on
+2026-12-20. Corners are tt and the four ends ss_cold, ss_hot, ff_cold and ff_hot; the mismatch rows ran ten seeded
+samples at tt. The verdict of that run is SIGNOFF OPEN: every binding row that has a bench is met, and the items in
+`signoff/pending` are still open.
+
+| Row | Limit | Worst | Where | Range over the run | Status |
+|---|---|---|---|---|---|
+| conversion_gain | at least 12 dB | 17.45 dB | ss_hot, 12 GHz | 17.45 to 22.66 | met |
+| flatness | at most 1.5 dB | 0.53 dB | ss_hot | 0.16 to 0.53 | met |
+| s11 | at most -7 dB | -9.14 dB | ss_hot | -15.45 to -9.14 | met on the schematic; the extracted core is not drawn yet |
+| gain_range | at least 12 dB | 25.60 dB | ff_cold | 25.60 to 26.82 | met |
+| gain_monotonic | at least 0 dB | 0.618 dB | ss_cold | 0.618 to 0.630 | met |
+| gain_monotonic_mismatch | at least 0 dB | 0.496 dB | tt, sample 2 | 0.496 to 0.630 | met |
+| noise_figure | at most 5 dB | 4.50 dB | ss_hot | 2.50 to 4.50 | met |
+| powerdown_current | at most 2 uA | 0.61 uA | ff_cold at 105 C, 2.625 V | 0.48 to 0.61 | met |
+| powerdown_base_hold | at most 0.05 V | 0.038 V | ss_hot | 0.020 to 0.038 | met |
+| power | at most 120 mW | 96.6 mW | tt, 7 GHz | | met |
+| vce_operation | at most 1.6 V | 1.46 V | ff_cold, 2 GHz | 1.40 to 1.46 | met |
+| vce_wakeup | at most 1.6 V | 1.52 V | ff_hot | 1.37 to 1.52 | met |
+| function_typical | at least 12 dB | 20.45 dB | tt, 2 GHz | | met |
+| function_corners | at least 12 dB | 18.18 dB | ss_hot, 2 GHz | 18.18 to 22.25 | met |
+| stability | mu at least 1 | | | | no bench yet |
+| model_agreement | at most 1 dB | | | | no model yet |
+| op1db (stretch) | at least 0 dBm | | | | no bench yet |
+| wakeup_time (stretch) | at most 200 ns | 169 ns | ss_cold | 98 to 169 | met |
+| lo_leakage (reported) | | -26.2 dBm | tt, 7 GHz, mismatch | -57.8 to -26.2 | reported |
+
+The conversion gain over 2, 7 and 12 GHz at code 15 from the same run, with its spread at each corner:
+
+| Corner | 2 GHz | 7 GHz | 12 GHz | Spread |
+|---|---|---|---|---|
+| tt | 20.45 dB | 20.51 dB | 20.43 dB | 0.07 dB |
+| ss_cold | 21.65 dB | 21.60 dB | 21.33 dB | 0.31 dB |
+| ss_hot | 18.18 dB | 17.98 dB | 17.45 dB | 0.73 dB |
+| ff_cold | 22.24 dB | 22.47 dB | 22.66 dB | 0.41 dB |
+| ff_hot | 18.63 dB | 18.77 dB | 18.83 dB | 0.20 dB |
+
+At -30 dBm the gain stays within 0.13 dB of the gain at -40 dBm at every corner and frequency.
 
 ## Running it
 
@@ -67,7 +105,7 @@ The Gilbert mixer has a degenerated RF pair on an rppd tail, a quad of single-em
 is AC-coupled to the IF buffer, a 6 mA emitter follower per side into the 100 ohm load.
 
 In power-down every npn base is switched to its own emitter. The CE collectors, the steering rails and the quad
-emitters are held at vmid, about vcc/2 from a switched megaohm divider, so no npn sits across the whole supply when
+emitters are held at vmid, about vcc/2 from a 5 Mohm divider, so no npn sits across the whole supply when
 pd is released. The follower and buffer tails are rppd resistors with sg13_hv footers, iref is diverted into a dummy,
 and an sg13_hv NMOS shorts the LO port ahead of its coupling capacitors.
 
@@ -95,10 +133,14 @@ Flatness is the worse of the gain referred to the LNA pin voltage and the gain r
 mismatch can't hide a slope. The lna bench also prints the largest complex change of S11 between any two codes
 (`s11_shift`) and the smallest gain step at 12 GHz.
 
-COST_NOTE
+One conversion run at tt and 7 GHz (16 ns of transient, 3596 time points) takes about 45 s of one core with
+`signoff sim`, about 12 ms a point; the 13 GHz LO of the 12 GHz runs sets smaller steps and longer runs. A wakeup run
+(250 ns) takes about 3 minutes. The whole of `.ci/run` took 7 min 57 s of wall time on this 8-core machine, 53 min of
+CPU, in the clone run named above.
 
 Still open, and printed by CI from `signoff/pending`: the stability and model benches, the drawn LNA core with its
-DRC, LVS and extracted S11, the linearity bench, the datasheet and the planted faults.
+DRC, LVS and extracted S11, the linearity bench, the datasheet, the planted faults, and a bench for start-up from
+power-on with pd low.
 
 ## Repository
 
