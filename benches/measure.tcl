@@ -370,7 +370,6 @@ proc measure::read_lines {path {seen {}}} {
 }
 
 proc measure::npn_list {path} {
-    variable kit_cells
     set subcircuits [dict create]
     set top {}
     set current ""
@@ -745,7 +744,6 @@ proc measure::run_wakeup {folder tails_file} {
     set times [dict get $raw time]
 
     # the run must start from a settled power-down
-    lassign [worst_npn $raw $devices 0 base 1] vbe device
     set first_vbe 0.0
     foreach device $devices {
         lassign $device name collector base emitter

@@ -310,6 +310,26 @@ check settle_run_too_short {
     refuses {measure::settle $times $values 299.5e-9 1e-9 0.02} "*too short*"
 }
 
+check tails_list_read {
+    set path [file join [scratch] tails.txt]
+    set channel [open $path w]
+    puts $channel "# name and the two ends of its resistor\nmixer xdut.xmixer.tail 0\nbuffer_p if_p xdut.xbuffer.footer_p"
+    close $channel
+    same [measure::tails $path] {mixer xdut.xmixer.tail 0 buffer_p if_p xdut.xbuffer.footer_p} "tails"
+}
+
+check tails_list_garbled {
+    set path [file join [scratch] tails_garbled.txt]
+    set channel [open $path w]
+    puts $channel "mixer xdut.xmixer.tail"
+    close $channel
+    refuses {measure::tails $path} "*is not 'name node node'*"
+    set channel [open $path w]
+    puts $channel "# nothing but a comment"
+    close $channel
+    refuses {measure::tails $path} "*names no tail*"
+}
+
 # Deck parameters
 
 check deck_params_plain_numbers {
