@@ -84,7 +84,7 @@ that covers it. A case whose cover is not built yet says so.
      - In power-down the CE collectors, the steering rails and the quad bases are held at the keeper level vmid
        (about vcc/2, from a 5 Mohm divider), and the buffer bases are pulled to vcc. A bleed on each CE
        collector, enabled about 10 ns after release, keeps the steering emitters from floating up.
-     - powerdown bench (vce_pd_max_v printed) and wakeup bench, row vce_wakeup.
+     - powerdown bench, project row vce_powerdown; wakeup bench, row vce_wakeup.
    * - S2
      - Flatness taken from the pin voltage hides a slope that input mismatch puts on the conversion gain.
      - moderate
@@ -94,7 +94,7 @@ that covers it. A case whose cover is not built yet says so.
      - Output and dump nodes with different loads move the input match with the code.
      - moderate
      - The dump node has the same peaking coil and an equal load.
-     - lna bench prints the largest complex S11 change between codes (s11_shift).
+     - lna bench, project row s11_code_shift on the largest complex S11 change between any two codes.
    * - S4
      - A code step from 15 to 0 moves the mixer bias through the coupling capacitors and can lift a buffer above
        1.6 V.
