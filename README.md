@@ -23,7 +23,7 @@ All figures below come from one `signoff run signoff/pegrin.toml` of the current
 yet, so every figure is from the schematic, with estimated wire loads), made by `.ci/run` in a clean clone on
 2026-12-20. Corners are tt and the four ends ss_cold, ss_hot, ff_cold and ff_hot; the mismatch rows ran ten seeded
 samples at tt. The verdict of that run is SIGNOFF OPEN: every binding row that has a bench is met, and the items in
-`signoff/pending` are still open.
+`signoff/pending` are still open. The last two rows of the table are the project's own, in `signoff/pegrin.toml`.
 
 | Row | Limit | Worst | Where | Range over the run | Status |
 |---|---|---|---|---|---|
@@ -46,6 +46,8 @@ samples at tt. The verdict of that run is SIGNOFF OPEN: every binding row that h
 | op1db (stretch) | at least 0 dBm | | | | no bench yet |
 | wakeup_time (stretch) | at most 200 ns | 169 ns | ss_cold | 98 to 169 | met |
 | lo_leakage (reported) | | -26.2 dBm | tt, 7 GHz, mismatch | -57.8 to -26.2 | reported |
+| vce_powerdown (project) | at most 1.6 V | 1.32 V | ff_hot | 1.19 to 1.32 | met |
+| s11_code_shift (project) | at most 0.05 | 0.012 | ss_cold | 0.007 to 0.012 | met |
 
 The conversion gain over 2, 7 and 12 GHz at code 15 from the same run, with its spread at each corner:
 
@@ -135,7 +137,7 @@ mismatch can't hide a slope. The lna bench also prints the largest complex chang
 
 One conversion run at tt and 7 GHz (16 ns of transient, 3596 time points) takes about 45 s of one core with
 `signoff sim`, about 12 ms a point; the 13 GHz LO of the 12 GHz runs sets smaller steps and longer runs. A wakeup run
-(250 ns) takes about 3 minutes. The whole of `.ci/run` took 7 min 57 s of wall time on this 8-core machine, 53 min of
+(250 ns) takes about 3 minutes. The whole of `.ci/run` took 10 min 4 s of wall time on this 8-core machine, 67 min of
 CPU, in the clone run named above.
 
 Still open, and printed by CI from `signoff/pending`: the stability and model benches, the drawn LNA core with its
