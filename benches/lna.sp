@@ -21,7 +21,6 @@ vrf_n rf_a_n 0 dc 0 ac 0.5 180
 rrf_p rf_a_p rf_p 50
 rrf_n rf_a_n rf_n 50
 
-
 .control
 set wr_singlescale
 set wr_vecnames

@@ -12,11 +12,9 @@ Pegrin power-down bench
 .param lo_ghz=3 lo_on=0 rload=100
 .param f_lo={lo_ghz*1e9} a_lo={lo_on*sqrt(800*1e-3)}
 
-
 * RF port terminated by its 100 ohm source
 rrf_p rf_p 0 50
 rrf_n rf_n 0 50
-
 
 vcode code_a 0 {vdd}
 vpd pd_a 0 {vdd}

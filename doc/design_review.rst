@@ -47,8 +47,8 @@ that covers it. A case whose cover is not built yet says so.
    * - R6
      - A rails-first wake-up lifts the CE collector above 1.6 V while the CE is still starting.
      - serious
-     - The on rail is regulated so that a replica steering unit's emitter sits on a 0.52 vcc reference (about
-       vcc - 1.25 V), and in power-down the CE collector, the steering bases and the rails are held together at the
+     - The on rail is regulated so that a replica steering unit's emitter sits on a 0.52 vcc reference, which put
+       the CE collector 1.24 to 1.34 V below vcc over the corners in the bias cell's block runs, and in power-down the CE collector, the steering bases and the rails are held together at the
        keeper level.
      - wakeup bench, row vce_wakeup.
    * - R7
@@ -83,7 +83,7 @@ that covers it. A case whose cover is not built yet says so.
      - serious
      - In power-down the CE collectors, the steering rails and the quad bases are held at the keeper level vmid
        (about vcc/2, from a 5 Mohm divider), and the buffer bases are pulled to vcc. A bleed on each CE
-       collector, enabled about 10 ns after release, keeps the steering emitters from floating up.
+       collector, enabled through an RC delay after release, keeps the steering emitters from floating up.
      - powerdown bench, project row vce_powerdown; wakeup bench, row vce_wakeup.
    * - S2
      - Flatness taken from the pin voltage hides a slope that input mismatch puts on the conversion gain.

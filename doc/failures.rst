@@ -41,6 +41,9 @@ CE replica sized for the old degeneration
 Mixer and IF buffer
 -------------------
 
+The figures in this section and the next come from block test benches run while designing, which are not part of
+the project; the channel benches now hold the fixed designs.
+
 Low conversion gain in the first cut
    The mixer gave 4.3 dB and the buffer -2.7 dB. The npn13G2 card carries an emitter resistance of 7.13 ohm x 4/Nx,
    14 ohm in an Nx=2 RF pair. The RF pair has four emitters and 24 ohm of degeneration, and the buffer ten emitters.
@@ -104,9 +107,10 @@ Benches
 
 Operating point of the lna and noise benches
    Once the bias cell had its second revision, the operating point failed at some codes, corners and mismatch
-   samples (ff_hot code 1, ss_hot, tt sample 6). The solver's first iterations reached a NaN in the npn13G2
+   samples: ff_hot at code 1 and tt sample 6 with the project's options, and ss_hot once reltol was loosened. The solver's first iterations reached a NaN in the npn13G2
    self-heating network, after which gmin and source stepping and the transient operating point all failed. A
    looser reltol, a 10 Gohm shunt on every node or a transient operating point from power-on each fixed some cases
-   and not others; the last also ended at wrong states at ff_cold. Starting guesses (.nodeset) for the bias lines,
+   and not others; the last also ended with some codes tens of dB low at ff_cold and ff_hot, which stands as an open
+   start-up item. Starting guesses (.nodeset) for the bias lines,
    the bias cell's loop nodes and the LNA's nodes make every run converge, to the same figures as a plain operating
    point where that converged (ff_hot to five digits).
