@@ -4,8 +4,10 @@ PDK ?= ihp-sg13g2
 export PDK
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := lna_core gain_switch follower mixer if_buffer bias
+# cells whose schematics are still written by xschem/CELL.py; the others are drawn in xschem
+GENERATED := gain_switch follower mixer if_buffer bias
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-DRAWN := $(CELLS:%=build/xschem/%.sch)
+DRAWN := $(GENERATED:%=build/xschem/%.sch)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
@@ -17,7 +19,7 @@ netlist: $(NETLISTS)
 
 probes: build/probes/pegrin.save build/probes/wakeup_tails.save
 
-# The schematics are drawn by their scripts; signoff checks that the committed ones equal these
+# Generated schematics are redrawn by their scripts; signoff checks that the committed ones equal these
 drawn: $(DRAWN)
 
 build/xschem/%.sch: xschem/%.py xschem/sheet.py
@@ -25,7 +27,7 @@ build/xschem/%.sch: xschem/%.py xschem/sheet.py
 	python3 xschem/$*.py $(@D)
 
 schematics:
-	for cell in $(CELLS); do python3 xschem/$$cell.py xschem || exit 1; done
+	for cell in $(GENERATED); do python3 xschem/$$cell.py xschem || exit 1; done
 
 # xschem exits 0 even when it writes nothing, so the netlist is checked for its .subckt line
 build/netlist/%.spice: xschem/%.sch
