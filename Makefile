@@ -3,7 +3,7 @@ export PDK_ROOT
 PDK ?= ihp-sg13g2
 export PDK
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-CELLS := lna_core gain_switch follower mixer if_buffer bias
+CELLS := lna_core lna_bypass gain_switch follower mixer if_buffer bias
 # cells whose schematics are still written by xschem/CELL.py; the others are drawn in xschem
 GENERATED := gain_switch follower mixer if_buffer bias
 NETLISTS := $(CELLS:%=build/netlist/%.spice)

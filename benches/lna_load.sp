@@ -25,6 +25,6 @@ xmixer follower_p follower_n lo_p lo_n mixer_p mixer_n vb_mix vb_quad vmid pdx p
 + v(xbias.ref)=1.13 v(xbias.vsw)={vdd} v(xbias.vswf)={vdd} v(xbias.vref)={0.52*vdd} v(xbias.vcas)={0.74*vdd}
 + v(xbias.xt)={0.52*vdd} v(xbias.von)={vdd-0.45} v(xbias.x2t)={0.52*vdd} v(xbias.x)={0.52*vdd-0.2}
 + v(xbias.x2)={0.52*vdd-0.2}
-+ v(xlna.xcore.coll_p)={vdd-1.3} v(xlna.xcore.coll_n)={vdd-1.3} v(xlna.base_p)=0.85 v(xlna.base_n)=0.85
++ v(xlna.coll_p)={vdd-1.3} v(xlna.coll_n)={vdd-1.3} v(xlna.base_p)=0.85 v(xlna.base_n)=0.85
 + v(xlna.xcore.emit_p)=0.02 v(xlna.xcore.emit_n)=0.02 v(lna_p)={vdd-0.2} v(lna_n)={vdd-0.2}
 + v(follower_p)={vdd-1.05} v(follower_n)={vdd-1.05}

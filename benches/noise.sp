@@ -37,10 +37,14 @@ let bias_feed = 0
 let coils = 0
 let follower = 0
 foreach side p n
-  let base_resistance = base_resistance + onoise_q.xlna.xcore.xqce_{$side}.qnpn13g2_rbi^2 + onoise_q.xlna.xcore.xqce_{$side}.qnpn13g2_rb^2
-  let base_parasitic = base_parasitic + onoise_q.xlna.xcore.xqce_{$side}.qnpn13g2_rbp^2
-  let shot = shot + onoise_q.xlna.xcore.xqce_{$side}.qnpn13g2_ic^2 + onoise_q.xlna.xcore.xqce_{$side}.qnpn13g2_ib^2
-  let emitter = emitter + onoise_q.xlna.xcore.xqce_{$side}.qnpn13g2_re^2 + onoise_n.xlna.xcore.xre_{$side}.nr1^2
+  * the CE is four devices a side; their names hold brackets, so they are quoted
+  foreach unit 0 1 2 3
+    let base_resistance = base_resistance + "onoise_q.xlna.xcore.xqce_{$side}[$unit].qnpn13g2_rbi"^2 + "onoise_q.xlna.xcore.xqce_{$side}[$unit].qnpn13g2_rb"^2
+    let base_parasitic = base_parasitic + "onoise_q.xlna.xcore.xqce_{$side}[$unit].qnpn13g2_rbp"^2
+    let shot = shot + "onoise_q.xlna.xcore.xqce_{$side}[$unit].qnpn13g2_ic"^2 + "onoise_q.xlna.xcore.xqce_{$side}[$unit].qnpn13g2_ib"^2
+    let emitter = emitter + "onoise_q.xlna.xcore.xqce_{$side}[$unit].qnpn13g2_re"^2
+  end
+  let emitter = emitter + onoise_n.xlna.xcore.xre_{$side}.nr1^2
   let feedback = feedback + onoise_n.xlna.xcore.xrf1_{$side}.nr1^2 + onoise_n.xlna.xcore.xrf2_{$side}.nr1^2
   let loads = loads + onoise_n.xlna.xcore.xrl_{$side}.nr1^2 + onoise_n.xlna.xcore.xrd_{$side}.nr1^2
   let bias_feed = bias_feed + onoise_n.xlna.xcore.xrbias_{$side}.nr1^2

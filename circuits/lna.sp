@@ -8,9 +8,10 @@ Xcin_n rf_n in_n cap_cmim w=72e-6 l=72e-6 m=1
 Xl1_p in_p base_p coil l=300p
 Xl1_n in_n base_n coil l=300p
 
-* core
+* drawn core, and the bypass and bleed placed beside it
 Xcore in_p in_n base_p base_n load_p load_n out_p out_n dload_p dload_n dump_p dump_n
-+ main0 main1 main2 main3 dump0 dump1 dump2 dump3 vb_ce vmid pdx pdb vcc gnd lna_core
++ main0 main1 main2 main3 dump0 dump1 dump2 dump3 coll_p coll_n vb_ce vmid pdx vcc gnd lna_core
+Xbypass main0 main1 main2 main3 dump0 dump1 dump2 dump3 coll_p coll_n pdb gnd lna_bypass
 
 * peaking coils, the dump side equal to the output side
 Xpeak_p load_p out_p coil l=250p

@@ -25,12 +25,13 @@ C {iopin.sym} -1300 -780 0 0 {name=p17 lab=dump0}
 C {iopin.sym} -1300 -750 0 0 {name=p18 lab=dump1}
 C {iopin.sym} -1300 -720 0 0 {name=p19 lab=dump2}
 C {iopin.sym} -1300 -690 0 0 {name=p20 lab=dump3}
-C {iopin.sym} -1300 -640 0 0 {name=p21 lab=vb_ce}
-C {iopin.sym} -1300 -610 0 0 {name=p22 lab=vmid}
-C {iopin.sym} -1300 -580 0 0 {name=p23 lab=pdx}
-C {iopin.sym} -1300 -550 0 0 {name=p24 lab=pdb}
-C {iopin.sym} -1300 -500 0 0 {name=p25 lab=vcc}
-C {iopin.sym} -1300 -470 0 0 {name=p26 lab=gnd}
+C {iopin.sym} 1600 -380 0 0 {name=p21 lab=coll_p}
+C {iopin.sym} 5200 -380 0 0 {name=p22 lab=coll_n}
+C {iopin.sym} -1300 -640 0 0 {name=p23 lab=vb_ce}
+C {iopin.sym} -1300 -610 0 0 {name=p24 lab=vmid}
+C {iopin.sym} -1300 -580 0 0 {name=p25 lab=pdx}
+C {iopin.sym} -1300 -500 0 0 {name=p26 lab=vcc}
+C {iopin.sym} -1300 -470 0 0 {name=p27 lab=gnd}
 T {side p} -900 -1000 0 0 0.5 0.5 {}
 C {lab_pin.sym} -600 -900 0 0 {name=lv_p lab=vcc}
 N -600 -900 200 -900 {}
@@ -57,6 +58,14 @@ N 630 -560 980 -560 {}
 N 980 -560 1330 -560 {}
 N 1330 -560 1450 -560 {}
 T {steering units, 0.4 mA each; bit b has 2^b main and 2^b dump devices} 100 -700 0 0 0.25 0.25 {}
+C {sg13g2_pr/npn13G2.sym} -80 -450 0 0 {name=Qdummy_p[3:0] model=npn13G2 spiceprefix=X Nx=1}
+T {row-end dummies of the steering array, every terminal on gnd} -260 -350 0 0 0.25 0.25 {}
+N -60 -480 -60 -450 {}
+N -60 -450 -60 -420 {}
+N -60 -420 -60 -400 {}
+N -100 -450 -100 -400 {}
+N -100 -400 -60 -400 {}
+C {lab_pin.sym} -60 -400 0 1 {name=ldum_p lab=gnd}
 C {sg13g2_pr/npn13G2.sym} 100 -450 0 0 {name=Qm0_p model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/npn13G2.sym} 260 -450 0 0 {name=Qd0_p model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/npn13G2.sym} 450 -450 0 0 {name=Qm1_p[1:0] model=npn13G2 spiceprefix=X Nx=1}
@@ -122,10 +131,10 @@ N 820 -380 980 -380 {}
 N 980 -380 1170 -380 {}
 N 1170 -380 1330 -380 {}
 N 1330 -380 1500 -380 {}
-N 1500 -380 1650 -380 {}
+N 1500 -380 1600 -380 {}
 C {lab_wire.sym} 630 -380 0 0 {name=lc_p lab=coll_p}
-C {sg13g2_pr/npn13G2.sym} 680 -250 0 0 {name=Qce_p model=npn13G2 spiceprefix=X Nx=16}
-T {CE, 16 emitters keep r_b near 8 ohm at 6 mA} 720 -300 0 0 0.25 0.25 {}
+C {sg13g2_pr/npn13G2.sym} 680 -250 0 0 {name=Qce_p[3:0] model=npn13G2 spiceprefix=X Nx=4}
+T {CE, four Nx=4 (the PCell stops at 10), interleaved with the other side; 16 emitters keep r_b near 8 ohm at 6 mA} 720 -300 0 0 0.25 0.25 {}
 N 700 -380 700 -280 {}
 N 700 -250 720 -250 {}
 C {lab_pin.sym} 720 -250 0 1 {name=lsce_p lab=gnd}
@@ -188,36 +197,6 @@ N 1500 -300 1520 -300 {}
 C {lab_pin.sym} 1520 -300 0 1 {name=lbm_p lab=gnd}
 N 1500 -270 1500 -250 {}
 C {lab_pin.sym} 1500 -250 0 0 {name=lvm_p lab=vmid}
-C {sg13g2_pr/rppd.sym} 1650 -300 0 0 {name=Rbleed_p w=0.5e-6 l=192e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-T {100 kohm bleed keeps the steering emitters from floating up on wake-up} 1690 -340 0 0 0.25 0.25 {}
-N 1650 -380 1650 -330 {}
-N 1650 -270 1650 -250 {}
-N 1650 -250 1650 -230 {}
-C {lab_wire.sym} 1650 -250 0 0 {name=lbl_p lab=bleed_p}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1630 -200 0 0 {name=Mbleed_p l=0.45e-6 w=0.5e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {opens the bleed in power-down} 1690 -180 0 0 0.25 0.25 {}
-N 1590 -200 1610 -200 {}
-C {lab_pin.sym} 1590 -200 0 0 {name=lgb_p lab=bleed_en}
-N 1650 -200 1670 -200 {}
-C {lab_pin.sym} 1670 -200 0 1 {name=lbb_p lab=gnd}
-N 1650 -170 1650 -150 {}
-C {lab_pin.sym} 1650 -150 0 1 {name=lsb_p lab=gnd}
-T {estimated wire loads} -560 90 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} -500 150 0 0 {name=Cw_out_p model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} -500 120 0 0 {name=lwo_p lab=out_p}
-C {lab_pin.sym} -500 180 0 0 {name=lwo2_p lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} -300 150 0 0 {name=Cw_dump_p model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} -300 120 0 0 {name=lwd_p lab=dump_p}
-C {lab_pin.sym} -300 180 0 0 {name=lwd2_p lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} -100 150 0 0 {name=Cw_base_p model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} -100 120 0 0 {name=lwb_p lab=base_p}
-C {lab_pin.sym} -100 180 0 0 {name=lwb2_p lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 100 150 0 0 {name=Cw_coll_p model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 100 120 0 0 {name=lwc_p lab=coll_p}
-C {lab_pin.sym} 100 180 0 0 {name=lwc2_p lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 300 150 0 0 {name=Cw_in_p model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 300 120 0 0 {name=lwi_p lab=in_p}
-C {lab_pin.sym} 300 180 0 0 {name=lwi2_p lab=gnd}
 T {side n} 2700 -1000 0 0 0.5 0.5 {}
 C {lab_pin.sym} 3000 -900 0 0 {name=lv_n lab=vcc}
 N 3000 -900 3800 -900 {}
@@ -244,6 +223,14 @@ N 4230 -560 4580 -560 {}
 N 4580 -560 4930 -560 {}
 N 4930 -560 5050 -560 {}
 T {steering units, 0.4 mA each; bit b has 2^b main and 2^b dump devices} 3700 -700 0 0 0.25 0.25 {}
+C {sg13g2_pr/npn13G2.sym} 3520 -450 0 0 {name=Qdummy_n[3:0] model=npn13G2 spiceprefix=X Nx=1}
+T {row-end dummies of the steering array, every terminal on gnd} 3340 -350 0 0 0.25 0.25 {}
+N 3540 -480 3540 -450 {}
+N 3540 -450 3540 -420 {}
+N 3540 -420 3540 -400 {}
+N 3500 -450 3500 -400 {}
+N 3500 -400 3540 -400 {}
+C {lab_pin.sym} 3540 -400 0 1 {name=ldum_n lab=gnd}
 C {sg13g2_pr/npn13G2.sym} 3700 -450 0 0 {name=Qm0_n model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/npn13G2.sym} 3860 -450 0 0 {name=Qd0_n model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/npn13G2.sym} 4050 -450 0 0 {name=Qm1_n[1:0] model=npn13G2 spiceprefix=X Nx=1}
@@ -309,10 +296,10 @@ N 4420 -380 4580 -380 {}
 N 4580 -380 4770 -380 {}
 N 4770 -380 4930 -380 {}
 N 4930 -380 5100 -380 {}
-N 5100 -380 5250 -380 {}
+N 5100 -380 5200 -380 {}
 C {lab_wire.sym} 4230 -380 0 0 {name=lc_n lab=coll_n}
-C {sg13g2_pr/npn13G2.sym} 4280 -250 0 0 {name=Qce_n model=npn13G2 spiceprefix=X Nx=16}
-T {CE, 16 emitters keep r_b near 8 ohm at 6 mA} 4320 -300 0 0 0.25 0.25 {}
+C {sg13g2_pr/npn13G2.sym} 4280 -250 0 0 {name=Qce_n[3:0] model=npn13G2 spiceprefix=X Nx=4}
+T {CE, four Nx=4 (the PCell stops at 10), interleaved with the other side; 16 emitters keep r_b near 8 ohm at 6 mA} 4320 -300 0 0 0.25 0.25 {}
 N 4300 -380 4300 -280 {}
 N 4300 -250 4320 -250 {}
 C {lab_pin.sym} 4320 -250 0 1 {name=lsce_n lab=gnd}
@@ -375,110 +362,23 @@ N 5100 -300 5120 -300 {}
 C {lab_pin.sym} 5120 -300 0 1 {name=lbm_n lab=gnd}
 N 5100 -270 5100 -250 {}
 C {lab_pin.sym} 5100 -250 0 0 {name=lvm_n lab=vmid}
-C {sg13g2_pr/rppd.sym} 5250 -300 0 0 {name=Rbleed_n w=0.5e-6 l=192e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-T {100 kohm bleed keeps the steering emitters from floating up on wake-up} 5290 -340 0 0 0.25 0.25 {}
-N 5250 -380 5250 -330 {}
-N 5250 -270 5250 -250 {}
-N 5250 -250 5250 -230 {}
-C {lab_wire.sym} 5250 -250 0 0 {name=lbl_n lab=bleed_n}
-C {sg13g2_pr/sg13_hv_nmos.sym} 5230 -200 0 0 {name=Mbleed_n l=0.45e-6 w=0.5e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {opens the bleed in power-down} 5290 -180 0 0 0.25 0.25 {}
-N 5190 -200 5210 -200 {}
-C {lab_pin.sym} 5190 -200 0 0 {name=lgb_n lab=bleed_en}
-N 5250 -200 5270 -200 {}
-C {lab_pin.sym} 5270 -200 0 1 {name=lbb_n lab=gnd}
-N 5250 -170 5250 -150 {}
-C {lab_pin.sym} 5250 -150 0 1 {name=lsb_n lab=gnd}
-T {estimated wire loads} 3040 90 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 3100 150 0 0 {name=Cw_out_n model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 3100 120 0 0 {name=lwo_n lab=out_n}
-C {lab_pin.sym} 3100 180 0 0 {name=lwo2_n lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 3300 150 0 0 {name=Cw_dump_n model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 3300 120 0 0 {name=lwd_n lab=dump_n}
-C {lab_pin.sym} 3300 180 0 0 {name=lwd2_n lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 3500 150 0 0 {name=Cw_base_n model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 3500 120 0 0 {name=lwb_n lab=base_n}
-C {lab_pin.sym} 3500 180 0 0 {name=lwb2_n lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 3700 150 0 0 {name=Cw_coll_n model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 3700 120 0 0 {name=lwc_n lab=coll_n}
-C {lab_pin.sym} 3700 180 0 0 {name=lwc2_n lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 3900 150 0 0 {name=Cw_in_n model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 3900 120 0 0 {name=lwi_n lab=in_n}
-C {lab_pin.sym} 3900 180 0 0 {name=lwi2_n lab=gnd}
-T {bleed enable, about 10 ns behind pdb} -700 220 0 0 0.3 0.3 {}
 N -600 300 -600 280 {}
-C {lab_pin.sym} -600 280 0 0 {name=lpdb lab=pdb}
-C {sg13g2_pr/rppd.sym} -600 330 0 0 {name=Rben w=0.5e-6 l=253e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-T {130 kohm; an early bleed pulls the steering emitters below the rails rising from vmid} -560 300 0 0 0.25 0.25 {}
 N -600 360 -600 400 {}
 N -600 400 -450 400 {}
-C {lab_wire.sym} -600 400 0 0 {name=lben lab=bleed_en}
-C {sg13g2_pr/cap_cmim.sym} -450 430 0 0 {name=Cben model=cap_cmim w=11.5e-6 l=11.5e-6 m=1 spiceprefix=X}
-T {0.2 pF} -410 420 0 0 0.25 0.25 {}
 N -450 460 -450 480 {}
-C {lab_pin.sym} -450 480 0 0 {name=lgben lab=gnd}
-T {steering line bypass, 0.22 pF per unit, scaled by bit weight, with the estimated line to gain_switch} 0 220 0 0 0.3 0.3 {}
 N 0 320 0 300 {}
-C {lab_pin.sym} 0 300 0 0 {name=lbm0 lab=main0}
-C {sg13g2_pr/cap_cmim.sym} 0 350 0 0 {name=Cbm0 model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
 N 0 380 0 400 {}
-C {lab_pin.sym} 0 400 0 0 {name=lbm0g lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 100 350 0 0 {name=Cw_main0 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 100 320 0 1 {name=lwm0 lab=main0}
-C {lab_pin.sym} 100 380 0 1 {name=lwm0g lab=gnd}
 N 300 320 300 300 {}
-C {lab_pin.sym} 300 300 0 0 {name=lbm1 lab=main1}
-C {sg13g2_pr/cap_cmim.sym} 300 350 0 0 {name=Cbm1 model=cap_cmim w=12e-6 l=12e-6 m=2 spiceprefix=X}
 N 300 380 300 400 {}
-C {lab_pin.sym} 300 400 0 0 {name=lbm1g lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 400 350 0 0 {name=Cw_main1 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 400 320 0 1 {name=lwm1 lab=main1}
-C {lab_pin.sym} 400 380 0 1 {name=lwm1g lab=gnd}
 N 600 320 600 300 {}
-C {lab_pin.sym} 600 300 0 0 {name=lbm2 lab=main2}
-C {sg13g2_pr/cap_cmim.sym} 600 350 0 0 {name=Cbm2 model=cap_cmim w=12e-6 l=12e-6 m=4 spiceprefix=X}
 N 600 380 600 400 {}
-C {lab_pin.sym} 600 400 0 0 {name=lbm2g lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 700 350 0 0 {name=Cw_main2 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 700 320 0 1 {name=lwm2 lab=main2}
-C {lab_pin.sym} 700 380 0 1 {name=lwm2g lab=gnd}
 N 900 320 900 300 {}
-C {lab_pin.sym} 900 300 0 0 {name=lbm3 lab=main3}
-C {sg13g2_pr/cap_cmim.sym} 900 350 0 0 {name=Cbm3 model=cap_cmim w=12e-6 l=12e-6 m=8 spiceprefix=X}
 N 900 380 900 400 {}
-C {lab_pin.sym} 900 400 0 0 {name=lbm3g lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 1000 350 0 0 {name=Cw_main3 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1000 320 0 1 {name=lwm3 lab=main3}
-C {lab_pin.sym} 1000 380 0 1 {name=lwm3g lab=gnd}
 N 0 520 0 500 {}
-C {lab_pin.sym} 0 500 0 0 {name=lbd0 lab=dump0}
-C {sg13g2_pr/cap_cmim.sym} 0 550 0 0 {name=Cbd0 model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
 N 0 580 0 600 {}
-C {lab_pin.sym} 0 600 0 0 {name=lbd0g lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 100 550 0 0 {name=Cw_dump0 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 100 520 0 1 {name=lwd0 lab=dump0}
-C {lab_pin.sym} 100 580 0 1 {name=lwd0g lab=gnd}
 N 300 520 300 500 {}
-C {lab_pin.sym} 300 500 0 0 {name=lbd1 lab=dump1}
-C {sg13g2_pr/cap_cmim.sym} 300 550 0 0 {name=Cbd1 model=cap_cmim w=12e-6 l=12e-6 m=2 spiceprefix=X}
 N 300 580 300 600 {}
-C {lab_pin.sym} 300 600 0 0 {name=lbd1g lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 400 550 0 0 {name=Cw_dump1 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 400 520 0 1 {name=lwd1 lab=dump1}
-C {lab_pin.sym} 400 580 0 1 {name=lwd1g lab=gnd}
 N 600 520 600 500 {}
-C {lab_pin.sym} 600 500 0 0 {name=lbd2 lab=dump2}
-C {sg13g2_pr/cap_cmim.sym} 600 550 0 0 {name=Cbd2 model=cap_cmim w=12e-6 l=12e-6 m=4 spiceprefix=X}
 N 600 580 600 600 {}
-C {lab_pin.sym} 600 600 0 0 {name=lbd2g lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 700 550 0 0 {name=Cw_dump2 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 700 520 0 1 {name=lwd2 lab=dump2}
-C {lab_pin.sym} 700 580 0 1 {name=lwd2g lab=gnd}
 N 900 520 900 500 {}
-C {lab_pin.sym} 900 500 0 0 {name=lbd3 lab=dump3}
-C {sg13g2_pr/cap_cmim.sym} 900 550 0 0 {name=Cbd3 model=cap_cmim w=12e-6 l=12e-6 m=8 spiceprefix=X}
 N 900 580 900 600 {}
-C {lab_pin.sym} 900 600 0 0 {name=lbd3g lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 1000 550 0 0 {name=Cw_dump3 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1000 520 0 1 {name=lwd3 lab=dump3}
-C {lab_pin.sym} 1000 580 0 1 {name=lwd3g lab=gnd}
