@@ -2,6 +2,8 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 PDK ?= ihp-sg13g2
 export PDK
+# a Python with the klayout module, for the layout scripts
+PYTHON_EXE ?= /opt/eda/bin/python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := lna_core lna_bypass gain_switch follower mixer if_buffer bias
 # cells whose schematics are still written by xschem/CELL.py; the others are drawn in xschem
@@ -11,9 +13,19 @@ DRAWN := $(GENERATED:%=build/xschem/%.sch)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist probes drawn schematics signoff test clean
+.PHONY: all netlist layout pictures probes drawn schematics signoff test clean
 
-all: drawn netlist probes
+all: drawn netlist layout probes
+
+layout: build/gds/lna_core.gds
+
+build/gds/%.gds: layout/%.py
+	@mkdir -p $(@D)
+	$(PYTHON_EXE) $< $@
+
+# committed picture of the drawn core
+pictures: build/gds/lna_core.gds
+	$(PYTHON_EXE) layout/picture.py build/gds/lna_core.gds doc/lna_core_layout.png
 
 netlist: $(NETLISTS)
 

@@ -780,6 +780,71 @@ proc measure::run_wakeup {folder tails_file} {
     puts "slowest tail: $slowest_tail"
 }
 
+# Each tail against the same tail in a reference run, by the average voltage across its resistor over the last
+# window of each run. Returns {percent tail} of the largest deviation and the list {tail percent ...} of all.
+proc measure::tail_errors {raw reference tails window} {
+    set worst -1.0
+    set worst_tail ""
+    set all {}
+    foreach {tail high low} $tails {
+        set values {}
+        foreach run [list $raw $reference] {
+            set times [dict get $run time]
+            set t1 [lindex $times end]
+            lappend values [average $times [difference $run $high $low] [expr {$t1 - $window}] $t1]
+        }
+        lassign $values value settled
+        if {$settled == 0} {
+            fail "tail $tail carries no current in the reference run"
+        }
+        set error [expr {100.0 * abs($value - $settled) / abs($settled)}]
+        lappend all $tail $error
+        if {$error > $worst} {
+            set worst $error
+            set worst_tail $tail
+        }
+    }
+    if {$worst_tail eq ""} {
+        fail "no tail to judge"
+    }
+    return [list $worst $worst_tail $all]
+}
+
+proc measure::run_startup {folder tails_file} {
+    set deck [file join $folder run.sp]
+    set params [deck_params $deck]
+    set intermediate [param $params if_hz]
+    set load [param $params rload]
+    set devices [npn_list $deck]
+    set raw [read_raw [file join $folder startup.raw]]
+    set reference [read_raw [file join $folder settled.raw]]
+    set times [dict get $raw time]
+    set window [expr {2.0 / $intermediate}]
+
+    # the run must start from an empty circuit
+    set first [tcl::mathfunc::max {*}[lmap name [dict keys $raw] {
+        expr {$name eq "time" || ![string match v(* $name] ? 0.0 : abs([lindex [dict get $raw $name] 0])}
+    }]]
+    if {$first > 1e-3} {
+        fail "the run does not start from zero: a node is at $first V at t = 0"
+    }
+
+    set t1 [lindex $times end]
+    set amplitude [magnitude [tone $times [difference $raw if_p if_n] $intermediate [expr {$t1 - $window}] $t1]]
+    print cg_db [expr {[dbm $amplitude $load] - [param $params pin_dbm]}]
+
+    lassign [tail_errors $raw $reference [tails $tails_file] $window] worst tail all
+    foreach {name error} $all {
+        puts [format "tail %s is %.3f%% off its operating point" $name $error]
+    }
+    print tail_error_pct $worst
+    puts "worst tail: $tail"
+
+    lassign [worst_npn $raw $devices 0 collector] vce device
+    print vce_max_v $vce
+    puts "largest Vce: $device"
+}
+
 # The tails of a wakeup deck: one 'name node node' a line, the two nodes across the tail's resistor
 proc measure::tails {path} {
     if {![file readable $path]} {
@@ -807,7 +872,7 @@ proc measure::tails {path} {
 }
 
 proc measure::main {arguments} {
-    set usage "usage: measure.tcl lna|conversion|powerdown|wakeup TAILS|saves NETLIST ?-dir FOLDER?"
+    set usage "usage: measure.tcl lna|conversion|powerdown|wakeup TAILS|startup TAILS|saves NETLIST ?-dir FOLDER?"
     set position [lsearch -exact $arguments -dir]
     if {$position >= 0} {
         set folder [lindex $arguments [expr {$position + 1}]]
@@ -830,6 +895,12 @@ proc measure::main {arguments} {
                 fail $usage
             }
             run_wakeup $folder [lindex $arguments 1]
+        }
+        startup {
+            if {[llength $arguments] != 2} {
+                fail $usage
+            }
+            run_startup $folder [lindex $arguments 1]
         }
         saves {
             if {[llength $arguments] != 2} {

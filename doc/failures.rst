@@ -110,7 +110,20 @@ Operating point of the lna and noise benches
    samples: ff_hot at code 1 and tt sample 6 with the project's options, and ss_hot once reltol was loosened. The solver's first iterations reached a NaN in the npn13G2
    self-heating network, after which gmin and source stepping and the transient operating point all failed. A
    looser reltol, a 10 Gohm shunt on every node or a transient operating point from power-on each fixed some cases
-   and not others; the last also ended with some codes tens of dB low at ff_cold and ff_hot, which stands as an open
-   start-up item. Starting guesses (.nodeset) for the bias lines,
+   and not others; the last also ended with some codes tens of dB low at ff_cold and ff_hot (see the next entry).
+   Starting guesses (.nodeset) for the bias lines,
    the bias cell's loop nodes and the LNA's nodes make every run converge, to the same figures as a plain operating
    point where that converged (ff_hot to five digits).
+
+Low codes after a transient operating point
+   The codes that a transient operating point left tens of dB low in the lna bench came from the bench, not from a
+   second state of the bias loops. ngspice runs that operating point from a full-supply step with every capacitor
+   empty for a fixed time, and hands the last state to the AC analysis without checking that it is a DC solution.
+   It was run again (500 ns, with 1 ns and 100 ns steps) on the circuit of that time and on the present one at
+   ff_cold. After 500 ns vmid, with its 2.5 us time constant, stood at 0.56 V instead of 1.16 V, and single codes
+   moved by up to 1 dB. At ff_hot the same start stopped with "timestep too small". The drop of tens of dB did not
+   come back in these runs. Every loop of the bias cell is referred to iref or to the vref divider, and neither
+   depends on the loop, so no loop can rest with its current off. The startup bench ramps the supply from zero
+   with every capacitor empty, and at every corner the channel converts at the end with every tail within
+   0.08% of the DC operating point, so the bias cell needs no start-up path. The benches that run from an
+   operating point take it from the starting guesses and a plain DC solve.

@@ -330,6 +330,51 @@ check tails_list_garbled {
     refuses {measure::tails $path} "*names no tail*"
 }
 
+# Tails at the end of a power-on run against the operating point
+
+proc flat_run {a b} {
+    return [dict create time {0 1e-9 2e-9 3e-9} v(tail_a) [lrepeat 4 $a] v(tail_b_high) [lrepeat 4 $b] v(tail_b_low) {0 0 0 0}]
+}
+
+set two_tails {tail_a tail_a 0 tail_b tail_b_high tail_b_low}
+
+check tail_errors_known {
+    set raw [measure::read_raw [file join $cases startup_run.txt]]
+    set reference [measure::read_raw [file join $cases startup_reference.txt]]
+    lassign [measure::tail_errors $raw $reference $two_tails 2e-9] worst tail all
+    near $worst 3.0 1e-9 "largest error in percent"
+    same $tail tail_b "worst tail"
+    near [dict get $all tail_a] 1.0 1e-9 "error of tail_a"
+}
+
+check tail_errors_worst_first_or_last {
+    set reference [flat_run 1.0 0.5]
+    set tails_reversed {tail_b tail_b_high tail_b_low tail_a tail_a 0}
+    # tail_a 4 % high, tail_b 2 % low; then tail_a 1 % low, tail_b 6 % high
+    foreach {a b tails expected error} [list 1.04 0.49 $two_tails tail_a 4.0 1.04 0.49 $tails_reversed tail_a 4.0 \
+            0.99 0.53 $two_tails tail_b 6.0 0.99 0.53 $tails_reversed tail_b 6.0] {
+        lassign [measure::tail_errors [flat_run $a $b] $reference $tails 1e-9] worst tail
+        near $worst $error 1e-9 "largest error"
+        same $tail $expected "worst tail"
+    }
+}
+
+check tail_errors_missing_node {
+    refuses {measure::tail_errors [flat_run 1.0 0.5] [flat_run 1.0 0.5] {tail_c tail_c 0} 1e-9} "*no vector v(tail_c)*"
+}
+
+check tail_errors_dead_reference {
+    refuses {measure::tail_errors [flat_run 1.0 0.5] [flat_run 1.0 0.0] $two_tails 1e-9} "*no current*"
+}
+
+check tail_errors_window_too_long {
+    refuses {measure::tail_errors [flat_run 1.0 0.5] [flat_run 1.0 0.5] $two_tails 5e-9} "*not the window*"
+}
+
+check tail_errors_no_tails {
+    refuses {measure::tail_errors [flat_run 1.0 0.5] [flat_run 1.0 0.5] {} 1e-9} "*no tail*"
+}
+
 # Deck parameters
 
 check deck_params_plain_numbers {
@@ -345,6 +390,9 @@ check deck_params_plain_numbers {
     refuses {measure::param $params if_hz} "*no .param if_hz*"
 }
 
+source [file join $here noise.tcl]
+
 file delete -force [scratch]
+
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

@@ -1,0 +1,114 @@
+Pegrin loop kick bench
+* LNA, follower and mixer input with the bias cell at code 15, as the lna bench holds them. From the operating point,
+* 10 uA is stepped into one loop node at a time with a 20 ps edge, from 1 V across 100 kohm whose other end sits at
+* the node's own level, and the node's overshoot and ring-down are printed.
+
+.include $ROOT/circuits/coil.sp
+.include $ROOT/circuits/lna.sp
+
+.include $ROOT/benches/host.sp
+.include $ROOT/benches/lna_load.sp
+
+* The kicked nodes move by well under a millivolt, so the solver must resolve far less than the project's reltol
+.option reltol=1e-6
+
+vcode0 code0 0 {vdd}
+vcode1 code1 0 {vdd}
+vcode2 code2 0 {vdd}
+vcode3 code3 0 {vdd}
+
+rrf_p rf_p 0 50
+rrf_n rf_n 0 50
+
+.param which=0 t_kick=1e-9 t_edge=20e-12 r_kick=100e3 i_kick=10e-6
+.param hold1=0 hold2=0 hold3=0 hold4=0 hold5=0
+.csparam t_stop=101e-9
+.csparam t_start=1e-9
+
+* one source a node; only the one numbered by which steps
+vkick1 kick1 0 pwl(0 {hold1} {t_kick} {hold1} {t_kick+t_edge} {hold1+(which==1)*i_kick*r_kick})
+vkick2 kick2 0 pwl(0 {hold2} {t_kick} {hold2} {t_kick+t_edge} {hold2+(which==2)*i_kick*r_kick})
+vkick3 kick3 0 pwl(0 {hold3} {t_kick} {hold3} {t_kick+t_edge} {hold3+(which==3)*i_kick*r_kick})
+vkick4 kick4 0 pwl(0 {hold4} {t_kick} {hold4} {t_kick+t_edge} {hold4+(which==4)*i_kick*r_kick})
+vkick5 kick5 0 pwl(0 {hold5} {t_kick} {hold5} {t_kick+t_edge} {hold5+(which==5)*i_kick*r_kick})
+rkick1 kick1 v_on {r_kick}
+rkick2 kick2 vb_ce {r_kick}
+rkick3 kick3 vb_mix {r_kick}
+rkick4 kick4 xlna.main3 {r_kick}
+rkick5 kick5 xlna.dump3 {r_kick}
+
+.control
+* Each source is set to its node's level; twice, because the first guess draws current through r_kick.
+foreach pass 1 2
+  op
+  let level1 = v(v_on)
+  let level2 = v(vb_ce)
+  let level3 = v(vb_mix)
+  let level4 = v(xlna.main3)
+  let level5 = v(xlna.dump3)
+  alterparam hold1 = $&level1
+  alterparam hold2 = $&level2
+  alterparam hold3 = $&level3
+  alterparam hold4 = $&level4
+  alterparam hold5 = $&level5
+  reset
+end
+destroy all
+
+set overshoot_max = 0
+set ring_max = 0
+set ringdown_max = 0
+let which = 1
+foreach node v_on vb_ce vb_mix main3 dump3
+  alterparam which = $&which
+  reset
+  tran 10p $&t_stop
+  let probe = v(v_on)*(which eq 1) + v(vb_ce)*(which eq 2) + v(vb_mix)*(which eq 3)
+  let probe = probe + v(xlna.main3)*(which eq 4) + v(xlna.dump3)*(which eq 5)
+  let after = time ge t_start
+  let final = probe[length(probe) - 1]
+  let step = final - probe[0]
+  let deviation = (probe - final)*after
+  let overshoot = 100*vecmax(deviation/step)
+  let ringdown = (vecmax(time*(abs(deviation) gt abs(0.02*step))) - t_start)*1e9
+
+  * A loop that regulates its node brings it back near where it was, so the final step can be far smaller than
+  * the first excursion. Ringing is judged by the swing past the final value on the far side of the largest
+  * excursion, as a share of that excursion.
+  let largest = vecmax(abs(deviation))
+  let t_largest = vecmax(time*(abs(deviation) ge largest))
+  let side = 2*(vecmax(deviation) ge largest) - 1
+  let ring = 100*vecmax(-side*deviation*(time gt t_largest))/largest
+
+  let step_uv = step*1e6
+  echo "kick $node: step $&step_uv uV, overshoot $&overshoot %, ring $&ring %, ring-down $&ringdown ns"
+  * a NaN passes no comparison, so it would leave the largest values untouched
+  if ring ge 0
+    if ringdown ge 0
+    else
+      set broken
+    end
+  else
+    set broken
+  end
+  if overshoot gt $overshoot_max
+    set overshoot_max = "$&overshoot"
+  end
+  if ring gt $ring_max
+    set ring_max = "$&ring"
+  end
+  if ringdown gt $ringdown_max
+    set ringdown_max = "$&ringdown"
+  end
+  destroy all
+  let which = which + 1
+end
+if $?broken
+  echo "kick: a figure is not a number, so none is printed"
+else
+  echo "overshoot_max_pct = $overshoot_max"
+  echo "ring_max_pct = $ring_max"
+  echo "ringdown_max_ns = $ringdown_max"
+end
+.endc
+.end

@@ -1,0 +1,59 @@
+Pegrin start-up bench
+* Power-on with pd low and code 15: the supply and the code pins rise from 0 to vdd in ramp_ns with every capacitor
+* empty. The LO and a -40 dBm RF tone at 2 GHz start 50 ns before the end. A second run starts the same channel from
+* its DC operating point with the same signals, and the post command compares the tails at the end of both runs.
+
+.include $ROOT/circuits/coil.sp
+.include $ROOT/circuits/lna.sp
+.include $ROOT/circuits/pegrin.sp
+.include $ROOT/build/probes/pegrin.save
+.include $ROOT/benches/reference.sp
+.include $ROOT/benches/channel.sp
+
+.param if_hz=1e9 rload=100 pin_dbm=-40 t_settle=250e-9 t_signal=50e-9 t_reference=8e-9
+.param f_rf={rf_ghz*1e9} f_lo={rf_ghz*1e9+if_hz}
+.param a_rf={sqrt(800*pow(10, pin_dbm/10)*1e-3)}
+
+* supply ramp; power_on=0 holds it at vdd for the reference run
+.param ramp_time={ramp_ns}
+.param power_on=1
+.param t_ramp={ramp_time*1e-9}
+.param v_start={vdd*(1-power_on)}
+.param t_on={power_on*(ramp_time*1e-9+t_settle-t_signal)}
+.csparam t_stop={ramp_time*1e-9+t_settle}
+.csparam t_end={t_reference}
+.csparam t_max={0.05/f_lo}
+
+vvcc vcc 0 pwl(0 {v_start} {t_ramp} {vdd})
+
+* the host drives the code pins at vcc levels
+vcode code_a 0 pwl(0 {v_start} {t_ramp} {vdd})
+vpd pd_a 0 0
+
+vrf_p rf_a_p 0 dc 0 sin(0 {a_rf/2} {f_rf} {t_on})
+vrf_n rf_a_n 0 dc 0 sin(0 {-a_rf/2} {f_rf} {t_on})
+rrf_p rf_a_p rf_p 50
+rrf_n rf_a_n rf_n 50
+
+* The LO sources of channel.sp have no delay, so they are held at zero and act as the ground end of the 50 ohm
+* source resistors. These current sources, 0 dBm behind the same 50 ohm, start the LO with the RF.
+.param a_lo=0
+ilo_p 0 lo_p sin(0 {sqrt(800*1e-3)/100} {f_lo} {t_on})
+ilo_n 0 lo_n sin(0 {-sqrt(800*1e-3)/100} {f_lo} {t_on})
+
+.save v(if_p) v(if_n) i(vvcc)
+.include $ROOT/build/probes/wakeup_tails.save
+
+.control
+* Power-on: every node and capacitor starts at 0 V. The step is bounded only by the solver's own error control,
+* so the ramp costs few points and the LO sets the steps once it runs.
+tran 10p $&t_stop 0 1n uic
+write startup.raw
+
+* the same channel from its operating point at full supply
+alterparam power_on=0
+reset
+tran 2p $&t_end 0 $&t_max
+write settled.raw
+.endc
+.end
