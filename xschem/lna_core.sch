@@ -164,23 +164,23 @@ T {400 ohm feed from vb_ce; C_f with its Miller gain sets the wake-up time} -960
 N -700 -290 -700 -250 {}
 N -700 -350 -700 -370 {}
 C {lab_pin.sym} -700 -370 0 0 {name=lvb_p lab=vb_ce}
-C {sg13g2_pr/rppd.sym} -500 -490 0 0 {name=Rf1_p w=2e-6 l=3.3e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-T {FB1, 461 ohm: R_f/(2+A) near 50 ohm} -780 -540 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} -500 -370 0 0 {name=Rf1_p w=2e-6 l=3.3e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {FB1, 461 ohm: R_f/(2+A) near 50 ohm} -780 -400 0 0 0.25 0.25 {}
 N -500 -620 -500 -520 {}
 N -500 -460 -500 -430 {}
 N -500 -430 -500 -400 {}
 C {lab_wire.sym} -500 -430 0 0 {name=lf1_p lab=fb1_p}
-C {sg13g2_pr/cap_cmim.sym} -500 -370 0 0 {name=Cf1_p model=cap_cmim w=50e-6 l=50e-6 m=1 spiceprefix=X}
-T {3.8 pF, 21 ohm at 2 GHz} -700 -360 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} -500 -490 2 0 {name=Cf1_p model=cap_cmim w=50e-6 l=50e-6 m=1 spiceprefix=X}
+T {3.8 pF, 21 ohm at 2 GHz; bottom plate on the output, so its substrate capacitance stays off the base} -1060 -560 0 0 0.25 0.25 {}
 N -500 -340 -500 -250 {}
-C {sg13g2_pr/rppd.sym} -300 -490 0 0 {name=Rf2_p w=2e-6 l=3.3e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-T {FB2 equal to FB1: the base draws (2+A) v/R_f at every code} -260 -530 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} -300 -370 0 0 {name=Rf2_p w=2e-6 l=3.3e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {FB2 equal to FB1: the base draws (2+A) v/R_f at every code} -260 -380 0 0 0.25 0.25 {}
 N -300 -560 -300 -520 {}
 N -300 -460 -300 -430 {}
 N -300 -430 -300 -400 {}
 C {lab_wire.sym} -300 -430 0 0 {name=lf2_p lab=fb2_p}
-C {sg13g2_pr/cap_cmim.sym} -300 -370 0 0 {name=Cf2_p model=cap_cmim w=50e-6 l=50e-6 m=1 spiceprefix=X}
-T {C_f equal to FB1} -260 -360 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} -300 -490 2 0 {name=Cf2_p model=cap_cmim w=50e-6 l=50e-6 m=1 spiceprefix=X}
+T {C_f equal to FB1} -260 -480 0 0 0.25 0.25 {}
 N -300 -340 -300 -250 {}
 N -900 -110 -900 -70 {}
 C {sg13g2_pr/cap_cmim.sym} -900 -40 0 0 {name=C1_p model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
@@ -329,23 +329,23 @@ T {400 ohm feed from vb_ce; C_f with its Miller gain sets the wake-up time} 2640
 N 2900 -290 2900 -250 {}
 N 2900 -350 2900 -370 {}
 C {lab_pin.sym} 2900 -370 0 0 {name=lvb_n lab=vb_ce}
-C {sg13g2_pr/rppd.sym} 3100 -490 0 0 {name=Rf1_n w=2e-6 l=3.3e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-T {FB1, 461 ohm: R_f/(2+A) near 50 ohm} 2820 -540 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 3100 -370 0 0 {name=Rf1_n w=2e-6 l=3.3e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {FB1, 461 ohm: R_f/(2+A) near 50 ohm} 2820 -400 0 0 0.25 0.25 {}
 N 3100 -620 3100 -520 {}
 N 3100 -460 3100 -430 {}
 N 3100 -430 3100 -400 {}
 C {lab_wire.sym} 3100 -430 0 0 {name=lf1_n lab=fb1_n}
-C {sg13g2_pr/cap_cmim.sym} 3100 -370 0 0 {name=Cf1_n model=cap_cmim w=50e-6 l=50e-6 m=1 spiceprefix=X}
-T {3.8 pF, 21 ohm at 2 GHz} 2900 -360 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 3100 -490 2 0 {name=Cf1_n model=cap_cmim w=50e-6 l=50e-6 m=1 spiceprefix=X}
+T {3.8 pF, 21 ohm at 2 GHz; bottom plate on the output, so its substrate capacitance stays off the base} 2540 -560 0 0 0.25 0.25 {}
 N 3100 -340 3100 -250 {}
-C {sg13g2_pr/rppd.sym} 3300 -490 0 0 {name=Rf2_n w=2e-6 l=3.3e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-T {FB2 equal to FB1: the base draws (2+A) v/R_f at every code} 3340 -530 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 3300 -370 0 0 {name=Rf2_n w=2e-6 l=3.3e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {FB2 equal to FB1: the base draws (2+A) v/R_f at every code} 3340 -380 0 0 0.25 0.25 {}
 N 3300 -560 3300 -520 {}
 N 3300 -460 3300 -430 {}
 N 3300 -430 3300 -400 {}
 C {lab_wire.sym} 3300 -430 0 0 {name=lf2_n lab=fb2_n}
-C {sg13g2_pr/cap_cmim.sym} 3300 -370 0 0 {name=Cf2_n model=cap_cmim w=50e-6 l=50e-6 m=1 spiceprefix=X}
-T {C_f equal to FB1} 3340 -360 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 3300 -490 2 0 {name=Cf2_n model=cap_cmim w=50e-6 l=50e-6 m=1 spiceprefix=X}
+T {C_f equal to FB1} 3340 -480 0 0 0.25 0.25 {}
 N 3300 -340 3300 -250 {}
 N 2700 -110 2700 -70 {}
 C {sg13g2_pr/cap_cmim.sym} 2700 -40 0 0 {name=C1_n model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
@@ -362,23 +362,3 @@ N 5100 -300 5120 -300 {}
 C {lab_pin.sym} 5120 -300 0 1 {name=lbm_n lab=gnd}
 N 5100 -270 5100 -250 {}
 C {lab_pin.sym} 5100 -250 0 0 {name=lvm_n lab=vmid}
-N -600 300 -600 280 {}
-N -600 360 -600 400 {}
-N -600 400 -450 400 {}
-N -450 460 -450 480 {}
-N 0 320 0 300 {}
-N 0 380 0 400 {}
-N 300 320 300 300 {}
-N 300 380 300 400 {}
-N 600 320 600 300 {}
-N 600 380 600 400 {}
-N 900 320 900 300 {}
-N 900 380 900 400 {}
-N 0 520 0 500 {}
-N 0 580 0 600 {}
-N 300 520 300 500 {}
-N 300 580 300 600 {}
-N 600 520 600 500 {}
-N 600 580 600 600 {}
-N 900 520 900 500 {}
-N 900 580 900 600 {}
