@@ -13,7 +13,7 @@ DRAWN := $(GENERATED:%=build/xschem/%.sch)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist layout pictures probes drawn schematics signoff test clean
+.PHONY: all netlist layout pictures probes drawn schematics signoff test crossed clean
 
 all: drawn netlist layout probes
 
@@ -67,6 +67,10 @@ signoff: all
 
 test:
 	tclsh tests/run.tcl
+
+# every bench at the crossed corners of sweeps/crossed.toml, outside CI
+crossed: all
+	tclsh sweeps/crossed.tcl build/crossed
 
 clean:
 	rm -rf build

@@ -20,8 +20,9 @@ CUT, CUT_PITCH = 0.19, 0.41
 # Steering rows
 SLOTS = ["D", 3, 2, 3, 1, 3, 2, 3, 0, 3, 2, 3, 1, 3, 2, 3, "D"]
 PITCH = 7.5
-MAIN_Y, DUMP_Y = 98.5, 89.5
+MAIN_Y, DUMP_Y = 101.2, 89.5
 OUTPUT_BUS, BIT_BUS, BIT_STEP = 2.55, -2.0, -0.9
+OUTPUT_WIDTH = 3.2
 SPINE = -(4.5 + 16 * PITCH) - 4.75
 
 # CE array, interleaved about the axis
@@ -142,7 +143,8 @@ def steering(side):
             vline("m2", x, y - 1.01, bus - 0.25, side)
             cut("via2", x, bus, side)
         left, right = slot_x(0) - 0.6, slot_x(16) + 0.6
-        hline("m3", left, right, y + OUTPUT_BUS, side)
+        # A row passes up to 6 mA to its port. The bus grows up from the tap line of the units.
+        rect("m3", left, y + OUTPUT_BUS - 0.25, right, y + OUTPUT_BUS - 0.25 + OUTPUT_WIDTH, side)
         rect("m3", left, y - 1.25, right, y + 1.75, side)
         label(collector, "m3", left + 1, y + OUTPUT_BUS, side)
 
@@ -166,9 +168,10 @@ def steering_buses():
     vline("m2", 0.0, GROUND_Y, MAIN_Y + 3.3, width=0.6)
     for y in (DUMP_Y, MAIN_Y):
         cut("via1", 0.0, y)
-    # wide enough for the 6 mA that Re returns on each side
+    # The gnd port sits on the ground line, which takes the 6 mA of each Re. The spine up the axis
+    # is too narrow for their 12 mA.
     hline("m2", SPINE, -SPINE, GROUND_Y, width=3.2)
-    label("gnd", "m2", 0.0, DUMP_Y + 4.5)
+    label("gnd", "m2", 0.0, GROUND_Y)
 
 
 # CE array
@@ -275,7 +278,8 @@ def bias(side):
     # risers, sized for the 6 mA CE current of a side
     vline("m4", RISER["base"], TRACK["base"] - 0.2, CE_ROWS[0][0] + CE_BUS["base"][side] + 0.2, side, width=0.4)
     vline("m4", RISER["emit"], RESISTOR_Y + 3.35, CE_ROWS[0][0] + CE_BUS["emit"][side] + 0.8, side, width=3.2)
-    vline("m4", RISER["coll"], TRACK["coll"] - 0.25, MAIN_Y + 0.8, side, width=3.2)
+    # The collector riser runs on over the out bus, so that out crosses it just as dump does.
+    vline("m4", RISER["coll"], TRACK["coll"] - 0.25, MAIN_Y + OUTPUT_BUS - 0.25 + OUTPUT_WIDTH, side, width=3.2)
     for y in (DUMP_Y, MAIN_Y):
         cut("via3", RISER["coll"], y, side, count=7, rows=3)
 
