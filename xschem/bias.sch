@@ -413,114 +413,118 @@ C {lab_pin.sym} 1600 2170 0 1 {name=l239 lab=vsw}
 C {lab_pin.sym} 1600 2230 0 1 {name=l240 lab=vb_mix}
 T {vb_mix pull-up} 1640 2190 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2000 2200 0 0 {name=CMIX model=cap_cmim w=36.51e-6 l=36.51e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2000 2170 0 1 {name=l241 lab=vb_mix}
+C {lab_pin.sym} 2000 2170 0 1 {name=l241 lab=vmix_zero}
 C {lab_pin.sym} 2000 2230 0 1 {name=l242 lab=gnd}
 T {vb_mix decoupling} 2040 2190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2400 2200 0 0 {name=MBYH l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2420 2170 0 1 {name=l243 lab=by}
-C {lab_pin.sym} 2380 2200 0 0 {name=l244 lab=pdx}
-C {lab_pin.sym} 2420 2230 0 1 {name=l245 lab=gnd}
-C {lab_pin.sym} 2420 2200 0 1 {name=l246 lab=gnd}
-T {base hold} 2440 2190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2800 2200 0 0 {name=MMIXH l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2820 2170 0 1 {name=l247 lab=vb_mix}
-C {lab_pin.sym} 2780 2200 0 0 {name=l248 lab=pdx}
-C {lab_pin.sym} 2820 2230 0 1 {name=l249 lab=gnd}
-C {lab_pin.sym} 2820 2200 0 1 {name=l250 lab=gnd}
-T {vb_mix to gnd in power-down} 2840 2190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 2400 0 0 {name=MQH l=0.45u w=160u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 2370 0 1 {name=l251 lab=vcc}
-C {lab_pin.sym} -20 2400 0 0 {name=l252 lab=pdx}
-C {lab_pin.sym} 20 2430 0 1 {name=l253 lab=vqt}
-C {lab_pin.sym} 20 2400 0 1 {name=l254 lab=vcc}
-T {header, wide because its drop moves vb_quad} 40 2390 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 400 2400 0 0 {name=RQT w=1e-6 l=13.368e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 400 2370 0 1 {name=l255 lab=vqt}
-C {lab_pin.sym} 400 2430 0 1 {name=l256 lab=qtap}
-T {divider top, 1.2 k at the tap keeps the source under 2 k} 440 2390 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 800 2400 0 0 {name=RQB w=1e-6 l=6.771e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 800 2370 0 1 {name=l257 lab=qtap}
-C {lab_pin.sym} 800 2430 0 1 {name=l258 lab=vqf}
-T {divider bottom; the tap is set a little high because the diode current lowers its share of Vbe} 840 2390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 2400 0 0 {name=MQF l=0.45u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 2370 0 1 {name=l259 lab=vqf}
-C {lab_pin.sym} 1180 2400 0 0 {name=l260 lab=pdb}
-C {lab_pin.sym} 1220 2430 0 1 {name=l261 lab=gnd}
-C {lab_pin.sym} 1220 2400 0 1 {name=l262 lab=gnd}
-T {footer} 1240 2390 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1600 2400 0 0 {name=RQD w=1e-6 l=22.945e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1600 2370 0 1 {name=l263 lab=vqt}
-C {lab_pin.sym} 1600 2430 0 1 {name=l264 lab=vb_quad}
-T {about 0.1 mA into the diode} 1640 2390 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 2000 2400 0 0 {name=QQ model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 2020 2370 0 1 {name=l265 lab=vb_quad}
-C {lab_pin.sym} 1980 2400 0 0 {name=l266 lab=qb}
-C {lab_pin.sym} 2020 2430 0 1 {name=l267 lab=qtap}
-C {lab_pin.sym} 2020 2400 0 1 {name=l268 lab=gnd}
-T {Vbe at 0.1 mA on the tap, the quad sees the same device} 2040 2390 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2400 2400 0 0 {name=RQC w=0.5e-6 l=11.404e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2400 2370 0 1 {name=l269 lab=vb_quad}
-C {lab_pin.sym} 2400 2430 0 1 {name=l270 lab=qb}
-T {1.2 Vbe, undoes the share of Vbe that the tap loses to the diode current} 2440 2390 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2800 2400 0 0 {name=RQE w=0.5e-6 l=58.112e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2800 2370 0 1 {name=l271 lab=qb}
-C {lab_pin.sym} 2800 2430 0 1 {name=l272 lab=qtap}
-T {1.2 Vbe multiplier} 2840 2390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 2600 0 0 {name=MQQH l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 2570 0 1 {name=l273 lab=qb}
-C {lab_pin.sym} -20 2600 0 0 {name=l274 lab=pdx}
-C {lab_pin.sym} 20 2630 0 1 {name=l275 lab=qtap}
-C {lab_pin.sym} 20 2600 0 1 {name=l276 lab=gnd}
-T {base hold} 40 2590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 2600 0 0 {name=MQK l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 2570 0 1 {name=l277 lab=vb_quad}
-C {lab_pin.sym} 380 2600 0 0 {name=l278 lab=pdx}
-C {lab_pin.sym} 420 2630 0 1 {name=l279 lab=vmid}
-C {lab_pin.sym} 420 2600 0 1 {name=l280 lab=gnd}
-T {keeper to vmid in power-down} 440 2590 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 800 2600 0 0 {name=RB1 w=1e-6 l=2.631e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 800 2570 0 1 {name=l281 lab=vcc}
-C {lab_pin.sym} 800 2630 0 1 {name=l282 lab=vb_buf}
-T {0.15 V drop, under 1 k of source} 840 2590 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 2600 0 0 {name=RB2 w=1e-6 l=50.803e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1200 2570 0 1 {name=l283 lab=vb_buf}
-C {lab_pin.sym} 1200 2630 0 1 {name=l284 lab=vbf}
-T {divider bottom} 1240 2590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 2600 0 0 {name=MBF l=0.45u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 2570 0 1 {name=l285 lab=vbf}
-C {lab_pin.sym} 1580 2600 0 0 {name=l286 lab=pdb}
-C {lab_pin.sym} 1620 2630 0 1 {name=l287 lab=gnd}
-C {lab_pin.sym} 1620 2600 0 1 {name=l288 lab=gnd}
-T {footer} 1640 2590 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2000 2600 0 0 {name=RM1 w=0.5e-6 l=4865.11e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2000 2570 0 1 {name=l289 lab=vcc}
-C {lab_pin.sym} 2000 2630 0 1 {name=l290 lab=vmid}
-T {0.5 uA keeper divider} 2040 2590 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2400 2600 0 0 {name=RM2 w=0.5e-6 l=4865.11e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2400 2570 0 1 {name=l291 lab=vmid}
-C {lab_pin.sym} 2400 2630 0 1 {name=l292 lab=gnd}
+C {sg13g2_pr/rppd.sym} 2400 2200 0 0 {name=RMIX w=2e-6 l=3.588e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2400 2170 0 1 {name=l243 lab=vb_mix}
+C {lab_pin.sym} 2400 2230 0 1 {name=l244 lab=vmix_zero}
+T {zero with CMIX near 160 MHz; without it the vb_mix loop rings by up to 70%} 2440 2190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2800 2200 0 0 {name=MBYH l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2820 2170 0 1 {name=l245 lab=by}
+C {lab_pin.sym} 2780 2200 0 0 {name=l246 lab=pdx}
+C {lab_pin.sym} 2820 2230 0 1 {name=l247 lab=gnd}
+C {lab_pin.sym} 2820 2200 0 1 {name=l248 lab=gnd}
+T {base hold} 2840 2190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 2400 0 0 {name=MMIXH l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2370 0 1 {name=l249 lab=vb_mix}
+C {lab_pin.sym} -20 2400 0 0 {name=l250 lab=pdx}
+C {lab_pin.sym} 20 2430 0 1 {name=l251 lab=gnd}
+C {lab_pin.sym} 20 2400 0 1 {name=l252 lab=gnd}
+T {vb_mix to gnd in power-down} 40 2390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 2400 0 0 {name=MQH l=0.45u w=160u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 2370 0 1 {name=l253 lab=vcc}
+C {lab_pin.sym} 380 2400 0 0 {name=l254 lab=pdx}
+C {lab_pin.sym} 420 2430 0 1 {name=l255 lab=vqt}
+C {lab_pin.sym} 420 2400 0 1 {name=l256 lab=vcc}
+T {header, wide because its drop moves vb_quad} 440 2390 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 800 2400 0 0 {name=RQT w=1e-6 l=13.368e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 800 2370 0 1 {name=l257 lab=vqt}
+C {lab_pin.sym} 800 2430 0 1 {name=l258 lab=qtap}
+T {divider top, 1.2 k at the tap keeps the source under 2 k} 840 2390 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1200 2400 0 0 {name=RQB w=1e-6 l=6.771e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 2370 0 1 {name=l259 lab=qtap}
+C {lab_pin.sym} 1200 2430 0 1 {name=l260 lab=vqf}
+T {divider bottom; the tap is set a little high because the diode current lowers its share of Vbe} 1240 2390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 2400 0 0 {name=MQF l=0.45u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 2370 0 1 {name=l261 lab=vqf}
+C {lab_pin.sym} 1580 2400 0 0 {name=l262 lab=pdb}
+C {lab_pin.sym} 1620 2430 0 1 {name=l263 lab=gnd}
+C {lab_pin.sym} 1620 2400 0 1 {name=l264 lab=gnd}
+T {footer} 1640 2390 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2000 2400 0 0 {name=RQD w=1e-6 l=22.945e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2000 2370 0 1 {name=l265 lab=vqt}
+C {lab_pin.sym} 2000 2430 0 1 {name=l266 lab=vb_quad}
+T {about 0.1 mA into the diode} 2040 2390 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 2400 2400 0 0 {name=QQ model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 2420 2370 0 1 {name=l267 lab=vb_quad}
+C {lab_pin.sym} 2380 2400 0 0 {name=l268 lab=qb}
+C {lab_pin.sym} 2420 2430 0 1 {name=l269 lab=qtap}
+C {lab_pin.sym} 2420 2400 0 1 {name=l270 lab=gnd}
+T {Vbe at 0.1 mA on the tap, the quad sees the same device} 2440 2390 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2800 2400 0 0 {name=RQC w=0.5e-6 l=11.404e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2800 2370 0 1 {name=l271 lab=vb_quad}
+C {lab_pin.sym} 2800 2430 0 1 {name=l272 lab=qb}
+T {1.2 Vbe, undoes the share of Vbe that the tap loses to the diode current} 2840 2390 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 2600 0 0 {name=RQE w=0.5e-6 l=58.112e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 2570 0 1 {name=l273 lab=qb}
+C {lab_pin.sym} 0 2630 0 1 {name=l274 lab=qtap}
+T {1.2 Vbe multiplier} 40 2590 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 2600 0 0 {name=MQQH l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 2570 0 1 {name=l275 lab=qb}
+C {lab_pin.sym} 380 2600 0 0 {name=l276 lab=pdx}
+C {lab_pin.sym} 420 2630 0 1 {name=l277 lab=qtap}
+C {lab_pin.sym} 420 2600 0 1 {name=l278 lab=gnd}
+T {base hold} 440 2590 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 2600 0 0 {name=MQK l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 2570 0 1 {name=l279 lab=vb_quad}
+C {lab_pin.sym} 780 2600 0 0 {name=l280 lab=pdx}
+C {lab_pin.sym} 820 2630 0 1 {name=l281 lab=vmid}
+C {lab_pin.sym} 820 2600 0 1 {name=l282 lab=gnd}
+T {keeper to vmid in power-down} 840 2590 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1200 2600 0 0 {name=RB1 w=1e-6 l=2.631e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 2570 0 1 {name=l283 lab=vcc}
+C {lab_pin.sym} 1200 2630 0 1 {name=l284 lab=vb_buf}
+T {0.15 V drop, under 1 k of source} 1240 2590 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1600 2600 0 0 {name=RB2 w=1e-6 l=50.803e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1600 2570 0 1 {name=l285 lab=vb_buf}
+C {lab_pin.sym} 1600 2630 0 1 {name=l286 lab=vbf}
+T {divider bottom} 1640 2590 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 2600 0 0 {name=MBF l=0.45u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 2570 0 1 {name=l287 lab=vbf}
+C {lab_pin.sym} 1980 2600 0 0 {name=l288 lab=pdb}
+C {lab_pin.sym} 2020 2630 0 1 {name=l289 lab=gnd}
+C {lab_pin.sym} 2020 2600 0 1 {name=l290 lab=gnd}
+T {footer} 2040 2590 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2400 2600 0 0 {name=RM1 w=0.5e-6 l=4865.11e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2400 2570 0 1 {name=l291 lab=vcc}
+C {lab_pin.sym} 2400 2630 0 1 {name=l292 lab=vmid}
 T {0.5 uA keeper divider} 2440 2590 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2800 2600 0 0 {name=CMID model=cap_cmim w=36.51e-6 l=36.51e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 2800 2600 0 0 {name=RM2 w=0.5e-6 l=4865.11e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2800 2570 0 1 {name=l293 lab=vmid}
 C {lab_pin.sym} 2800 2630 0 1 {name=l294 lab=gnd}
-T {holds vmid against switching charge} 2840 2590 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 2800 0 0 {name=CW1 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 0 2770 0 1 {name=l295 lab=v_on}
+T {0.5 uA keeper divider} 2840 2590 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 2800 0 0 {name=CMID model=cap_cmim w=36.51e-6 l=36.51e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 2770 0 1 {name=l295 lab=vmid}
 C {lab_pin.sym} 0 2830 0 1 {name=l296 lab=gnd}
-T {rail to the LNA} 40 2790 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 400 2800 0 0 {name=CW2 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 400 2770 0 1 {name=l297 lab=v_off}
+T {holds vmid against switching charge} 40 2790 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 400 2800 0 0 {name=CW1 model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} 400 2770 0 1 {name=l297 lab=v_on}
 C {lab_pin.sym} 400 2830 0 1 {name=l298 lab=gnd}
 T {rail to the LNA} 440 2790 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 800 2800 0 0 {name=CW3 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 800 2770 0 1 {name=l299 lab=vb_ce}
+C {sg13g2_pr/cap_cpara.sym} 800 2800 0 0 {name=CW2 model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} 800 2770 0 1 {name=l299 lab=v_off}
 C {lab_pin.sym} 800 2830 0 1 {name=l300 lab=gnd}
-T {line to the LNA} 840 2790 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1200 2800 0 0 {name=CW4 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1200 2770 0 1 {name=l301 lab=vb_mix}
+T {rail to the LNA} 840 2790 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1200 2800 0 0 {name=CW3 model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} 1200 2770 0 1 {name=l301 lab=vb_ce}
 C {lab_pin.sym} 1200 2830 0 1 {name=l302 lab=gnd}
-T {line to the mixer} 1240 2790 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1600 2800 0 0 {name=CW5 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1600 2770 0 1 {name=l303 lab=vb_quad}
+T {line to the LNA} 1240 2790 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1600 2800 0 0 {name=CW4 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 1600 2770 0 1 {name=l303 lab=vb_mix}
 C {lab_pin.sym} 1600 2830 0 1 {name=l304 lab=gnd}
 T {line to the mixer} 1640 2790 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2000 2800 0 0 {name=CW5 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 2000 2770 0 1 {name=l305 lab=vb_quad}
+C {lab_pin.sym} 2000 2830 0 1 {name=l306 lab=gnd}
+T {line to the mixer} 2040 2790 0 0 0.2 0.2 {}
