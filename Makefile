@@ -1,3 +1,6 @@
+# a target whose recipe fails is removed, so the next make builds it again
+.DELETE_ON_ERROR:
+
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 PDK ?= ihp-sg13g2
@@ -13,7 +16,7 @@ DRAWN := $(GENERATED:%=build/xschem/%.sch)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist layout pictures probes drawn schematics signoff test crossed clean
+.PHONY: all netlist layout pictures probes drawn schematics signoff test crossed mismatch-schematic clean
 
 all: drawn netlist layout probes
 
@@ -67,6 +70,11 @@ signoff: all
 
 test:
 	tclsh tests/run.tcl
+
+# The extraction merges each steering row's four bit 2 units into one device, so the mismatch run of the lna
+# bench is repeated on the schematic, where every unit draws its own sample
+mismatch-schematic: all
+	signoff sim signoff/pegrin.toml lna --corner tt --schematic --samples 10 --out build/mismatch_schematic
 
 # every bench at the crossed corners of sweeps/crossed.toml, outside CI
 crossed: all

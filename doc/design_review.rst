@@ -3,8 +3,10 @@ Design review
 
 The plan of the channel was reviewed before design work by readers who had no part in it and worked from the
 specification and the plan alone, by hand and without simulation. A second reading of the plan added four cases
-(S1 to S4). The table keeps each case that held for the plan, the fix now in the design, and the bench, row or test
-that covers it. A case whose cover is not built yet says so.
+(S1 to S4). The first landed channel was then read again as netlists and waveforms, with a few runs of its own
+(L1 to L5), and the channel was run at six crossings of the specification's ranges that the locked corners leave
+out (X1, X2). The table keeps each case that held, the fix now in the design, and the bench, row or test that covers
+it. A case whose cover is not built yet says so.
 
 .. list-table::
    :header-rows: 1
@@ -30,7 +32,8 @@ that covers it. A case whose cover is not built yet says so.
    * - R3
      - Unbypassed steering bases with equal switches break the split by emitter area, and code 8 falls below code 7.
      - serious
-     - Each steering base line is bypassed inside lna_core, and bypass and switch both scale with the bit weight.
+     - Each steering base line is bypassed, and bypass and switch both scale with the bit weight. The bypass
+       capacitors sit in lna_bypass, the leaf placed beside the drawn core.
      - lna bench with gain_switch and bias as transistors, rows gain_monotonic and gain_monotonic_mismatch; the
        post command also prints the smallest step at 12 GHz.
    * - R4
@@ -103,3 +106,58 @@ that covers it. A case whose cover is not built yet says so.
        LNA output moves only as fast as the steering base lines, which their bypass capacitors slow down.
      - conversion bench, which steps the code 15 to 0 and back with 50 ps edges while converting, inside
        vce_max_v (row vce_operation).
+   * - L1
+     - The leaf schematics were written by a program, with a label on every pin and no wires, so the topology could
+       not be read from the drawing, and the script rather than the schematic was the source.
+     - moderate
+     - lna_core is drawn in xschem (supply on top, steering units as instance arrays, wires between devices). Before
+       any change its netlist was compared with the script's: netgen with the kit's setup reported "Circuits match
+       uniquely", and the two device lists with their nets and parameters were identical. The new leaf
+       lna_bypass was drawn directly. gain_switch, follower, mixer, if_buffer and bias are still written by their
+       scripts, which the [[rebuilt]] check holds to the committed files.
+     - The comparison is recorded in the commit that retired xschem/lna_core.py; LVS of lna_core in
+       signoff/lna_core.toml; every channel bench. The other five cells are on the pending list.
+   * - L2
+     - Start-up from power-on was not shown, and a transient operating point of the lna bench left some codes tens
+       of dB low at the fast corners.
+     - serious
+     - No circuit change. The low codes came from the bench's transient operating point, which ends before vmid
+       settles (doc/failures.rst). From a supply ramp with every capacitor empty the channel converts at every
+       corner with each tail within 0.1% of its DC operating point.
+     - startup bench, 10 ns and 1 us ramps at every corner, rows startup_gain and startup_settling; startup_vce is
+       reported (see X2).
+   * - L3
+     - The bias cell's on-rail, CE line and vb_mix loops and the steering base lines are feedback paths that no
+       S-parameter at the ports can show.
+     - serious
+     - A 10 uA kick into each node at every corner. The vb_mix loop overshot its final step by up to 68% with a
+       decay ratio of up to 18%. A 500 ohm resistor in series with its 2 pF puts a zero near 160 MHz and brings the
+       decay ratio under 6%.
+     - kick bench, rows kick_ring and kick_ringdown; stability bench, rows stability and stability_common_mode over
+       every code.
+   * - L4
+     - The kit's npn13G2 PCell stops at ten emitters, and the CE had 16 a side.
+     - moderate
+     - Four Nx=4 devices a side, interleaved p n n p over n p p n in the layout, and the schematic changed to match.
+     - LVS of lna_core in signoff/lna_core.toml.
+   * - L5
+     - LO leakage at the IF output is set by mismatch and falls into two groups over the ten samples, the worst at
+       -26 dBm.
+     - moderate
+     - Not fixed yet. The mechanism is still to be found.
+     - Not covered yet. The lo_leakage row reports the ten samples.
+   * - X1
+     - The locked corners pair slow devices with the low supply and fast ones with the high supply. The other
+       pairings, and passives that move apart from the bipolars, were not run.
+     - moderate
+     - None needed: every row was met at the six crossings (doc/crossed_corners.rst). They are the worst case for
+       several rows, such as noise figure (slow bipolars with fast passives at 105 C) and Vce in operation (slow
+       devices at the high supply and 105 C).
+     - ``make crossed``, outside CI; the figures are recorded in doc/crossed_corners.rst.
+   * - X2
+     - With a 10 ns supply ramp the bit 0 steering devices see up to 2.6 V between collector and emitter for about
+       40 ns, while the CE collector is still near ground and the output and dump nodes follow vcc.
+     - moderate
+     - None in this revision. The specification's 1.6 V limit covers operation and wake-up, and the devices carry
+       only the bleed current at that time. With a 1 us ramp the largest Vce is 1.49 V.
+     - startup bench, row startup_vce (reported).

@@ -102,6 +102,13 @@ vb_quad spread over corners
    divider tap and base current mattered at the slow corners. A 1.2 Vbe multiplier, a stiffer divider and a
    re-centred tap bring it within -30 to +26 mV.
 
+vb_mix loop overshoot
+   A 10 uA kick into vb_mix overshot its final step by 29 to 68% over the corners, and the first kick measure read
+   that as ringing. The waveforms show one overshoot and a second swing of 9 to 18% of it, the decay of a loop with
+   a damping ratio near 0.5, because the node's 2 pF takes the kick before the shunt regulator answers. A 500 ohm
+   resistor in series with the capacitor adds a zero near 160 MHz, and the second swing falls to 0.9 to 5.4%. The
+   kick bench now reports that decay ratio as the ring.
+
 Benches
 -------
 
@@ -127,3 +134,31 @@ Low codes after a transient operating point
    with every capacitor empty, and at every corner the channel converts at the end with every tail within
    0.08% of the DC operating point, so the bias cell needs no start-up path. The benches that run from an
    operating point take it from the starting guesses and a plain DC solve.
+
+Layout
+------
+
+Feedback capacitors with the base on their bottom plate
+   The first layout gave the two 50 um C_f of each side one Metal5 bottom plate on the base node. The extraction put
+   55 fF from each base to the substrate (91 fF in all), and in the lna bench at tt S11 rose from -15.3 to -11.6 dB
+   and the flatness referred to the pin from 0.27 to 1.27 dB. Adding 55 fF to each base of the schematic gave
+   0.94 dB, and adding 27 fF to each output and dump node instead gave 0.28 dB. Each feedback branch now runs
+   out, C_f, R_f, base, with the bottom plate on the output or dump node, and the base carries 28 fF.
+
+Collector buses under-sized
+   The steering rows' out and dump buses were 0.5 um Metal3, good for 1 mA, while each carries up to 6 mA at code
+   15 or code 0. Against the limits of the SG13G2 Process Specification, section 2.15 "Maximum Current Densities",
+   at 105 C (2 mA/um on Metal2 to Metal5, 0.4 mA a via cut) the buses are now 3.2 um wide over their whole length,
+   and the gnd label moved onto the 3.2 um ground line that carries both sides' Re current.
+
+Emitter cuts off the centre
+   With the steering units' emitter Via2 drawn as two cuts off the device's centre line, LVS found the bit 3 dump
+   units' emitters unconnected. Three cuts, one of them on the centre line, pass.
+
+Schematics
+----------
+
+Dangling wires after the split
+   Moving the bypass and bleed out of lna_core left short wires behind. xschem wrote a complete netlist but exited
+   with status 10 for the undriven nets, make stopped, and a second make took the netlist as up to date. The wires
+   are gone, and the Makefile now deletes a target whose recipe fails.
