@@ -158,6 +158,7 @@ it. A case whose cover is not built yet says so.
      - With a 10 ns supply ramp the bit 0 steering devices see up to 2.6 V between collector and emitter for about
        40 ns, while the CE collector is still near ground and the output and dump nodes follow vcc.
      - moderate
-     - None in this revision. The specification's 1.6 V limit covers operation and wake-up, and the devices carry
-       only the bleed current at that time. With a 1 us ramp the largest Vce is 1.49 V.
+     - None in this revision. The specification's 1.6 V limit covers operation and wake-up, so the power-on figure
+       is reported and not held. The device currents during the ramp were not examined. With a 1 us ramp the
+       largest Vce is 1.49 V.
      - startup bench, row startup_vce (reported).

@@ -41,7 +41,7 @@ samples at tt. The verdict of that run is SIGNOFF OPEN: every binding row that h
 | vce_wakeup | at most 1.6 V | 1.52 V | ff_hot | 1.37 to 1.52 | met |
 | function_typical | at least 12 dB | 20.45 dB | tt, 2 GHz | | met |
 | function_corners | at least 12 dB | 18.18 dB | ss_hot, 2 GHz | 18.18 to 22.25 | met |
-| stability | mu at least 1 | | | | no bench yet |
+| stability | mu at least 1 | | | | bench added after this run, see below |
 | model_agreement | at most 1 dB | | | | no model yet |
 | op1db (stretch) | at least 0 dBm | | | | no bench yet |
 | wakeup_time (stretch) | at most 200 ns | 169 ns | ss_cold | 98 to 169 | met |
@@ -60,6 +60,23 @@ The conversion gain over 2, 7 and 12 GHz at code 15 from the same run, with its 
 | ff_hot | 18.63 dB | 18.77 dB | 18.83 dB | 0.20 dB |
 
 At -30 dBm the gain stays within 0.13 dB of the gain at -40 dBm at every corner and frequency.
+
+The startup, stability and kick benches came after that run. Their figures below are from `signoff sim` of each
+bench at the five corners without mismatch samples, with the drawn LNA core from its extraction. Start-up is shown
+for the 10 ns and the 1 us ramp; the tail error is the worse of the two.
+
+| Corner | startup gain, 10 ns / 1 us | tail error | Vce, 10 ns / 1 us | mu, differential | mu, common mode | ring | ring-down |
+|---|---|---|---|---|---|---|---|
+| tt | 20.43 / 20.42 dB | 0.037% | 2.49 / 1.35 V | 1.189 | 1.197 | 51% | 67.8 ns |
+| ss_cold | 21.62 / 21.62 dB | 0.074% | 2.36 / 1.40 V | 1.147 | 1.150 | 65% | 75.3 ns |
+| ss_hot | 18.16 / 18.17 dB | 0.028% | 2.37 / 1.34 V | 1.129 | 1.127 | 30% | 78.7 ns |
+| ff_cold | 22.20 / 22.20 dB | 0.050% | 2.61 / 1.38 V | 1.240 | 1.256 | 70% | 55.0 ns |
+| ff_hot | 18.59 / 18.59 dB | 0.044% | 2.61 / 1.36 V | 1.209 | 1.220 | 37% | 59.5 ns |
+
+mu is lowest at 100 GHz, the top of the sweep, at every code and corner, and falls slowly from code 0 to code 15.
+The ring is set by the vb_mix loop at every corner, and the ring-down by the bit 3 dump line, whose switch to
+v_off is the slowest path. With the 10 ns ramp the largest Vce, up to 2.61 V, is on an npn13G2 of the LNA core during the
+ramp; with the 1 us ramp it stays under 1.41 V. The row is reported only.
 
 ## Running it
 
@@ -130,19 +147,36 @@ includes the locked limits in `signoff/pegrin.limits.toml`. Measurements that pl
 | noise | the same circuit, .noise at 6 GHz and code 15, each contributor printed as its share of the noise factor | noise_figure |
 | powerdown | whole channel with pd high: supply current from a settled transient, then the LO at 3 and 13 GHz | powerdown_current, powerdown_base_hold |
 | wakeup | whole channel from a settled power-down with the LO running, pd released at 2 ns, 250 ns of conversion at 2 GHz | function_typical, function_corners, vce_wakeup, wakeup_time |
+| startup | whole channel from power-on with pd low and code 15: supply and code pins rise from 0 to vdd in 10 ns and in 1 us with every capacitor empty, then 250 ns at full supply with the LO and 2 GHz at -40 dBm over the last 50 ns; a second run from the DC operating point gives each tail's settled value | startup_gain, startup_settling, startup_vce |
+| stability | the lna bench's circuit, AC from 0.1 to 100 GHz at every code, two runs for each mode (one driven from each port); mu from the two-port's waves | stability, stability_common_mode |
+| kick | the same circuit at code 15 from its operating point, 10 uA stepped in 20 ps into v_on, vb_ce, vb_mix and the bit 3 steering lines in turn | kick_ring, kick_ringdown |
 
 Flatness is the worse of the gain referred to the LNA pin voltage and the gain referred to the source EMF, so input
 mismatch can't hide a slope. The lna bench also prints the largest complex change of S11 between any two codes
 (`s11_shift`) and the smallest gain step at 12 GHz.
+
+The startup bench judges each tail by the average voltage across its resistor over the last two IF periods, against
+the same average at the end of an 8 ns run from the DC operating point at full supply with the same signals. The
+signals start late because a running LO sets steps of a few picoseconds, which over a 1 us ramp would take minutes;
+the power-on itself then costs only a few hundred steps. Its Vce figure covers the ramp and is reported only. In the stability bench port 1 is rf_p, rf_n behind 50 ohm a side and
+port 2 is follower_p, follower_n with the mixer attached. Both ports are referred to 100 ohm in differential mode and
+25 ohm in common mode. Port 2 is driven by AC current alone, so the follower's bias and load stay as they are, and the
+S-parameters come from the port voltages and currents of the two runs. The kick bench feeds each node from 1 V across
+100 kohm, with the far end held at the node's own level so that nothing flows before the step. It prints each node's
+overshoot against its final step, but a loop that regulates its node returns it close to where it was, so the final
+step can be a small fraction of the first excursion. The row therefore holds the ring, which is the swing past the
+final value on the far side of the largest excursion, as a share of that excursion.
 
 One conversion run at tt and 7 GHz (16 ns of transient, 3596 time points) takes about 45 s of one core with
 `signoff sim`, about 12 ms a point; the 13 GHz LO of the 12 GHz runs sets smaller steps and longer runs. A wakeup run
 (250 ns) takes about 3 minutes. The whole of `.ci/run` took 10 min 4 s of wall time on this 8-core machine, 67 min of
 CPU, in the clone run named above.
 
-Still open, and printed by CI from `signoff/pending`: the stability and model benches, the drawn LNA core with its
-DRC, LVS and extracted S11, the linearity bench, the datasheet, the planted faults, and a bench for start-up from
-power-on with pd low.
+A startup run takes 35 to 45 s with either ramp, a stability run 75 to 150 s and a kick run about 3 minutes, each
+on one core with `signoff sim`.
+
+Still open, and printed by CI from `signoff/pending`: the model bench, the drawn LNA core with its DRC, LVS and
+extracted S11, the linearity bench, the datasheet, the planted faults, and the ringing of the vb_mix loop.
 
 ## Repository
 
