@@ -1,7 +1,7 @@
 Pegrin loop kick bench
 * LNA, follower and mixer input with the bias cell at code 15, as the lna bench holds them. From the operating point,
 * 10 uA is stepped into one loop node at a time with a 20 ps edge, from 1 V across 100 kohm whose other end sits at
-* the node's own level, and the node's overshoot and ring-down are printed.
+* the node's own level. Each node's waveform goes to kick_NODE.txt for measure.tcl.
 
 .include $ROOT/circuits/coil.sp
 .include $ROOT/circuits/lna.sp
@@ -20,10 +20,9 @@ vcode3 code3 0 {vdd}
 rrf_p rf_p 0 50
 rrf_n rf_n 0 50
 
-.param which=0 t_kick=1e-9 t_edge=20e-12 r_kick=100e3 i_kick=10e-6
+.param which=0 t_kick=1e-9 t_edge=20e-12 r_kick=100e3 i_kick=10e-6 t_stop=201e-9
 .param hold1=0 hold2=0 hold3=0 hold4=0 hold5=0
-.csparam t_stop=101e-9
-.csparam t_start=1e-9
+.csparam run_stop={t_stop}
 
 * one source a node; only the one numbered by which steps
 vkick1 kick1 0 pwl(0 {hold1} {t_kick} {hold1} {t_kick+t_edge} {hold1+(which==1)*i_kick*r_kick})
@@ -37,7 +36,12 @@ rkick3 kick3 vb_mix {r_kick}
 rkick4 kick4 xlna.main3 {r_kick}
 rkick5 kick5 xlna.dump3 {r_kick}
 
+.save v(v_on) v(vb_ce) v(vb_mix) v(xlna.main3) v(xlna.dump3)
+
 .control
+set wr_singlescale
+set wr_vecnames
+
 * Each source is set to its node's level; twice, because the first guess draws current through r_kick.
 foreach pass 1 2
   op
@@ -55,60 +59,17 @@ foreach pass 1 2
 end
 destroy all
 
-set overshoot_max = 0
-set ring_max = 0
-set ringdown_max = 0
+* The run lasts twice the 100 ns ring-down limit. A slow loop then shows as a long ring-down, instead of being
+* judged against a final value taken while the node still moves.
 let which = 1
-foreach node v_on vb_ce vb_mix main3 dump3
+foreach node v_on vb_ce vb_mix xlna.main3 xlna.dump3
   alterparam which = $&which
   reset
-  tran 10p $&t_stop
-  let probe = v(v_on)*(which eq 1) + v(vb_ce)*(which eq 2) + v(vb_mix)*(which eq 3)
-  let probe = probe + v(xlna.main3)*(which eq 4) + v(xlna.dump3)*(which eq 5)
-  let after = time ge t_start
-  let final = probe[length(probe) - 1]
-  let step = final - probe[0]
-  let deviation = (probe - final)*after
-  let overshoot = 100*vecmax(deviation/step)
-  let ringdown = (vecmax(time*(abs(deviation) gt abs(0.02*step))) - t_start)*1e9
-
-  * A loop that regulates its node brings it back near where it was, so the final step can be far smaller than
-  * the first excursion. Ringing is judged by the swing past the final value on the far side of the largest
-  * excursion, as a share of that excursion.
-  let largest = vecmax(abs(deviation))
-  let t_largest = vecmax(time*(abs(deviation) ge largest))
-  let side = 2*(vecmax(deviation) ge largest) - 1
-  let ring = 100*vecmax(-side*deviation*(time gt t_largest))/largest
-
-  let step_uv = step*1e6
-  echo "kick $node: step $&step_uv uV, overshoot $&overshoot %, ring $&ring %, ring-down $&ringdown ns"
-  * a NaN passes no comparison, so it would leave the largest values untouched
-  if ring ge 0
-    if ringdown ge 0
-    else
-      set broken
-    end
-  else
-    set broken
-  end
-  if overshoot gt $overshoot_max
-    set overshoot_max = "$&overshoot"
-  end
-  if ring gt $ring_max
-    set ring_max = "$&ring"
-  end
-  if ringdown gt $ringdown_max
-    set ringdown_max = "$&ringdown"
-  end
+  tran 10p $&run_stop
+  let voltage = v($node)
+  wrdata kick_{$node}.txt voltage
   destroy all
   let which = which + 1
-end
-if $?broken
-  echo "kick: a figure is not a number, so none is printed"
-else
-  echo "overshoot_max_pct = $overshoot_max"
-  echo "ring_max_pct = $ring_max"
-  echo "ringdown_max_ns = $ringdown_max"
 end
 .endc
 .end

@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
 # Figures of the Pegrin benches that plain .meas can't give: tones in a transient, the worst npn13G2,
-# settling of the tails and the gain steps over codes. Each bench's post command calls one entry point.
+# settling of the tails, the gain steps over codes, loop kicks and two-port stability. Each bench's post command
+# calls one entry point.
 
 namespace eval measure {
     # Kit subcircuits that are leaves here; any other name must be defined in the netlist.
@@ -524,6 +525,9 @@ proc measure::read_table {path} {
     set lines [split [string trim [read $channel]] "\n"]
     close $channel
     set header [regexp -all -inline {\S+} [lindex $lines 0]]
+    if {![llength $header]} {
+        fail "$path is empty"
+    }
     set table [dict create]
     foreach name $header {
         dict set table $name {}
@@ -659,6 +663,329 @@ proc measure::param {params name} {
         fail ".param $name = $value is not a plain number"
     }
     return $value
+}
+
+# Finite numbers and complex arithmetic
+
+proc measure::finite {value what} {
+    if {![string is double -strict $value] || [catch {expr {abs($value)}} size] || $size > 1.7976931348623157e308} {
+        fail "$what is '$value', not a finite number"
+    }
+    return $value
+}
+
+proc measure::complex_add {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    return [list [expr {$ar + $br}] [expr {$ai + $bi}]]
+}
+
+proc measure::complex_subtract {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    return [list [expr {$ar - $br}] [expr {$ai - $bi}]]
+}
+
+proc measure::complex_multiply {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    return [list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]]
+}
+
+proc measure::complex_divide {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    set size [expr {$br * $br + $bi * $bi}]
+    if {$size == 0} {
+        fail "division by zero"
+    }
+    return [list [expr {($ar * $br + $ai * $bi) / $size}] [expr {($ai * $br - $ar * $bi) / $size}]]
+}
+
+proc measure::complex_scale {a factor} {
+    lassign $a ar ai
+    return [list [expr {$ar * $factor}] [expr {$ai * $factor}]]
+}
+
+proc measure::conjugate {a} {
+    lassign $a ar ai
+    return [list $ar [expr {-$ai}]]
+}
+
+# Loop kicks
+
+# Text written by wrdata with wr_singlescale and wr_vecnames: a header of names, then a row of numbers a sample.
+# Returns the named columns, each checked to be finite.
+proc measure::read_columns {path names {rows 2}} {
+    set table [read_table $path]
+    foreach name $names {
+        if {![dict exists $table $name]} {
+            fail "$path has no column $name"
+        }
+        foreach value [dict get $table $name] {
+            finite $value "$path: a value of $name"
+        }
+    }
+    if {[llength [dict get $table [lindex $names 0]]] < $rows} {
+        fail "$path has [llength [dict get $table [lindex $names 0]]] rows, fewer than $rows"
+    }
+    set result [dict create]
+    foreach name $names {
+        dict set result $name [dict get $table $name]
+    }
+    return $result
+}
+
+# Step response of a node kicked at time kick. The level before the kick is the last sample at or before it, the
+# final level the last sample of the run. Returns a dict of initial, final, overshoot_pct, ring_pct, ringdown (s).
+proc measure::kick_response {times values kick} {
+    set count [llength $times]
+    if {[llength $values] != $count} {
+        fail "[llength $values] values for $count times"
+    }
+    set before -1
+    set previous -1e99
+    foreach t $times value $values {
+        finite $t "a time"
+        finite $value "the value at $t s"
+        if {$t <= $previous} {
+            fail "time goes back or stands at $t s"
+        }
+        set previous $t
+        if {$t <= $kick} {
+            incr before
+        }
+    }
+    if {$before < 0} {
+        fail "no sample before the kick at $kick s"
+    }
+    if {$count - $before - 1 < 10} {
+        fail "[expr {$count - $before - 1}] samples after the kick, too few to judge"
+    }
+    set initial [lindex $values $before]
+    set final [lindex $values end]
+    set size [expr {abs($final - $initial)}]
+    if {$size == 0} {
+        fail "the node ends where it started, so its step gives no scale"
+    }
+    set sign [expr {$final > $initial ? 1.0 : -1.0}]
+
+    # first overshoot and the last time outside the 2 % band
+    set over 0.0
+    set peak $before
+    set outside $kick
+    for {set index [expr {$before + 1}]} {$index < $count} {incr index} {
+        set deviation [expr {$sign * ([lindex $values $index] - $final)}]
+        if {$deviation > $over} {
+            set over $deviation
+            set peak $index
+        }
+        if {abs($deviation) > 0.02 * $size} {
+            set outside [lindex $times $index]
+        }
+    }
+
+    # The ring is the decay ratio, the undershoot after the first overshoot as a share of it. A second-order
+    # response with damping ratio zeta gives exp(-pi zeta / sqrt(1 - zeta^2)), so 30 % is zeta = 0.36.
+    # An overshoot within 2 % of the step counts as none.
+    set ring 0.0
+    if {$over > 0.02 * $size} {
+        set under 0.0
+        for {set index $peak} {$index < $count} {incr index} {
+            set under [expr {max($under, $sign * ($final - [lindex $values $index]))}]
+        }
+        set ring [expr {100.0 * $under / $over}]
+    }
+
+    # Settling in the last quarter of the run can't be told from a slow drift, so it is refused.
+    set ringdown [expr {$outside - $kick}]
+    set span [expr {[lindex $times end] - $kick}]
+    if {$ringdown > 0.75 * $span} {
+        fail "still outside 2 % of its step [expr {$ringdown * 1e9}] ns after the kick, in the last quarter of the run"
+    }
+    return [dict create initial $initial final $final overshoot_pct [expr {100.0 * $over / $size}] ring_pct $ring \
+        ringdown $ringdown]
+}
+
+# Responses of every kicked node from kick_NODE.txt, and the worst of each figure: {value node}
+proc measure::kick_figures {folder nodes kick stop} {
+    if {![llength $nodes]} {
+        fail "no node to judge"
+    }
+    set responses [dict create]
+    set worst [dict create overshoot_pct {-1 ""} ring_pct {-1 ""} ringdown {-1 ""}]
+    foreach node $nodes {
+        set path [file join $folder kick_$node.txt]
+        if {![file readable $path]} {
+            fail "no waveform $path"
+        }
+        set columns [read_columns $path {time voltage}]
+        set times [dict get $columns time]
+        if {[lindex $times end] < $stop * (1 - 1e-6)} {
+            fail "$path ends at [lindex $times end] s, before the run's end at $stop s"
+        }
+        set response [kick_response $times [dict get $columns voltage] $kick]
+        dict set responses $node $response
+        foreach name {overshoot_pct ring_pct ringdown} {
+            if {[dict get $response $name] > [lindex [dict get $worst $name] 0]} {
+                dict set worst $name [list [dict get $response $name] $node]
+            }
+        }
+    }
+    return [dict create nodes $responses worst $worst]
+}
+
+# Two-port stability
+
+# Complex columns as wrdata writes them: each name twice, the real part then the imaginary part, after the
+# frequency. Returns the frequencies and, for each name, a list of {real imaginary}.
+proc measure::read_complex {path names} {
+    if {![file readable $path]} {
+        fail "no table $path"
+    }
+    set channel [open $path r]
+    set lines [split [string trim [read $channel]] "\n"]
+    close $channel
+    set header [regexp -all -inline {\S+} [lindex $lines 0]]
+    if {[lindex $header 0] ne "frequency" || [llength $header] % 2 != 1} {
+        fail "$path: header '[lindex $lines 0]' is not the frequency and pairs of columns"
+    }
+    set columns [dict create]
+    for {set index 1} {$index < [llength $header]} {incr index 2} {
+        set name [lindex $header $index]
+        if {[lindex $header [expr {$index + 1}]] ne $name} {
+            fail "$path: column $name has no imaginary part beside it"
+        }
+        dict set columns $name $index
+    }
+    foreach name $names {
+        if {![dict exists $columns $name]} {
+            fail "$path has no column $name"
+        }
+    }
+
+    set result [dict create frequency {}]
+    foreach name $names {
+        dict set result $name {}
+    }
+    foreach line [lrange $lines 1 end] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] != [llength $header]} {
+            fail "$path: '$line' has [llength $words] columns, the header [llength $header]"
+        }
+        foreach word $words {
+            finite $word "$path: a value"
+        }
+        dict lappend result frequency [lindex $words 0]
+        foreach name $names {
+            set index [dict get $columns $name]
+            dict lappend result $name [lrange $words $index [expr {$index + 1}]]
+        }
+    }
+    if {[llength [dict get $result frequency]] < 2} {
+        fail "$path: fewer than two frequencies"
+    }
+    return $result
+}
+
+# Port voltage and current of one mode from its two pins, at each frequency. The differential voltage is the
+# difference and its current half of it; the common-mode voltage is the mean and its current the sum.
+proc measure::mode_port {table port mode} {
+    switch -- $mode {
+        differential { set sign -1.0; set voltage_scale 1.0; set current_scale 0.5 }
+        common { set sign 1.0; set voltage_scale 0.5; set current_scale 1.0 }
+        default { fail "no mode $mode" }
+    }
+    set voltages {}
+    set currents {}
+    foreach vp [dict get $table v(${port}_p)] vn [dict get $table v(${port}_n)] \
+            ip [dict get $table i(vsense_${port}_p)] in [dict get $table i(vsense_${port}_n)] {
+        lappend voltages [complex_scale [complex_add $vp [complex_scale $vn $sign]] $voltage_scale]
+        lappend currents [complex_scale [complex_add $ip [complex_scale $in $sign]] $current_scale]
+    }
+    return [list $voltages $currents]
+}
+
+# S-parameters from two runs, each {v1 i1 v2 i2} at one frequency with the currents into the two-port. The waves
+# a = v + z i and b = v - z i of the runs form the columns of A and B, and S = B A^-1.
+proc measure::s_matrix {first second reference} {
+    foreach run [list $first $second] column {1 2} {
+        lassign $run v1 i1 v2 i2
+        set a1$column [complex_add $v1 [complex_scale $i1 $reference]]
+        set b1$column [complex_subtract $v1 [complex_scale $i1 $reference]]
+        set a2$column [complex_add $v2 [complex_scale $i2 $reference]]
+        set b2$column [complex_subtract $v2 [complex_scale $i2 $reference]]
+    }
+    set det [complex_subtract [complex_multiply $a11 $a22] [complex_multiply $a12 $a21]]
+    if {[magnitude $det] == 0} {
+        fail "the two runs do not span the two-port"
+    }
+    set s11 [complex_divide [complex_subtract [complex_multiply $b11 $a22] [complex_multiply $b12 $a21]] $det]
+    set s12 [complex_divide [complex_subtract [complex_multiply $b12 $a11] [complex_multiply $b11 $a12]] $det]
+    set s21 [complex_divide [complex_subtract [complex_multiply $b21 $a22] [complex_multiply $b22 $a21]] $det]
+    set s22 [complex_divide [complex_subtract [complex_multiply $b22 $a11] [complex_multiply $b21 $a12]] $det]
+    return [list $s11 $s12 $s21 $s22]
+}
+
+# Stability factor mu of Edwards and Sinsky; above 1 is unconditionally stable
+proc measure::mu {s11 s12 s21 s22} {
+    set delta [complex_subtract [complex_multiply $s11 $s22] [complex_multiply $s12 $s21]]
+    set below [expr {[magnitude [complex_subtract $s22 [complex_multiply [conjugate $s11] $delta]]]
+        + [magnitude [complex_multiply $s12 $s21]]}]
+    if {$below == 0} {
+        fail "mu is undefined: S22 - conj(S11) delta and S12 S21 both vanish"
+    }
+    return [expr {(1.0 - pow([magnitude $s11], 2)) / $below}]
+}
+
+# Lowest mu of one code and mode over frequency, from its two runs: {mu frequency}
+proc measure::stability_mode {folder code mode} {
+    set names {v(rf_p) v(rf_n) i(vsense_rf_p) i(vsense_rf_n) v(follower_p) v(follower_n) i(vsense_follower_p)
+        i(vsense_follower_n)}
+    set reference [dict get {differential 100.0 common 25.0} $mode]
+    set runs {}
+    foreach drive {1 2} {
+        set table [read_complex [file join $folder stability_code${code}_${mode}_drive$drive.txt] $names]
+        lassign [mode_port $table rf $mode] v1 i1
+        lassign [mode_port $table follower $mode] v2 i2
+        lappend runs [list [dict get $table frequency] $v1 $i1 $v2 $i2]
+    }
+    lassign $runs first second
+    if {[lindex $first 0] ne [lindex $second 0]} {
+        fail "code $code, $mode: the two runs have different frequencies"
+    }
+    set lowest 1e99
+    set where ""
+    foreach f [lindex $first 0] v1 [lindex $first 1] i1 [lindex $first 2] v2 [lindex $first 3] i2 [lindex $first 4] \
+            u1 [lindex $second 1] j1 [lindex $second 2] u2 [lindex $second 3] j2 [lindex $second 4] {
+        set value [mu {*}[s_matrix [list $v1 $i1 $v2 $i2] [list $u1 $j1 $u2 $j2] $reference]]
+        if {$value < $lowest} {
+            set lowest $value
+            set where $f
+        }
+    }
+    return [list $lowest $where]
+}
+
+# Every code in both modes. Returns each {code mode} with its {mu frequency}, and the worst of each mode as
+# {mu code frequency}.
+proc measure::stability_figures {folder {codes {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15}}} {
+    if {![llength $codes]} {
+        fail "no code to judge"
+    }
+    set each [dict create]
+    set worst [dict create]
+    foreach mode {differential common} {
+        dict set worst $mode [list 1e99 "" ""]
+        foreach code $codes {
+            lassign [stability_mode $folder $code $mode] value frequency
+            dict set each [list $code $mode] [list $value $frequency]
+            if {$value < [lindex [dict get $worst $mode] 0]} {
+                dict set worst $mode [list $value $code $frequency]
+            }
+        }
+    }
+    return [dict create each $each worst $worst]
 }
 
 proc measure::print {name value} {
@@ -845,6 +1172,43 @@ proc measure::run_startup {folder tails_file} {
     puts "largest Vce: $device"
 }
 
+proc measure::run_kick {folder} {
+    set params [deck_params [file join $folder run.sp]]
+    set kick [param $params t_kick]
+    set stop [param $params t_stop]
+    set figures [kick_figures $folder {v_on vb_ce vb_mix xlna.main3 xlna.dump3} $kick $stop]
+    dict for {node response} [dict get $figures nodes] {
+        dict with response {
+            puts [format "kick %s: step %.1f uV, overshoot %.4g %%, ring %.4g %%, ring-down %.2f ns" $node \
+                [expr {($final - $initial) * 1e6}] $overshoot_pct $ring_pct [expr {$ringdown * 1e9}]]
+        }
+    }
+    set worst [dict get $figures worst]
+    lassign [dict get $worst overshoot_pct] value node
+    print overshoot_max_pct $value
+    puts "largest overshoot: $node"
+    lassign [dict get $worst ring_pct] value node
+    print ring_max_pct $value
+    puts "largest ring: $node"
+    lassign [dict get $worst ringdown] value node
+    print ringdown_max_ns [expr {$value * 1e9}]
+    puts "longest ring-down: $node"
+}
+
+proc measure::run_stability {folder} {
+    set figures [stability_figures $folder]
+    dict for {key result} [dict get $figures each] {
+        lassign $key code mode
+        lassign $result value frequency
+        puts [format "code %d %s: mu %.4f at %.4g GHz" $code $mode $value [expr {$frequency / 1e9}]]
+    }
+    foreach mode {differential common} name {mu_min mu_cm_min} label {differential common-mode} {
+        lassign [dict get $figures worst $mode] value code frequency
+        print $name $value
+        puts [format "lowest %s mu: code %d at %.4g GHz" $label $code [expr {$frequency / 1e9}]]
+    }
+}
+
 # The tails of a wakeup deck: one 'name node node' a line, the two nodes across the tail's resistor
 proc measure::tails {path} {
     if {![file readable $path]} {
@@ -872,7 +1236,7 @@ proc measure::tails {path} {
 }
 
 proc measure::main {arguments} {
-    set usage "usage: measure.tcl lna|conversion|powerdown|wakeup TAILS|startup TAILS|saves NETLIST ?-dir FOLDER?"
+    set usage "usage: measure.tcl lna|conversion|powerdown|wakeup TAILS|startup TAILS|kick|stability|saves NETLIST ?-dir FOLDER?"
     set position [lsearch -exact $arguments -dir]
     if {$position >= 0} {
         set folder [lindex $arguments [expr {$position + 1}]]
@@ -890,6 +1254,8 @@ proc measure::main {arguments} {
         lna { run_lna $folder }
         conversion { run_conversion $folder }
         powerdown { run_powerdown $folder }
+        kick { run_kick $folder }
+        stability { run_stability $folder }
         wakeup {
             if {[llength $arguments] != 2} {
                 fail $usage

@@ -390,6 +390,265 @@ check deck_params_plain_numbers {
     refuses {measure::param $params if_hz} "*no .param if_hz*"
 }
 
+# Loop kicks
+
+# Second-order step of 1 mV on 1.2 V at 1 ns, 0.5 GHz natural frequency; a negative step for a falling node
+proc second_order {zeta {stop 40e-9} {step 1e-3}} {
+    set root [expr {sqrt(1 - $zeta * $zeta)}]
+    return [sampled $stop [format {
+        set x [expr {max(0.0, $t - 1e-9) * 2 * acos(-1) * 0.5e9}]
+        expr {1.2 + %s * (1 - exp(-%s * $x) * (cos(%s * $x) + %s / %s * sin(%s * $x)))}
+    } $step $zeta $root $zeta $root $root]]
+}
+
+proc first_order {tau {stop 100e-9}} {
+    return [sampled $stop [format {expr {1.2 + 1e-3 * (1 - exp(-max(0.0, $t - 1e-9) / %s))}} $tau]]
+}
+
+# Ring-down of first_order, whose final value is still e^-9.9 short of the step at 100 ns
+proc first_order_ringdown {tau} {
+    set short [expr {exp(-99e-9 / $tau)}]
+    return [expr {$tau * 1e9 * -log(0.02 + 0.98 * $short)}]
+}
+
+proc decay_ratio {zeta} {
+    return [expr {100 * exp(-acos(-1) * $zeta / sqrt(1 - $zeta * $zeta))}]
+}
+
+proc kick_file {path times values} {
+    set channel [open $path w]
+    puts $channel " time voltage"
+    foreach t $times value $values {
+        puts $channel [format " %.12e %.12e" $t $value]
+    }
+    close $channel
+}
+
+check kick_ring_light_damping {
+    lassign [second_order 0.2] times values
+    set response [measure::kick_response $times $values 1e-9]
+    near [dict get $response ring_pct] [decay_ratio 0.2] 0.2 "ring at zeta 0.2"
+    near [dict get $response overshoot_pct] [decay_ratio 0.2] 0.2 "overshoot at zeta 0.2"
+}
+
+check kick_ring_half_damping {
+    lassign [second_order 0.5] times values
+    near [dict get [measure::kick_response $times $values 1e-9] ring_pct] [decay_ratio 0.5] 0.2 "ring at zeta 0.5"
+}
+
+check kick_ring_falling_step {
+    lassign [second_order 0.36 40e-9 -1e-3] times values
+    set response [measure::kick_response $times $values 1e-9]
+    near [dict get $response ring_pct] [decay_ratio 0.36] 0.2 "ring of a falling step at zeta 0.36"
+    near [dict get $response ring_pct] 29.75 0.2 "ring at zeta 0.36"
+    near [expr {([dict get $response final] - [dict get $response initial]) * 1e3}] -1.0 1e-6 "step in mV"
+}
+
+check kick_ring_small_overshoot_is_none {
+    # zeta 0.8 overshoots by 1.5 %, under the 2 % that counts
+    lassign [second_order 0.8] times values
+    set response [measure::kick_response $times $values 1e-9]
+    near [dict get $response overshoot_pct] [decay_ratio 0.8] 0.1 "overshoot at zeta 0.8"
+    near [dict get $response ring_pct] 0.0 0 "ring at zeta 0.8"
+}
+
+check kick_ring_resistive_jump_then_decay {
+    # 1.39 mV at once across the series resistor, a peak near 1.57 mV, then a fall to 1.038 mV without crossing it
+    lassign [sampled 80e-9 {expr {$t <= 1e-9 ? 1.2 : 1.2 + 1e-3 * (1.038 + 0.7 * exp(-($t - 1e-9) / 5e-9) - 0.348 * exp(-($t - 1e-9) / 0.5e-9))}}] times values
+    set response [measure::kick_response $times $values 1e-9]
+    near [dict get $response ring_pct] 0.0 0 "ring"
+    near [dict get $response overshoot_pct] 50.8 0.3 "overshoot"
+    # the slow term falls to 2 % of the step after 5 ln(0.7 / 0.02076) ns
+    near [expr {[dict get $response ringdown] * 1e9}] 17.59 0.05 "ring-down in ns"
+}
+
+check kick_ring_resistive_jump_with_dip {
+    set columns [measure::read_columns [file join $cases kick_jump.txt] {time voltage}]
+    set response [measure::kick_response [dict get $columns time] [dict get $columns voltage] 1e-9]
+    # peak 1.600 mV, dip to 1.012 mV, final 1.038 mV
+    near [dict get $response ring_pct] [expr {100 * 0.026 / 0.562}] 1e-6 "ring"
+    near [dict get $response overshoot_pct] [expr {100 * 0.562 / 1.038}] 1e-6 "overshoot"
+    near [expr {[dict get $response ringdown] * 1e9}] 4.0 1e-9 "ring-down in ns"
+}
+
+check kick_ringdown_first_order {
+    lassign [first_order 10e-9] times values
+    set response [measure::kick_response $times $values 1e-9]
+    near [expr {[dict get $response ringdown] * 1e9}] [first_order_ringdown 10e-9] 0.01 "ring-down in ns"
+    near [dict get $response ring_pct] 0.0 0 "ring"
+    near [dict get $response overshoot_pct] 0.0 0 "overshoot"
+}
+
+check kick_not_settled_in_the_run {
+    lassign [first_order 25e-9] times values
+    refuses {measure::kick_response $times $values 1e-9} "*last quarter*"
+}
+
+check kick_no_step {
+    refuses {measure::kick_response {0 1 2 3 4 5 6 7 8 9 10 11 12} [lrepeat 13 1.2] 0.5} "*no scale*"
+}
+
+check kick_no_sample_before {
+    lassign [first_order 10e-9] times values
+    refuses {measure::kick_response $times $values -1e-9} "*no sample before*"
+}
+
+# Two nodes, each the worst of one figure, in both orders
+proc kick_pair {folder first second} {
+    file mkdir $folder
+    foreach node {v_on vb_mix} response [list $first $second] {
+        kick_file [file join $folder kick_$node.txt] {*}$response
+    }
+}
+
+check kick_worst_of_two_nodes {
+    set ringing [second_order 0.2 100e-9]
+    set slow [first_order 10e-9]
+    foreach order {0 1} ring_node {v_on vb_mix} slow_node {vb_mix v_on} {
+        set folder [file join [scratch] kick_order$order]
+        if {$order} {
+            kick_pair $folder $slow $ringing
+        } else {
+            kick_pair $folder $ringing $slow
+        }
+        set figures [measure::kick_figures $folder {v_on vb_mix} 1e-9 100e-9]
+        lassign [dict get $figures worst ring_pct] value node
+        near $value [decay_ratio 0.2] 0.2 "largest ring"
+        same $node $ring_node "node of the largest ring"
+        lassign [dict get $figures worst ringdown] value node
+        near [expr {$value * 1e9}] [first_order_ringdown 10e-9] 0.01 "longest ring-down in ns"
+        same $node $slow_node "node of the longest ring-down"
+        near [dict get $figures nodes $slow_node ring_pct] 0.0 0 "ring of the slow node"
+    }
+}
+
+check kick_missing_waveform {
+    set folder [file join [scratch] kick_order0]
+    refuses {measure::kick_figures $folder {v_on vb_ce} 1e-9 100e-9} "*no waveform*kick_vb_ce.txt*"
+}
+
+check kick_run_cut_short {
+    set folder [file join [scratch] kick_order0]
+    refuses {measure::kick_figures $folder {v_on vb_mix} 1e-9 120e-9} "*before the run's end*"
+}
+
+check kick_garbled_waveform {
+    refuses {measure::kick_figures $cases garbled 1e-9 80e-9} "*'1.2oops' is not a number*"
+    refuses {measure::kick_figures $cases cut 1e-9 80e-9} "*has 1 columns*"
+}
+
+check kick_not_a_number {
+    refuses {measure::kick_figures $cases nan 1e-9 80e-9} "*not a finite number*"
+}
+
+check kick_too_few_points {
+    refuses {measure::kick_figures $cases short 1e-9 4e-9} "*too few*"
+}
+
+# Two-port stability
+
+check mu_matched_attenuator {
+    # 6 dB matched pad: mu = 1 / |S21|^2
+    near [measure::mu {0 0} {0.5 0} {0.5 0} {0 0}] 4.0 1e-12 "mu"
+}
+
+check mu_series_resistor {
+    # R equal to the reference: S11 = S22 = 1/3, S21 = S12 = 2/3, on the edge of unconditional stability
+    set third [expr {1 / 3.0}]
+    set two_thirds [expr {2 / 3.0}]
+    near [measure::mu [list $third 0] [list $two_thirds 0] [list $two_thirds 0] [list $third 0]] 1.0 1e-12 "mu"
+}
+
+check mu_complex_known {
+    # S11 = 0.3 + 0.4j, S12 = 0.1, S21 = 2, S22 = 0.2j: delta = -0.28 + 0.06j, |S22 - conj(S11) delta| = sqrt(0.0085)
+    near [measure::mu {0.3 0.4} {0.1 0} {2 0} {0 0.2}] [expr {0.75 / (sqrt(0.0085) + 0.2)}] 1e-12 "mu"
+}
+
+check mu_unstable {
+    # matched, with a loop gain |S12 S21| of 2
+    near [measure::mu {0 0} {0.5 0} {4 0} {0 0}] 0.5 1e-12 "mu"
+    # |S11| above 1 makes mu negative: (1 - 1.44) / |0.3 - 1.2 * 0.36|
+    near [measure::mu {1.2 0} {0 0} {0 0} {0.3 0}] [expr {-0.44 / 0.132}] 1e-9 "mu"
+}
+
+check s_matrix_of_a_tee_pad {
+    # 6 dB tee at 100 ohm: 33.3 ohm arms and 133.3 ohm shunt, 10 mA into each port in turn; the first run turned
+    # by 90 degrees
+    set z11 [expr {500 / 3.0}]
+    set z21 [expr {400 / 3.0}]
+    set first [list [list 0 [expr {$z11 * 0.01}]] {0 0.01} [list 0 [expr {$z21 * 0.01}]] {0 0}]
+    set second [list [list [expr {$z21 * 0.01}] 0] {0 0} [list [expr {$z11 * 0.01}] 0] {0.01 0}]
+    lassign [measure::s_matrix $first $second 100.0] s11 s12 s21 s22
+    foreach value [list $s11 $s22] name {S11 S22} {
+        near [measure::magnitude $value] 0.0 1e-12 "|$name|"
+    }
+    foreach value [list $s12 $s21] name {S12 S21} {
+        near [lindex $value 0] 0.5 1e-12 "real part of $name"
+        near [lindex $value 1] 0.0 1e-12 "imaginary part of $name"
+    }
+}
+
+check s_matrix_runs_alike {
+    set run {{1 0} {0.01 0} {0.8 0} {0 0}}
+    refuses {measure::s_matrix $run $run 100.0} "*do not span*"
+}
+
+# tests/cases/stability: code 0 is a 6 dB pad (mu 4) at 1 GHz and a 12 dB pad (mu 16) at 2 GHz differentially,
+# and the reverse in common mode; code 1 is the 6 dB pad and then the amplifier of mu_unstable differentially, and
+# the 12 dB pad in common mode. Every pin also carries the other mode, which the port must cancel.
+check stability_known_two_ports {
+    set figures [measure::stability_figures [file join $cases stability] {0 1}]
+    foreach {code mode value frequency} {0 differential 4 1e9 0 common 4 2e9 1 differential 0.5 2e9 1 common 16 1e9} {
+        lassign [dict get $figures each [list $code $mode]] found at
+        near $found $value 1e-6 "mu of code $code, $mode"
+        near $at $frequency 0 "frequency of the lowest mu of code $code, $mode"
+    }
+    same [lrange [dict get $figures worst differential] 1 2] {1 2000000000} "code and frequency, differential"
+    same [lrange [dict get $figures worst common] 1 2] {0 2000000000} "code and frequency, common mode"
+    near [lindex [dict get $figures worst differential] 0] 0.5 1e-6 "lowest differential mu"
+    near [lindex [dict get $figures worst common] 0] 4 1e-6 "lowest common-mode mu"
+}
+
+check stability_codes_swapped {
+    set folder [file join [scratch] stability_swapped]
+    file mkdir $folder
+    foreach path [glob [file join $cases stability stability_code*.txt]] {
+        set name [file tail $path]
+        set swapped [string map {code0_ code1_ code1_ code0_} $name]
+        file copy -force $path [file join $folder $swapped]
+    }
+    set figures [measure::stability_figures $folder {0 1}]
+    same [lindex [dict get $figures worst differential] 1] 0 "code of the lowest differential mu"
+    same [lindex [dict get $figures worst common] 1] 1 "code of the lowest common-mode mu"
+}
+
+check stability_missing_code {
+    refuses {measure::stability_figures [file join $cases stability] {0 7}} "*no table*stability_code7_differential_drive1.txt*"
+}
+
+check stability_runs_at_other_frequencies {
+    set folder [file join [scratch] stability_frequencies]
+    file mkdir $folder
+    foreach path [glob [file join $cases stability stability_code0_*.txt]] {
+        file copy -force $path $folder
+    }
+    set path [file join $folder stability_code0_common_drive2.txt]
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set channel [open $path w]
+    puts -nonewline $channel [string map {" 2000000000 " " 3000000000 "} $text]
+    close $channel
+    refuses {measure::stability_figures $folder {0}} "*different frequencies*"
+}
+
+check stability_garbled_tables {
+    refuses {measure::read_complex [file join $cases stability_garbled.txt] {v(rf_p)}} "*'x0.2'*not a finite number*"
+    refuses {measure::read_complex [file join $cases stability_nan.txt] {v(rf_p)}} "*'-nan'*not a finite number*"
+    refuses {measure::read_complex [file join $cases stability_unpaired.txt] {v(rf_p)}} "*no imaginary part*"
+    refuses {measure::read_complex [file join $cases stability stability_code0_common_drive1.txt] {v(rf_q)}} "*no column v(rf_q)*"
+}
+
 source [file join $here noise.tcl]
 
 file delete -force [scratch]
