@@ -45,9 +45,10 @@ ilo_n 0 lo_n sin(0 {-sqrt(800*1e-3)/100} {f_lo} {t_on})
 .include $ROOT/build/probes/wakeup_tails.save
 
 .control
-* Power-on: every node and capacitor starts at 0 V. The step is bounded only by the solver's own error control,
-* so the ramp costs few points and the LO sets the steps once it runs.
-tran 10p $&t_stop 0 1n uic
+* Power-on: every node and capacitor starts at 0 V. The ramp costs few points, and the LO sets the steps once it
+* runs. With steps of up to 1 ns the step just before the signals start shrank to nothing at ss_hot, so they are
+* held to 0.25 ns.
+tran 10p $&t_stop 0 0.25n uic
 write startup.raw
 
 * the same channel from its operating point at full supply

@@ -135,6 +135,12 @@ Low codes after a transient operating point
    0.08% of the DC operating point, so the bias cell needs no start-up path. The benches that run from an
    operating point take it from the starting guesses and a plain DC solve.
 
+Solver failures at crossed corners
+   At ss_high_hot the lna bench lost the operating point at code 1 (a NaN in the npn13G2 self-heating network, then
+   failed gmin and source stepping), and at ss_bcs_hot the 1 us power-on run stopped at 1.2 us with "timestep too
+   small" in the IF buffer. Both ran through with a 1 Tohm shunt on every node (ngspice's rshunt), which now sits
+   in the options of every simulation. It draws a few pA a node.
+
 Layout
 ------
 
