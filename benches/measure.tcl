@@ -370,7 +370,9 @@ proc measure::read_lines {path {seen {}}} {
     return $result
 }
 
-proc measure::npn_list {path} {
+# Every kit device of a netlist, flattened through its subcircuits: {path model nodes}, each node under its
+# hierarchical name and ground as 0
+proc measure::devices {path} {
     set subcircuits [dict create]
     set top {}
     set current ""
@@ -415,7 +417,7 @@ proc measure::npn_list {path} {
     return $found
 }
 
-# One instance line, under the hierarchy prefix, with the parent's node map. Returns {path c b e} of each npn.
+# One instance line, under the hierarchy prefix, with the parent's node map
 proc measure::expand {subcircuits words prefix map} {
     variable kit_cells
     set name [lindex $words 0]
@@ -427,26 +429,13 @@ proc measure::expand {subcircuits words prefix map} {
         lappend rest $word
     }
     set model [lindex $rest end]
-    set nodes [lrange $rest 0 end-1]
-    set mapped {}
-    foreach node $nodes {
-        if {$node in {0 gnd}} {
-            lappend mapped 0
-        } elseif {[dict exists $map $node]} {
-            lappend mapped [dict get $map $node]
-        } else {
-            lappend mapped [expr {$prefix eq "" ? $node : "$prefix.$node"}]
-        }
-    }
+    set mapped [lmap node [lrange $rest 0 end-1] {
+        expr {$node in {0 gnd} ? "0" : [dict exists $map $node] ? [dict get $map $node] :
+              $prefix eq "" ? $node : "$prefix.$node"}
+    }]
     set path [expr {$prefix eq "" ? $name : "$prefix.$name"}]
-    if {$model eq "npn13g2"} {
-        if {[llength $mapped] != 4} {
-            fail "$path: an npn13G2 takes 4 nodes, not [llength $mapped]"
-        }
-        return [list [list $path {*}[lrange $mapped 0 2]]]
-    }
     if {$model in $kit_cells} {
-        return {}
+        return [list [list $path $model $mapped]]
     }
     if {![dict exists $subcircuits $model]} {
         fail "$path: no .subckt $model"
@@ -462,6 +451,21 @@ proc measure::expand {subcircuits words prefix map} {
     set found {}
     foreach line [dict get $subcircuits $model body] {
         lappend found {*}[expand $subcircuits $line $path $inner]
+    }
+    return $found
+}
+
+# Every npn13G2: {path collector base emitter}
+proc measure::npn_list {path} {
+    set found {}
+    foreach device [devices $path] {
+        lassign $device name model nodes
+        if {$model eq "npn13g2"} {
+            if {[llength $nodes] != 4} {
+                fail "$name: an npn13G2 takes 4 nodes, not [llength $nodes]"
+            }
+            lappend found [list $name {*}[lrange $nodes 0 2]]
+        }
     }
     return $found
 }
@@ -517,13 +521,19 @@ proc measure::worst_npn {raw devices from terminal {absolute 0}} {
 
 # Gain tables over codes
 
-proc measure::read_table {path} {
+# The lines of a text table, header first
+proc measure::table_lines {path} {
     if {![file readable $path]} {
         fail "no table $path"
     }
     set channel [open $path r]
     set lines [split [string trim [read $channel]] "\n"]
     close $channel
+    return $lines
+}
+
+proc measure::read_table {path} {
+    set lines [table_lines $path]
     set header [regexp -all -inline {\S+} [lindex $lines 0]]
     if {![llength $header]} {
         fail "$path is empty"
@@ -840,12 +850,7 @@ proc measure::kick_figures {folder nodes kick stop} {
 # Complex columns as wrdata writes them: each name twice, the real part then the imaginary part, after the
 # frequency. Returns the frequencies and, for each name, a list of {real imaginary}.
 proc measure::read_complex {path names} {
-    if {![file readable $path]} {
-        fail "no table $path"
-    }
-    set channel [open $path r]
-    set lines [split [string trim [read $channel]] "\n"]
-    close $channel
+    set lines [table_lines $path]
     set header [regexp -all -inline {\S+} [lindex $lines 0]]
     if {[lindex $header 0] ne "frequency" || [llength $header] % 2 != 1} {
         fail "$path: header '[lindex $lines 0]' is not the frequency and pairs of columns"

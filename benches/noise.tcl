@@ -13,80 +13,15 @@ namespace eval noise {
     variable groups {base_resistance base_parasitic shot emitter feedback loads bias_feed coils follower}
 }
 
-# Every kit device of a netlist, flattened: {path model nets} with each net under its hierarchical name
+# Every kit device that makes noise: {path model nodes}
 proc noise::devices {path} {
     variable noisy
-    set subcircuits [dict create]
-    set top {}
-    set current ""
-    foreach line [measure::read_lines $path] {
-        set words [regexp -all -inline {\S+} [string tolower $line]]
-        set first [lindex $words 0]
-        if {$first eq ".subckt"} {
-            set current [lindex $words 1]
-            set ports {}
-            foreach word [lrange $words 2 end] {
-                if {[string first = $word] >= 0 || $word eq "params:"} {
-                    break
-                }
-                lappend ports $word
-            }
-            dict set subcircuits $current [dict create ports $ports body {}]
-        } elseif {$first eq ".ends"} {
-            set current ""
-        } elseif {[string index $first 0] eq "x"} {
-            if {$current eq ""} {
-                lappend top $words
-            } else {
-                dict with subcircuits $current {
-                    lappend body $words
-                }
-            }
+    lmap device [measure::devices $path] {
+        if {[lindex $device 1] ni $noisy} {
+            continue
         }
+        set device
     }
-    set found {}
-    foreach words $top {
-        lappend found {*}[flatten $subcircuits $words {} [dict create]]
-    }
-    return $found
-}
-
-proc noise::flatten {subcircuits words prefix map} {
-    variable noisy
-    set name [lindex $words 0]
-    set nodes {}
-    foreach word [lrange $words 1 end] {
-        if {[string first = $word] >= 0 || $word eq "params:"} {
-            break
-        }
-        lappend nodes $word
-    }
-    set model [lindex $nodes end]
-    set nodes [lrange $nodes 0 end-1]
-    set mapped [lmap node $nodes {
-        expr {$node in {0 gnd} ? "0" : [dict exists $map $node] ? [dict get $map $node] :
-              $prefix eq "" ? $node : "$prefix.$node"}
-    }]
-    set path [expr {$prefix eq "" ? $name : "$prefix.$name"}]
-    if {$model in $noisy} {
-        return [list [list $path $model $mapped]]
-    }
-    if {![dict exists $subcircuits $model]} {
-        return {}
-    }
-    set ports [dict get $subcircuits $model ports]
-    if {[llength $ports] != [llength $mapped]} {
-        measure::fail "$path: $model has [llength $ports] ports, the instance gives [llength $mapped]"
-    }
-    set inner [dict create]
-    foreach port $ports node $mapped {
-        dict set inner $port $node
-    }
-    set found {}
-    foreach line [dict get $subcircuits $model body] {
-        lappend found {*}[flatten $subcircuits $line $path $inner]
-    }
-    return $found
 }
 
 # The group of one device of the LNA and follower, or "" for the rest. The core's devices are named by
