@@ -1,6 +1,6 @@
 Pegrin start-up bench
 * Power-on with pd low and code 15: the supply and the code pins rise from 0 to vdd in ramp_ns with every capacitor
-* empty. The LO and a -40 dBm RF tone at 2 GHz start 50 ns before the end. A second run starts the same channel from
+* empty. The LO and a -40 dBm RF tone at 2 GHz fade in over 2 ns from 50 ns before the end. A second run starts the same channel from
 * its DC operating point with the same signals, and the post command compares the tails at the end of both runs.
 
 .include $ROOT/circuits/coil.sp
@@ -10,7 +10,7 @@ Pegrin start-up bench
 .include $ROOT/benches/reference.sp
 .include $ROOT/benches/channel.sp
 
-.param if_hz=1e9 rload=100 pin_dbm=-40 t_settle=250e-9 t_signal=50e-9 t_reference=8e-9
+.param t_fade=2e-9 if_hz=1e9 rload=100 pin_dbm=-40 t_settle=250e-9 t_signal=50e-9 t_reference=8e-9
 .param f_rf={rf_ghz*1e9} f_lo={rf_ghz*1e9+if_hz}
 .param a_rf={sqrt(800*pow(10, pin_dbm/10)*1e-3)}
 
@@ -30,16 +30,17 @@ vvcc vcc 0 pwl(0 {v_start} {t_ramp} {vdd})
 vcode code_a 0 pwl(0 {v_start} {t_ramp} {vdd})
 vpd pd_a 0 0
 
-vrf_p rf_a_p 0 dc 0 sin(0 {a_rf/2} {f_rf} {t_on})
-vrf_n rf_a_n 0 dc 0 sin(0 {-a_rf/2} {f_rf} {t_on})
+brf_p rf_a_p 0 v = {a_rf/2}*sin(6.283185307*{f_rf}*time)*min(1, max(0, (time - {t_on})/{t_fade}))
+brf_n rf_a_n 0 v = {-a_rf/2}*sin(6.283185307*{f_rf}*time)*min(1, max(0, (time - {t_on})/{t_fade}))
 rrf_p rf_a_p rf_p 50
 rrf_n rf_a_n rf_n 50
 
 * The LO sources of channel.sp have no delay, so they are held at zero and act as the ground end of the 50 ohm
-* source resistors. These current sources, 0 dBm behind the same 50 ohm, start the LO with the RF.
+* source resistors. These current sources, 0 dBm behind the same 50 ohm, start the LO with the RF. Both fade in,
+* because a signal that starts at once put a NaN into the IF buffer's self-heating network at some corners.
 .param a_lo=0
-ilo_p 0 lo_p sin(0 {sqrt(800*1e-3)/100} {f_lo} {t_on})
-ilo_n 0 lo_n sin(0 {-sqrt(800*1e-3)/100} {f_lo} {t_on})
+blo_p 0 lo_p i = {sqrt(800*1e-3)/100}*sin(6.283185307*{f_lo}*time)*min(1, max(0, (time - {t_on})/{t_fade}))
+blo_n 0 lo_n i = {-sqrt(800*1e-3)/100}*sin(6.283185307*{f_lo}*time)*min(1, max(0, (time - {t_on})/{t_fade}))
 
 .save v(if_p) v(if_n) i(vvcc)
 .include $ROOT/build/probes/wakeup_tails.save

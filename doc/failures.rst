@@ -139,10 +139,11 @@ Solver failures at crossed corners
    At ss_high_hot the lna bench lost the operating point at code 1 (a NaN in the npn13G2 self-heating network, then
    failed gmin and source stepping), and at ss_bcs_hot the 1 us power-on run stopped at 1.2 us with "timestep too
    small" in the IF buffer. Both ran through with a 1 Tohm shunt on every node (ngspice's rshunt), which now sits
-   in the options of every simulation. It draws a few pA a node. The shunt then moved the stalled step to the
-   10 ns power-on run at ss_hot, just before the signals start at 210 ns. There the step had been allowed to grow
-   to 1 ns and was cut to reach the signals' start. With steps of at most 0.25 ns up to that point the run goes
-   through at ss_hot and ss_bcs_hot with either ramp.
+   in the options of every simulation. It draws a few pA a node. The stalled step then came back in the 10 ns
+   power-on runs at ss_hot and ss_high_hot, each time a few ps before the LO and RF start at 210 ns, with a NaN in
+   the self-heating network of an IF buffer device. Holding the steps to 0.25 ns did not cure it at ss_high_hot.
+   The start-up deck now fades both signals in over 2 ns, and every power-on run goes through at the five corners
+   and the six crossings with either ramp.
 
 Layout
 ------
