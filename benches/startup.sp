@@ -1,7 +1,8 @@
 Pegrin start-up bench
 * Power-on with pd low and code 15: the supply and the code pins rise from 0 to vdd in ramp_ns with every capacitor
-* empty. The LO and a -40 dBm RF tone at 2 GHz fade in over 2 ns from 50 ns before the end. A second run starts the same channel from
-* its DC operating point with the same signals, and the post command compares the tails at the end of both runs.
+* empty. The LO and a -40 dBm RF tone at 2 GHz fade in over 2 ns from 50 ns before the end. A second run starts the
+* same channel from its DC operating point with the same signals, and the post command compares the tails at the end
+* of both runs.
 
 .include $ROOT/circuits/coil.sp
 .include $ROOT/circuits/lna.sp
