@@ -1,10 +1,15 @@
 #!/usr/bin/env tclsh
 # Runs every bench at every corner of sweeps/crossed.toml, three at a time, and writes a table of the figures.
-# usage: tclsh sweeps/crossed.tcl ?OUT? ?RUN ...?   (default build/crossed and every run: lna, conversion_2ghz, ...)
+# usage: tclsh sweeps/crossed.tcl ?--tables? ?OUT? ?RUN ...?   (default build/crossed and every run: lna, conversion_2ghz, ...)
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
 set config sweeps/crossed.toml
+# --tables rebuilds the tables from the printouts of an earlier sweep in OUT, and runs nothing
+set tables_only [expr {[lindex $argv 0] eq "--tables"}]
+if {$tables_only} {
+    set argv [lrange $argv 1 end]
+}
 set out [file normalize [expr {[llength $argv] ? [lindex $argv 0] : "build/crossed"}]]
 set slots 3
 file mkdir $out
@@ -93,7 +98,20 @@ proc collect {pipe job began text} {
     incr done
 }
 
-set queue $jobs
+set queue [expr {$tables_only ? {} : $jobs}]
+if {$tables_only} {
+    foreach job $jobs {
+        lassign $job label corner
+        set path [file join $out ${label}_$corner.txt]
+        if {![file readable $path]} {
+            puts stderr "no printout $path"
+            exit 1
+        }
+        set channel [open $path r]
+        dict set results [list $label $corner] [dict create text [read $channel] status 0 seconds 0]
+        close $channel
+    }
+}
 while {[llength $queue] || $running} {
     while {$running < $slots && [llength $queue]} {
         start [lindex $queue 0]
@@ -136,7 +154,7 @@ foreach job $jobs {
     }
 }
 
-set channel [open [file join $out table.md] w]
+set channel [open [file join $out [expr {$tables_only ? "table_again.md" : "table.md"}]] w]
 puts $channel "Crossed corners from $config at commit $commit"
 if {[llength $changed]} {
     puts $channel "Uncommitted: [join $changed {, }]"
@@ -146,5 +164,34 @@ puts $channel ""
 puts $channel [join $lines "\n"]
 close $channel
 puts [join $lines "\n"]
-puts "wall time $wall s; table in [file join $out table.md]"
+
+# the same figures as a matrix of rows against corners, for doc/crossed_corners.rst
+set matrix [dict create]
+set limits [dict create]
+foreach job $jobs {
+    lassign $job label corner
+    foreach row [row_lines [dict get $results [list $label $corner] text]] {
+        lassign $row name where value unit limit verdict
+        set condition [join [lrange [split $where " "] 1 end] " "]
+        set key [string trim "$name $condition"]
+        dict set matrix $key $corner [expr {$value eq "" ? $verdict : [format %.4g $value]}]
+        if {$limit ne ""} {
+            dict set limits $key "$limit $unit"
+        }
+    }
+}
+set rst [list ".. list-table::" "   :header-rows: 1" "" "   * - Row" "     - Limit"]
+foreach corner $corners {
+    lappend rst "     - $corner"
+}
+foreach key [dict keys $matrix] {
+    lappend rst "   * - $key" "     - [expr {[dict exists $limits $key] ? [string trim [dict get $limits $key]] : {}}]"
+    foreach corner $corners {
+        lappend rst "     - [expr {[dict exists $matrix $key $corner] ? [dict get $matrix $key $corner] : {not run}}]"
+    }
+}
+set channel [open [file join $out table.rst] w]
+puts $channel [join $rst "\n"]
+close $channel
+puts "wall time $wall s; tables in [file join $out table.md] and table.rst"
 exit [expr {$failed ? 1 : 0}]
