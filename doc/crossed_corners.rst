@@ -75,11 +75,12 @@ corner is run with, for example::
 
    signoff sim sweeps/crossed.toml lna --corner ss_high_hot --samples 0 -j 1 --out build/crossed/lna_ss_high_hot
 
-``tclsh sweeps/crossed.tcl [OUT] [RUN ...]`` runs every bench at every corner of that file, three ``signoff sim`` runs
-at a time with one core each, and writes ``OUT/table.md`` (default ``build/crossed``). A run is named as in the script
-(``lna``, ``conversion_12ghz``, ``startup_10ns``), and each run's printout is kept as ``OUT/RUN_CORNER.txt``. The
-conversion bench runs at 2 and 12 GHz only, and the start-up bench, where ``benches/startup.sp`` exists, at its 10 ns
-and 1 us ramps. The script exits with 1 when any row is missed or could not be measured.
+``tclsh sweeps/crossed.tcl [OUT] [RUN ...]`` (or ``make crossed``) runs every bench at every corner of that file,
+three ``signoff sim`` runs at a time with one core each, and writes ``OUT/table.md`` and the matrix ``OUT/table.rst``
+(default ``build/crossed``). A run is named as in the script (``lna``, ``conversion_12ghz``, ``startup_10ns``), and
+each run's printout is kept as ``OUT/RUN_CORNER.txt``. ``--tables`` before OUT rebuilds the tables from those
+printouts without running anything. The conversion bench runs at 2 and 12 GHz only, and the start-up bench at its
+10 ns and 1 us ramps. The script exits with 1 when any row is missed or could not be measured.
 
 Note that ``--corner`` replaces the corners of every row, so signoff also judges power and function_typical at the
 crossings, although the specification sets both at tt only. Those figures are given below for reference. The
@@ -89,19 +90,14 @@ process and passives.
 Results
 -------
 
-The figures come from one run of ``sweeps/crossed.tcl`` on 2026-12-20 (started 05:36 UTC, 48 runs, 31 min 26 s of wall
-time on three cores), in a checkout of commit 9971e24. The circuits of that commit and every bench except start-up are
-the same as in commit f744b52. The only difference is that ``benches/host.sp`` takes the iref source from
-``benches/reference.sp``. The start-up bench and its three project rows are the version committed in 9971e24, which
-is still being written.
-
-Every figure is from the schematics. The LNA core has no layout in ``signoff/pegrin.toml`` in that run, and at this
-commit the core's schematic no longer carries estimated wire loads, which its extraction is to supply. The rows are
-those of ``signoff/pegrin.limits.toml`` and the project's own rows in ``signoff/pegrin.toml``.
+The figures come from one run of ``sweeps/crossed.tcl`` on 2026-12-20 (started 07:31 UTC, 48 runs, six at a time with SLOTS=6,
+311 s of wall time) on an exported copy of commit 8829f4d, whose circuits and benches are those of the README's
+results. lna_core is simulated from its extraction, and the other blocks are schematics. The table below is the
+``table.rst`` that the script wrote for that run. Conditions follow each row's name. The power and function_typical
+rows bind at tt only and are given here for reference, and the startup_vce row has no limit.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 11 9 9 9 9 9 9 9
 
    * - Row
      - Limit
@@ -111,229 +107,209 @@ those of ``signoff/pegrin.limits.toml`` and the project's own rows in ``signoff/
      - ss_bcs_hot
      - ff_wcs_cold
      - ff_wcs_hot
-     - Status
-   * - conversion_gain, 2 GHz
-     - at least 12 dB
-     - 18.55
-     - 21.99
-     - 19.07
-     - 15.60
-     - 24.61
-     - 21.09
-     - met
-   * - conversion_gain, 12 GHz
-     - at least 12 dB
-     - 18.14
-     - 22.37
-     - 19.31
-     - 15.63
-     - 24.71
-     - 20.90
-     - met
-   * - flatness
-     - at most 1.5 dB
-     - 0.24
-     - 0.36
-     - 0.40
-     - 0.63
-     - 0.34
-     - 0.15
-     - met
-   * - s11
-     - at most -7 dB
-     - -10.52
-     - -15.12
-     - -15.89
-     - -14.46
-     - -17.12
-     - -11.64
-     - met
-   * - gain_range
-     - at least 12 dB
-     - 26.68
-     - 25.72
-     - 26.26
-     - 27.45
-     - 25.25
-     - 26.26
-     - met
-   * - gain_monotonic
-     - at least 0 dB
-     - 0.627
-     - 0.621
-     - 0.620
-     - 0.625
-     - 0.624
-     - 0.626
-     - met
-   * - noise_figure
-     - at most 5 dB
-     - 4.38
-     - 2.49
-     - 3.05
-     - 4.70
-     - 2.29
-     - 3.77
-     - met
-   * - powerdown_current (105 C, 2.625 V)
-     - at most 2 uA
-     - 0.48
-     - 0.61
-     - 0.58
-     - 0.58
-     - 0.50
-     - 0.50
-     - met
-   * - powerdown_base_hold
-     - at most 0.05 V
-     - 0.035
-     - 0.021
-     - 0.024
-     - 0.038
-     - 0.020
-     - 0.031
-     - met
-   * - vce_operation, 2 GHz
+   * - vce_wakeup rf_ghz=2
      - at most 1.6 V
-     - 1.520
-     - 1.341
-     - 1.381
-     - 1.416
-     - 1.448
-     - 1.439
-     - met
-   * - vce_operation, 12 GHz
+     - 1.528
+     - 1.359
+     - 1.374
+     - 1.398
+     - 1.493
+     - 1.526
+   * - function_typical rf_ghz=2
+     - at least 12 dB
+     - 18.56
+     - 22.01
+     - 19.09
+     - 15.6
+     - 24.62
+     - 21.1
+   * - function_corners rf_ghz=2
+     - at least 12 dB
+     - 18.56
+     - 22.01
+     - 19.09
+     - 15.6
+     - 24.62
+     - 21.1
+   * - wakeup_time rf_ghz=2
+     - at most 200 ns
+     - 134.9
+     - 120.5
+     - 114.2
+     - 95.6
+     - 172.3
+     - 143.1
+   * - conversion_gain rf_ghz=2.0
+     - at least 12 dB
+     - 18.56
+     - 22.01
+     - 19.09
+     - 15.61
+     - 24.63
+     - 21.1
+   * - power rf_ghz=2.0
+     - at most 120 mW
+     - 98.8
+     - 91.74
+     - 88.4
+     - 89.23
+     - 101.7
+     - 104.4
+   * - vce_operation rf_ghz=2.0
      - at most 1.6 V
      - 1.521
      - 1.341
      - 1.381
      - 1.416
      - 1.448
-     - 1.440
-     - met
-   * - vce_wakeup
-     - at most 1.6 V
-     - 1.530
-     - 1.359
-     - 1.368
-     - 1.399
-     - 1.488
-     - 1.527
-     - met
-   * - function_corners
+     - 1.44
+   * - conversion_gain rf_ghz=12.0
      - at least 12 dB
-     - 18.56
-     - 21.99
-     - 19.07
-     - 15.59
-     - 24.61
-     - 21.09
-     - met
-   * - wakeup_time (stretch)
-     - at most 200 ns
-     - 134.7
-     - 120.2
-     - 113.8
-     - 95.3
-     - 172.1
-     - 142.8
-     - met
-   * - power, 2 GHz
+     - 17.73
+     - 22.38
+     - 19.29
+     - 15.52
+     - 24.54
+     - 20.59
+   * - power rf_ghz=12.0
      - at most 120 mW
      - 98.8
-     - 91.7
+     - 91.74
      - 88.4
-     - 89.2
+     - 89.23
      - 101.7
      - 104.4
-     - for reference (binds at tt)
-   * - power, 12 GHz
-     - at most 120 mW
-     - 98.8
-     - 91.7
-     - 88.4
-     - 89.2
-     - 101.7
-     - 104.4
-     - for reference (binds at tt)
-   * - vce_powerdown (project)
+   * - vce_operation rf_ghz=12.0
+     - at most 1.6 V
+     - 1.521
+     - 1.341
+     - 1.381
+     - 1.416
+     - 1.447
+     - 1.44
+   * - flatness
+     - at most 1.5 dB
+     - 0.6138
+     - 0.5315
+     - 0.3032
+     - 0.2064
+     - 1.021
+     - 0.6167
+   * - s11
+     - at most -7 dB
+     - -8.595
+     - -15.46
+     - -16.21
+     - -12.42
+     - -13.64
+     - -9.621
+   * - gain_range
+     - at least 12 dB
+     - 25.82
+     - 25.28
+     - 25.75
+     - 26.83
+     - 24.62
+     - 25.46
+   * - gain_monotonic
+     - at least 0 dB
+     - 0.631
+     - 0.6224
+     - 0.6232
+     - 0.6287
+     - 0.6243
+     - 0.6275
+   * - s11_code_shift
+     - at most 0.05
+     - 0.01305
+     - 0.01023
+     - 0.01091
+     - 0.01097
+     - 0.01495
+     - 0.01294
+   * - powerdown_current temp=105 vdd=2.625
+     - at most 2 uA
+     - 0.4803
+     - 0.6071
+     - 0.586
+     - 0.586
+     - 0.5015
+     - 0.5015
+   * - powerdown_base_hold
+     - at most 0.05 V
+     - 0.0351
+     - 0.02104
+     - 0.02374
+     - 0.03771
+     - 0.01973
+     - 0.03117
+   * - vce_powerdown
      - at most 1.6 V
      - 1.313
      - 1.188
      - 1.188
-     - 1.188
+     - 1.189
      - 1.313
      - 1.317
-     - met
-   * - s11_code_shift (project)
-     - at most 0.05
-     - 0.0101
-     - 0.0086
-     - 0.0066
-     - 0.0064
-     - 0.0157
-     - 0.0130
-     - met
-   * - startup_gain, 10 ns (project)
+   * - noise_figure
+     - at most 5 dB
+     - 4.438
+     - 2.506
+     - 3.082
+     - 4.741
+     - 2.309
+     - 3.808
+   * - startup_gain ramp_ns=10.0 rf_ghz=2
      - at least 12 dB
-     - 18.55
-     - 21.99
-     - 19.08
-     - 15.60
-     - 24.61
-     - 21.09
-     - met
-   * - startup_gain, 1 us (project)
-     - at least 12 dB
-     - 18.55
-     - 21.99
-     - 19.08
-     - 15.59
-     - 24.61
-     - 21.09
-     - met
-   * - startup_settling, 10 ns (project)
+     - 18.57
+     - 22.02
+     - 19.11
+     - 15.62
+     - 24.64
+     - 21.11
+   * - startup_settling ramp_ns=10.0 rf_ghz=2
      - at most 2 %
-     - 0.020
-     - 0.049
-     - 0.033
-     - 0.025
-     - 0.100
-     - 0.038
-     - met
-   * - startup_settling, 1 us (project)
-     - at most 2 %
-     - 0.022
-     - 0.049
-     - 0.033
-     - 0.025
-     - 0.046
-     - 0.040
-     - met
-   * - startup_vce, 10 ns (project)
-     - reported
+     - 0.02891
+     - 0.06271
+     - 0.04419
+     - 0.03436
+     - 0.1029
+     - 0.0503
+   * - startup_vce ramp_ns=10.0 rf_ghz=2
+     - no limit V
      - 2.615
-     - 2.360
-     - 2.361
-     - 2.369
+     - 2.359
+     - 2.36
+     - 2.368
      - 2.608
-     - 2.610
-     - reported
-   * - startup_vce, 1 us (project)
-     - reported
-     - 1.453
-     - 1.353
-     - 1.386
-     - 1.353
-     - 1.487
-     - 1.371
-     - reported
+     - 2.609
+   * - startup_gain ramp_ns=1000.0 rf_ghz=2
+     - at least 12 dB
+     - 18.57
+     - 22.02
+     - 19.11
+     - 15.62
+     - 24.64
+     - 21.11
+   * - startup_settling ramp_ns=1000.0 rf_ghz=2
+     - at most 2 %
+     - 0.03002
+     - 0.06291
+     - 0.04428
+     - 0.03442
+     - 0.05933
+     - 0.05162
+   * - startup_vce ramp_ns=1000.0 rf_ghz=2
+     - no limit V
+     - 1.451
+     - 1.339
+     - 1.389
+     - 1.352
+     - 1.469
+     - 1.357
 
-function_typical reads the same figure as function_corners and binds at tt only, so it is not repeated.
-
-Every row is met at every crossing. To see what the crossings add, we ran the lna, noise, powerdown and wakeup
-benches and the conversion bench at 2 and 12 GHz at the five locked corners on the same checkout. The worst figure of
-each row compares as follows.
+Every row is met at every crossing. The worst figure of each row compares with the worst of the five locked corners
+in the CI run named in the README as follows.
 
 .. list-table::
    :header-rows: 1
@@ -341,90 +317,80 @@ each row compares as follows.
    * - Row
      - Worst crossing
      - Worst locked corner
-     - New worst case
    * - conversion_gain
-     - 15.60 dB at ss_bcs_hot, 2 GHz
-     - 17.67 dB at ss_hot, 12 GHz
-     - yes
+     - 15.52 dB at ss_bcs_hot, 12 GHz
+     - 17.24 dB at ss_hot, 12 GHz
    * - flatness
-     - 0.63 dB at ss_bcs_hot
-     - 0.56 dB at ff_hot
-     - yes
+     - 1.02 dB at ff_wcs_cold
+     - 0.84 dB at ss_cold
    * - s11
-     - -10.52 dB at ss_high_hot
-     - -10.25 dB at ss_hot
-     - no
+     - -8.60 dB at ss_high_hot
+     - -8.37 dB at ss_hot
    * - gain_range
-     - 25.25 dB at ff_wcs_cold
-     - 25.63 dB at ff_cold
-     - yes
+     - 24.62 dB at ff_wcs_cold
+     - 25.07 dB at ss_cold
    * - gain_monotonic
-     - 0.620 dB at ss_bcs_cold
-     - 0.618 dB at ss_cold
-     - no
+     - 0.622 dB at ff_low_cold
+     - 0.621 dB at ss_cold
    * - noise_figure
-     - 4.70 dB at ss_bcs_hot
-     - 4.43 dB at ss_hot
-     - yes
+     - 4.74 dB at ss_bcs_hot
+     - 4.49 dB at ss_hot
    * - powerdown_current
      - 0.61 uA at ff_low_cold
      - 0.61 uA at ff_cold
-     - same condition
    * - powerdown_base_hold
      - 0.038 V at ss_bcs_hot
      - 0.038 V at ss_hot
-     - no
    * - vce_operation
      - 1.521 V at ss_high_hot, 12 GHz
-     - 1.459 V at ff_cold, 2 GHz
-     - yes
+     - 1.460 V at ff_cold, 7 GHz
    * - vce_wakeup
-     - 1.530 V at ss_high_hot
+     - 1.528 V at ss_high_hot
      - 1.522 V at ff_hot
-     - yes
    * - function_corners
-     - 15.59 dB at ss_bcs_hot
-     - 18.18 dB at ss_hot
-     - yes
-   * - wakeup_time
-     - 172.1 ns at ff_wcs_cold
-     - 168.2 ns at ss_cold
-     - yes
+     - 15.60 dB at ss_bcs_hot
+     - 18.19 dB at ss_hot
+   * - wakeup_time (stretch)
+     - 172.3 ns at ff_wcs_cold
+     - 168.5 ns at ss_cold
    * - vce_powerdown
      - 1.317 V at ff_wcs_hot
      - 1.316 V at ff_hot
-     - by 1 mV
    * - s11_code_shift
-     - 0.0157 at ff_wcs_cold
-     - 0.0120 at ss_cold
-     - yes
+     - 0.0150 at ff_wcs_cold
+     - 0.0142 at ss_cold
+   * - startup_gain
+     - 15.62 dB at ss_bcs_hot
+     - 18.20 dB at ss_hot
+   * - startup_settling
+     - 0.103 % at ff_wcs_cold
+     - 0.073 % at ss_cold
 
-The crossings are worse for nine of the fourteen rows, and vce_powerdown by 1 mV, although every figure keeps its
-margin. The smallest margins of the sweep are the noise figure at ss_bcs_hot (0.30 dB, with the core's wire loads not
-yet in it), vce_wakeup and vce_operation at ss_high_hot (0.07 and 0.08 V), and wakeup_time at ff_wcs_cold (28 ns,
-stretch). The two ss_bcs corners and ss_high_hot are the ones to keep in mind once the extracted core replaces its
-schematic. The powerdown_current row is measured at 105 C and 2.625 V at every corner, so ff_low_cold and ff_cold run
-the same condition there.
+The crossings are the worse case for most rows, and every figure keeps its margin. The smallest margins are the noise
+figure at ss_bcs_hot (0.26 dB), vce_operation and vce_wakeup at ss_high_hot (0.08 and 0.07 V), and S11 at
+ss_high_hot (1.6 dB). Slow bipolars with fast passives (the ss_bcs corners) have the smallest loads and so the lowest
+gain and the highest noise figure, and fast bipolars with slow passives (the ff_wcs corners) the largest loads, the
+highest gain and the most peaking. The powerdown_current row is measured at 105 C and 2.625 V at every corner, so
+ff_low_cold and ff_cold run the same condition there.
 
-On the 10 ns power-on ramp, startup_vce reaches 2.36 to 2.62 V, on the bit-0 steering devices of the LNA core (xqm0,
-xqd0). At ss_high_hot the CE collector stays within 0.02 V of ground until about 20 ns while the output and dump
-nodes already follow vcc, and the steering devices stay above 1.6 V until about 40 ns. No row limits this figure.
-On the 1 us ramp it stays at 1.35 to 1.49 V.
+On the 10 ns power-on ramp startup_vce reaches 2.36 to 2.62 V on steering devices of the LNA core (a bit 3 or bit 1 unit in these runs), while
+the CE collector is still near ground and the output and dump nodes already follow vcc. On the 1 us ramp it stays
+at 1.34 to 1.47 V. No row limits this figure.
+
+What did not run at first
+-------------------------
+
+No row was missed at a crossing, but three runs of the first sweeps stopped in the solver: the lna bench at
+ss_high_hot lost its operating point at code 1, and the 1 us power-on run at ss_bcs_hot and then the 10 ns one at
+ss_high_hot stalled with "timestep too small" in the IF buffer. Each came from a NaN in the npn13G2 self-heating
+network. A 1 Tohm shunt on every node and a 2 ns fade-in of the start-up bench's LO and RF cure all three, at the
+crossings and at the locked corners. doc/failures.rst tells the story.
 
 Benches not run
 ---------------
 
 - conversion at 7 GHz, where the power row is set.
 - The mismatch rows gain_monotonic_mismatch and lo_leakage, left out by ``--samples 0``.
-- stability, model_agreement and op1db, which have no bench at this commit.
-- The drawn LNA core and its own configuration, ``signoff/lna_core.toml``, which came later (commit f744b52).
-
-Operating point at an earlier commit
-------------------------------------
-
-An earlier lna run at ss_high_hot, on commit 9627774 before the core was split for layout, lost the operating point at
-codes 3 and 7. ngspice reached NaN in the self-heating network of the bias cell's reference device (xbias.xqref)
-through gmin stepping, source stepping and the transient operating point, so signoff left every lna row unmeasured.
-In a separate deck at that corner, code 2 converged from the bench's starting guesses, but a DC sweep starting at the
-same code 2 failed, which points to the solver's starting point rather than a missing operating point. The circuits of
-9971e24 converge at every code at all six crossings.
+- stability and kick, whose loops the sweep does not cover.
+- model_agreement and op1db, which have no bench yet.
+- The core bench of ``signoff/lna_core.toml``, which runs at the locked corners only.

@@ -150,15 +150,17 @@ it. A case whose cover is not built yet says so.
      - The locked corners pair slow devices with the low supply and fast ones with the high supply. The other
        pairings, and passives that move apart from the bipolars, were not run.
      - moderate
-     - None needed: every row was met at the six crossings (doc/crossed_corners.rst). They are the worst case for
-       several rows, such as noise figure (slow bipolars with fast passives at 105 C) and Vce in operation (slow
-       devices at the high supply and 105 C).
+     - Every row was met at the six crossings (doc/crossed_corners.rst). They are the worse case for most rows,
+       such as noise figure (4.74 dB with slow bipolars and fast passives at 105 C) and Vce in operation (1.52 V
+       with slow devices at the high supply and 105 C). Three runs first stopped in the solver, and a 1 Tohm
+       shunt on every node with a fade-in of the start-up signals cured them (doc/failures.rst).
      - ``make crossed``, outside CI; the figures are recorded in doc/crossed_corners.rst.
    * - X2
-     - With a 10 ns supply ramp the bit 0 steering devices see up to 2.6 V between collector and emitter for about
-       40 ns, while the CE collector is still near ground and the output and dump nodes follow vcc.
+     - With a 10 ns supply ramp, steering devices of the LNA core see up to 2.6 V between collector and emitter
+       (above 1.6 V until 31 ns at tt), while the CE collector is still near ground and the output and dump nodes
+       follow vcc.
      - moderate
      - None in this revision. The specification's 1.6 V limit covers operation and wake-up, so the power-on figure
        is reported and not held. The device currents during the ramp were not examined. With a 1 us ramp the
-       largest Vce is 1.49 V.
+       largest Vce is 1.40 V at the locked corners and 1.47 V at the crossings.
      - startup bench, row startup_vce (reported).

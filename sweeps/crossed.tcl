@@ -11,7 +11,7 @@ if {$tables_only} {
     set argv [lrange $argv 1 end]
 }
 set out [file normalize [expr {[llength $argv] ? [lindex $argv 0] : "build/crossed"}]]
-set slots 3
+set slots [expr {[info exists ::env(SLOTS)] ? $::env(SLOTS) : 3}]
 file mkdir $out
 
 # corners and benches

@@ -24,7 +24,7 @@ schematics.
 ## Results
 
 The figures below come from the `signoff run` of both configurations that `.ci/run` made in a clean clone of commit
-RUNCOMMIT on 2026-12-20, with an empty HOME. In every bench of `signoff/pegrin.toml` lna_core is its extracted
+7ba940e on 2026-12-20, with an empty HOME. In every bench of `signoff/pegrin.toml` lna_core is its extracted
 layout (capacitance only) and the other blocks are schematics, so the view of each channel figure is "extracted core".
 signoff's own table calls these runs "met on the schematic", because the other blocks are not drawn. Corners are tt and
 the four ends ss_cold, ss_hot, ff_cold and ff_hot, and the mismatch rows ran ten seeded samples at tt. The verdict of
@@ -59,13 +59,13 @@ The project's own rows, in `signoff/pegrin.toml` and `signoff/lna_core.toml`:
 |---|---|---|---|---|---|
 | vce_powerdown | at most 1.6 V | 1.32 V | ff_hot | 1.19 to 1.32 | met |
 | s11_code_shift | at most 0.05 | 0.014 | ss_cold | 0.010 to 0.014 | met |
-| startup_gain | at least 12 dB | STARTUP_GAIN | | | met |
-| startup_settling | at most 2 % | STARTUP_SETTLING | | | met |
-| startup_vce (reported) | | STARTUP_VCE | | | reported |
+| startup_gain | at least 12 dB | 18.20 dB | ss_hot, 1 us ramp | 18.20 to 22.24 | met |
+| startup_settling | at most 2 % | 0.073 % | ss_cold, 10 ns ramp | 0.027 to 0.073 | met |
+| startup_vce (reported) | | 2.61 V | ff_hot, 10 ns ramp | 1.34 to 2.61 | reported |
 | stability_common_mode | mu at least 1 | 1.136 | ss_hot | 1.136 to 1.268 | met |
 | kick_ring | at most 30 % | 5.5 % | ss_hot, vb_mix | 0.2 to 5.5 | met |
 | kick_ringdown | at most 100 ns | 92.4 ns | ss_hot, bit 3 dump line | 55.9 to 92.4 | met |
-| core_s11 | at most -7 dB | CORE_S11 | ss_hot | | met |
+| core_s11 | at most -7 dB | -8.32 dB | ss_hot | -15.30 to -8.32 | met, extracted core |
 
 The conversion gain over 2, 7 and 12 GHz at code 15, with its spread at each corner:
 
@@ -88,7 +88,7 @@ lna_core. FB2 returned from the output instead of the dump node, in schematic an
 s11_code_shift catches it at every corner (0.62 to 0.79 against 0.05). The channel has no logic, so there is no logic
 fault.
 
-The whole of `.ci/run` took CI_WALL of wall time on this 8-core machine and CI_CPU of CPU in that run.
+The whole of `.ci/run` took 11 min 21 s of wall time on this 8-core machine and 69 min 39 s of CPU in that run.
 
 ### Bit 2 in the extraction
 
@@ -97,7 +97,7 @@ as one npn13G2 with Nx=4, while the units of bits 0, 1 and 3 stay separate as dr
 device draws one mismatch sample where the layout has four. This stands as a `tool:` item in `signoff/pending`. In its
 place `make mismatch-schematic` runs the lna bench's ten samples on the schematic, where every unit draws its own
 sample. Its smallest gain step was 0.517 dB (tt, sample 2; ten samples from 0.517 to 0.635 dB), in a run of commit
-bec103c whose lna circuit equals the one above.
+7ba940e, against 0.468 dB in the extracted run. Both stay well above zero.
 
 ## Layout
 
@@ -118,7 +118,7 @@ out and dump buses and the gnd return carry 6 mA at 105 C against the SG13G2 Pro
 the ground line.
 
 `signoff/lna_core.toml` holds the kit's DRC deck (no violation), LVS (98 devices and 27 ports match), the extraction
-(CORE_FF of wiring) and one row on the core with its coils, bypass, gain switch and bias cell (core_s11).
+(886 fF of wiring) and one row on the core with its coils, bypass, gain switch and bias cell (core_s11).
 
 ## Running it
 
@@ -214,10 +214,10 @@ extraction renames the core's devices. Each group is printed as its share of the
 The startup bench judges each tail by the average voltage across its resistor over the last two IF periods, against
 the same average at the end of an 8 ns run from the DC operating point at full supply with the same signals. The
 signals start late because a running LO sets steps of a few picoseconds, which over a 1 us ramp would take minutes.
-Its Vce figure covers the ramp and is reported only. With the 10 ns ramp the bit 0 steering devices see up to about
-2.6 V for some 40 ns, while the CE collector is still near ground and the output and dump nodes follow vcc. The
-specification's 1.6 V limit covers operation and wake-up, not power-on, and the device currents during the ramp were
-not examined.
+Its Vce figure covers the ramp and is reported only. With the 10 ns ramp, steering devices of the LNA core see up to
+2.6 V (above 1.6 V until 31 ns at tt), while the CE collector is still near ground and the output and dump nodes
+follow vcc. The specification's 1.6 V limit covers operation and wake-up, not power-on, and the device currents during
+the ramp were not examined.
 
 In the stability bench port 1 is rf_p, rf_n behind 50 ohm a side and port 2 is follower_p, follower_n with the mixer
 attached. Both ports are referred to 100 ohm in differential mode and 25 ohm in common mode. Port 2 is driven by AC
@@ -226,7 +226,7 @@ falls slowly from code 0 to code 15.
 
 The kick bench feeds each node from 1 V across 100 kohm, with the far end held at the node's own level so that nothing
 flows before the step. A regulated node returns close to where it was, so its overshoot against the final step can be
-large without any ringing (vb_ce overshoots by 800 to 900 %). The row therefore holds the decay ratio, which is the
+large without any ringing (vb_ce overshoots its final step several times over). The row therefore holds the decay ratio, which is the
 swing back past the final value after the first overshoot, as a share of that overshoot. For a second-order loop 30 %
 is a damping ratio of about 0.36.
 
