@@ -90,11 +90,12 @@ process and passives.
 Results
 -------
 
-The figures come from one run of ``sweeps/crossed.tcl`` on 2026-12-20 (started 07:31 UTC, 48 runs, six at a time with SLOTS=6,
-311 s of wall time) on an exported copy of commit 8829f4d, whose circuits and benches are those of the README's
-results. lna_core is simulated from its extraction, and the other blocks are schematics. The table below is the
-``table.rst`` that the script wrote for that run. Conditions follow each row's name. The power and function_typical
-rows bind at tt only and are given here for reference, and the startup_vce row has no limit.
+The figures come from one run of ``sweeps/crossed.tcl`` on 2026-12-20 (started 07:31 UTC, 48 runs, six at a time with
+SLOTS=6, 311 s of wall time) on an exported copy of commit 8829f4d, whose circuits and benches are those of the
+README's results. lna_core is simulated from its extraction, and the other blocks are schematics. The table below is
+the ``table.rst`` that ``sweeps/crossed.tcl --tables`` rebuilt from that run's printouts. Conditions follow each row's
+name. The power and
+function_typical rows bind at tt only and are given here for reference, and the startup_vce row has no limit.
 
 .. list-table::
    :header-rows: 1
@@ -373,9 +374,9 @@ gain and the highest noise figure, and fast bipolars with slow passives (the ff_
 highest gain and the most peaking. The powerdown_current row is measured at 105 C and 2.625 V at every corner, so
 ff_low_cold and ff_cold run the same condition there.
 
-On the 10 ns power-on ramp startup_vce reaches 2.36 to 2.62 V on steering devices of the LNA core (a bit 3 or bit 1 unit in these runs), while
-the CE collector is still near ground and the output and dump nodes already follow vcc. On the 1 us ramp it stays
-at 1.34 to 1.47 V. No row limits this figure.
+On the 10 ns power-on ramp startup_vce reaches 2.36 to 2.62 V on steering devices of the LNA core (a bit 3 or bit 1
+unit in these runs), while the CE collector is still near ground and the output and dump nodes already follow vcc. On
+the 1 us ramp it stays at 1.34 to 1.47 V. No row limits this figure.
 
 What did not run at first
 -------------------------

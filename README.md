@@ -226,9 +226,9 @@ falls slowly from code 0 to code 15.
 
 The kick bench feeds each node from 1 V across 100 kohm, with the far end held at the node's own level so that nothing
 flows before the step. A regulated node returns close to where it was, so its overshoot against the final step can be
-large without any ringing (vb_ce overshoots its final step several times over). The row therefore holds the decay ratio, which is the
-swing back past the final value after the first overshoot, as a share of that overshoot. For a second-order loop 30 %
-is a damping ratio of about 0.36.
+large without any ringing (vb_ce overshoots its final step several times over). The row therefore holds the decay
+ratio, which is the swing back past the final value after the first overshoot, as a share of that overshoot. For a
+second-order loop 30 % is a damping ratio of about 0.36.
 
 The specification's ranges also allow crossings that the locked corners leave out: slow devices at the high supply,
 fast ones at the low supply, and passives on the other side of the bipolars. `make crossed` runs every bench but
