@@ -1,4 +1,4 @@
-"""Emitter follower between the LNA and the mixer."""
+"""Generator of xschem/follower.sch, the emitter follower between the LNA and the mixer, until it is drawn in xschem."""
 
 from sheet import Sheet
 

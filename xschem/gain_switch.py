@@ -1,4 +1,4 @@
-"""Gain switch: an inverter per code bit and PMOS switches to v_on and v_off, scaled by bit weight."""
+"""Generator of xschem/gain_switch.sch (an inverter per code bit, PMOS switches to v_on and v_off), until it is drawn in xschem."""
 
 from sheet import Sheet
 

@@ -1,3 +1,5 @@
+"""Generator of xschem/if_buffer.sch, the IF buffer, until it is drawn in xschem."""
+
 from sheet import Sheet
 
 sheet = Sheet("if_buffer")

@@ -1,3 +1,5 @@
+"""Generator of xschem/mixer.sch, the Gilbert mixer, until it is drawn in xschem."""
+
 from sheet import Sheet
 
 sheet = Sheet("mixer")

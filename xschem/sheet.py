@@ -1,4 +1,4 @@
-"""Draws leaf schematics as xschem text, with a net label on every pin and a reason beside each device."""
+"""Generator library: writes the five leaf schematics not yet drawn in xschem as text, a net label on every pin."""
 
 import os
 import sys

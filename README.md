@@ -118,7 +118,7 @@ out and dump buses and the gnd return carry 6 mA at 105 C against the SG13G2 Pro
 the ground line.
 
 `signoff/lna_core.toml` holds the kit's DRC deck (no violation), LVS (98 devices and 27 ports match), the extraction
-(886 fF of wiring) and one row on the core with its coils, bypass, gain switch and bias cell (core_s11).
+(886 fF of wiring) and one row on the core in the lna bench's circuit, at codes 15 and 0 (core_s11).
 
 ## Running it
 
@@ -203,7 +203,7 @@ out of a NaN in the npn13G2 self-heating network. Measurements that plain `.meas
 | startup | whole channel from power-on with pd low and code 15: supply and code pins rise from 0 to vdd in 10 ns and in 1 us with every capacitor empty, then 250 ns at full supply with the LO and 2 GHz at -40 dBm over the last 50 ns; a second run from the DC operating point gives each tail's settled value | startup_gain, startup_settling, startup_vce |
 | stability | the lna bench's circuit, AC from 0.1 to 100 GHz at every code, two runs for each mode (one driven from each port); S-parameters and mu in measure.tcl | stability, stability_common_mode |
 | kick | the same circuit at code 15 from its operating point, 10 uA stepped in 20 ps into v_on, vb_ce, vb_mix and the bit 3 steering lines in turn, 200 ns each | kick_ring, kick_ringdown |
-| core (lna_core.toml) | the extracted core with its coils, bypass, gain switch and bias cell, loaded by the follower's input capacitance; AC at codes 15 and 0 | core_s11 |
+| core (lna_core.toml) | the lna bench's circuit around the extracted core, AC at codes 15 and 0 | core_s11 |
 
 Flatness is the worse of the gain referred to the LNA pin voltage and the gain referred to the source EMF, so input
 mismatch can't hide a slope. The lna bench also prints the largest complex change of S11 between any two codes
