@@ -106,8 +106,8 @@ vb_mix loop overshoot
    A 10 uA kick into vb_mix overshot its final step by 29 to 68% over the corners, and the first kick measure read
    that as ringing. The waveforms show one overshoot and a second swing of 9 to 18% of it, the decay of a loop with
    a damping ratio near 0.5, because the node's 2 pF takes the kick before the shunt regulator answers. A 500 ohm
-   resistor in series with the capacitor adds a zero near 160 MHz, and the second swing falls to 0.2 to 5.5% (the README's run). The
-   kick bench now reports that decay ratio as the ring.
+   resistor in series with the capacitor adds a zero near 160 MHz, and the second swing falls to 0.2 to 5.5% in the
+   README's run. The kick bench now reports that decay ratio as the ring.
 
 Benches
 -------

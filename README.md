@@ -24,12 +24,12 @@ schematics.
 ## Results
 
 The figures below come from the `signoff run` of both configurations that `.ci/run` made in a clean clone of commit
-7ba940e on 2026-12-20, with an empty HOME. In every bench of `signoff/pegrin.toml` lna_core is its extracted
-layout (capacitance only) and the other blocks are schematics, so the view of each channel figure is "extracted core".
-signoff's own table calls these runs "met on the schematic", because the other blocks are not drawn. Corners are tt and
-the four ends ss_cold, ss_hot, ff_cold and ff_hot, and the mismatch rows ran ten seeded samples at tt. The verdict of
-`signoff/pegrin.toml` is SIGNOFF OPEN: every binding row with a bench is met, and the items in `signoff/pending` are
-still open. `signoff/lna_core.toml` gives SIGNOFF PASS.
+33ab178 on 2026-12-20, with an empty HOME and the locked files beside it. In every bench of `signoff/pegrin.toml`
+lna_core is its extracted layout (capacitance only) and the other blocks are schematics, so the view of each channel
+figure is "extracted core". signoff's own table calls these runs "met on the schematic", because the other blocks are
+not drawn. Corners are tt and the four ends ss_cold, ss_hot, ff_cold and ff_hot, and the mismatch rows ran ten seeded
+samples at tt. The verdict of `signoff/pegrin.toml` is SIGNOFF OPEN: every binding row with a bench is met, and the
+items in `signoff/pending` are still open. `signoff/lna_core.toml` gives SIGNOFF PASS.
 
 | Row | Limit | Worst | Where | Range over the run | Status |
 |---|---|---|---|---|---|
@@ -65,7 +65,7 @@ The project's own rows, in `signoff/pegrin.toml` and `signoff/lna_core.toml`:
 | stability_common_mode | mu at least 1 | 1.136 | ss_hot | 1.136 to 1.268 | met |
 | kick_ring | at most 30 % | 5.5 % | ss_hot, vb_mix | 0.2 to 5.5 | met |
 | kick_ringdown | at most 100 ns | 92.4 ns | ss_hot, bit 3 dump line | 55.9 to 92.4 | met |
-| core_s11 | at most -7 dB | -8.32 dB | ss_hot | -15.30 to -8.32 | met, extracted core |
+| core_s11 | at most -7 dB | -8.37 dB | ss_hot | -15.29 to -8.37 | met, extracted core |
 
 The conversion gain over 2, 7 and 12 GHz at code 15, with its spread at each corner:
 
@@ -88,7 +88,7 @@ lna_core. FB2 returned from the output instead of the dump node, in schematic an
 s11_code_shift catches it at every corner (0.62 to 0.79 against 0.05). The channel has no logic, so there is no logic
 fault.
 
-The whole of `.ci/run` took 11 min 21 s of wall time on this 8-core machine and 69 min 39 s of CPU in that run.
+The whole of `.ci/run` took 11 min 23 s of wall time on this 8-core machine and 69 min 14 s of CPU in that run.
 
 ### Bit 2 in the extraction
 
@@ -97,7 +97,7 @@ as one npn13G2 with Nx=4, while the units of bits 0, 1 and 3 stay separate as dr
 device draws one mismatch sample where the layout has four. This stands as a `tool:` item in `signoff/pending`. In its
 place `make mismatch-schematic` runs the lna bench's ten samples on the schematic, where every unit draws its own
 sample. Its smallest gain step was 0.517 dB (tt, sample 2; ten samples from 0.517 to 0.635 dB), in a run of commit
-7ba940e, against 0.468 dB in the extracted run. Both stay well above zero.
+7ba940e (the same lna circuit), against 0.468 dB in the extracted run. Both stay well above zero.
 
 ## Layout
 
@@ -235,9 +235,9 @@ fast ones at the low supply, and passives on the other side of the bipolars. `ma
 stability and kick at six of them, outside CI. Every row was met there. The figures and the cases that they stress are
 in `doc/crossed_corners.rst`.
 
-One conversion run at tt and 7 GHz (16 ns of transient, 3596 time points) takes about 45 s of one core with
-`signoff sim`, about 12 ms a point. A wakeup run (250 ns) takes about 3 minutes, a startup run 35 to 45 s with either
-ramp, a stability run 75 to 150 s and a kick run about 4.5 minutes.
+In that CI run, with every core busy, a conversion run took 8 to 43 s of one core (3596 time points at tt and
+7 GHz), an lna run 24 to 39 s, a wakeup run 106 to 139 s, a startup run 23 to 41 s with either ramp, a stability run
+82 to 106 s and a kick run 277 to 323 s.
 
 Still open, and printed by CI from `signoff/pending`: the model bench and the fault that must move a figure of the
 model, the linearity bench, the datasheet, the five leaf cells that are still written by scripts, and the bit 2 item
