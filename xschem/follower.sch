@@ -4,72 +4,86 @@ K {}
 V {}
 S {}
 E {}
-T {follower: drawn by xschem/follower.py, change that script and run make schematics} -600 -1100 0 0 0.4 0.4 {}
-C {iopin.sym} -600 -900 0 0 {name=p1 lab=in_p}
-C {iopin.sym} -600 -880 0 0 {name=p2 lab=in_n}
-C {iopin.sym} -600 -860 0 0 {name=p3 lab=out_p}
-C {iopin.sym} -600 -840 0 0 {name=p4 lab=out_n}
-C {iopin.sym} -600 -820 0 0 {name=p5 lab=pdx}
-C {iopin.sym} -600 -800 0 0 {name=p6 lab=pdb}
-C {iopin.sym} -600 -780 0 0 {name=p7 lab=vcc}
-C {iopin.sym} -600 -760 0 0 {name=p8 lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Qef_p model=npn13G2 spiceprefix=X Nx=4}
-C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=vcc}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=in_p}
-C {lab_pin.sym} 20 30 0 1 {name=l3 lab=out_p}
-C {lab_pin.sym} 20 0 0 1 {name=l4 lab=gnd}
-T {4 emitters, about 0.75 mA each} 40 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 300 0 0 0 {name=Rt_p w=2e-6 l=2.5e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 300 -30 0 1 {name=l5 lab=out_p}
-C {lab_pin.sym} 300 30 0 1 {name=l6 lab=foot_p}
-T {360 ohm tail, 3 mA at tt} 340 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 700 0 0 0 {name=Cl_p model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 700 -30 0 1 {name=l7 lab=out_p}
-C {lab_pin.sym} 700 30 0 1 {name=l8 lab=gnd}
-T {C_L of 0.1 pF, the coils do the lift} 740 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1000 0 0 0 {name=Cw_out_p model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1000 -30 0 1 {name=l9 lab=out_p}
-C {lab_pin.sym} 1000 30 0 1 {name=l10 lab=gnd}
-T {line to the mixer} 1040 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 300 0 0 {name=Mfoot_p l=0.45e-6 w=60e-6 ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 270 0 1 {name=l11 lab=foot_p}
-C {lab_pin.sym} 280 300 0 0 {name=l12 lab=pdb}
-C {lab_pin.sym} 320 330 0 1 {name=l13 lab=gnd}
-C {lab_pin.sym} 320 300 0 1 {name=l14 lab=gnd}
-T {footer, wide so its drop stays small at ss_hot} 340 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 300 0 0 {name=Mhold_p l=0.45e-6 w=1e-6 ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 270 0 1 {name=l15 lab=in_p}
-C {lab_pin.sym} -20 300 0 0 {name=l16 lab=pdb}
-C {lab_pin.sym} 20 330 0 1 {name=l17 lab=out_p}
-C {lab_pin.sym} 20 300 0 1 {name=l18 lab=vcc}
-T {holds the base to the emitter in power-down} 40 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1500 0 0 0 {name=Qef_n model=npn13G2 spiceprefix=X Nx=4}
-C {lab_pin.sym} 1520 -30 0 1 {name=l19 lab=vcc}
-C {lab_pin.sym} 1480 0 0 0 {name=l20 lab=in_n}
-C {lab_pin.sym} 1520 30 0 1 {name=l21 lab=out_n}
-C {lab_pin.sym} 1520 0 0 1 {name=l22 lab=gnd}
-T {4 emitters, about 0.75 mA each} 1540 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1800 0 0 0 {name=Rt_n w=2e-6 l=2.5e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1800 -30 0 1 {name=l23 lab=out_n}
-C {lab_pin.sym} 1800 30 0 1 {name=l24 lab=foot_n}
-T {360 ohm tail, 3 mA at tt} 1840 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2200 0 0 0 {name=Cl_n model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2200 -30 0 1 {name=l25 lab=out_n}
-C {lab_pin.sym} 2200 30 0 1 {name=l26 lab=gnd}
-T {C_L of 0.1 pF, the coils do the lift} 2240 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2500 0 0 0 {name=Cw_out_n model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 2500 -30 0 1 {name=l27 lab=out_n}
-C {lab_pin.sym} 2500 30 0 1 {name=l28 lab=gnd}
-T {line to the mixer} 2540 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1800 300 0 0 {name=Mfoot_n l=0.45e-6 w=60e-6 ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1820 270 0 1 {name=l29 lab=foot_n}
-C {lab_pin.sym} 1780 300 0 0 {name=l30 lab=pdb}
-C {lab_pin.sym} 1820 330 0 1 {name=l31 lab=gnd}
-C {lab_pin.sym} 1820 300 0 1 {name=l32 lab=gnd}
-T {footer, wide so its drop stays small at ss_hot} 1840 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 300 0 0 {name=Mhold_n l=0.45e-6 w=1e-6 ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 270 0 1 {name=l33 lab=in_n}
-C {lab_pin.sym} 1480 300 0 0 {name=l34 lab=pdb}
-C {lab_pin.sym} 1520 330 0 1 {name=l35 lab=out_n}
-C {lab_pin.sym} 1520 300 0 1 {name=l36 lab=vcc}
-T {holds the base to the emitter in power-down} 1540 290 0 0 0.2 0.2 {}
+T {Follower: emitter followers between the LNA and the mixer} 0 -250 0 0 0.5 0.5 {}
+T {pdx is not used in this cell} 0 -170 0 0 0.3 0.3 {}
+C {iopin.sym} 100 200 0 1 {name=p1 lab=in_p}
+C {iopin.sym} 2200 200 0 0 {name=p2 lab=in_n}
+C {iopin.sym} 860 300 0 0 {name=p3 lab=out_p}
+C {iopin.sym} 1440 300 0 1 {name=p4 lab=out_n}
+C {iopin.sym} 0 850 0 1 {name=p5 lab=pdx}
+C {iopin.sym} 240 590 0 1 {name=p6 lab=pdb}
+C {iopin.sym} 0 0 0 1 {name=p7 lab=vcc}
+C {iopin.sym} 0 700 0 1 {name=p8 lab=gnd}
+N 0 0 1980 0 {lab=vcc}
+N 0 700 1980 700 {lab=gnd}
+T {side p} 100 -80 0 0 0.4 0.4 {}
+N 320 0 320 170 {lab=vcc}
+C {sg13g2_pr/npn13G2.sym} 300 200 0 0 {name=Qef_p model=npn13G2 spiceprefix=X Nx=4}
+T {4 emitters, about 0.75 mA each} 350 228 0 0 0.2 0.2 {}
+N 100 200 280 200 {lab=in_p}
+N 320 200 400 200 {lab=gnd}
+C {lab_pin.sym} 400 200 0 1 {name=l1 lab=gnd}
+N 320 230 320 440 {lab=out_p}
+N 200 200 200 300 {lab=in_p}
+C {sg13g2_pr/sg13_hv_pmos.sym} 220 330 0 1 {name=Mhold_p l=0.45e-6 w=1e-6 ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {base to emitter in power-down} 190 385 0 1 0.2 0.2 {}
+N 200 360 200 400 {lab=out_p}
+N 200 400 320 400 {lab=out_p}
+N 240 330 270 330 {lab=pdb}
+C {lab_pin.sym} 270 330 0 1 {name=l2 lab=pdb}
+N 200 330 90 330 {lab=vcc}
+C {lab_pin.sym} 90 330 0 0 {name=l3 lab=vcc}
+C {sg13g2_pr/rppd.sym} 320 470 0 0 {name=Rt_p w=2e-6 l=2.5e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {360 ohm tail, 3 mA at tt} 285 448 0 1 0.2 0.2 {}
+N 320 500 320 560 {lab=foot_p}
+C {lab_wire.sym} 320 535 0 0 {name=l4 lab=foot_p}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 590 0 0 {name=Mfoot_p l=0.45e-6 w=60e-6 ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {footer, wide so its drop stays small at ss_hot} 330 628 0 0 0.2 0.2 {}
+N 320 590 320 620 {lab=gnd}
+N 320 620 320 700 {lab=gnd}
+N 240 590 280 590 {lab=pdb}
+N 320 300 860 300 {lab=out_p}
+N 500 300 500 340 {lab=out_p}
+C {sg13g2_pr/cap_cmim.sym} 500 370 0 0 {name=Cl_p model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
+T {C_L of 0.1 pF, the coils do the lift} 510 420 0 0 0.2 0.2 {}
+N 500 400 500 700 {lab=gnd}
+N 760 300 760 340 {lab=out_p}
+C {sg13g2_pr/cap_cpara.sym} 760 370 0 0 {name=Cw_out_p model=cparasitic C=20f spiceprefix=X}
+T {line to the mixer} 770 420 0 0 0.2 0.2 {}
+N 760 400 760 700 {lab=gnd}
+T {side n} 2000 -80 0 0 0.4 0.4 {}
+N 1980 0 1980 170 {lab=vcc}
+C {sg13g2_pr/npn13G2.sym} 2000 200 0 1 {name=Qef_n model=npn13G2 spiceprefix=X Nx=4}
+T {4 emitters, about 0.75 mA each} 1950 228 0 1 0.2 0.2 {}
+N 2020 200 2200 200 {lab=in_n}
+N 1980 200 1900 200 {lab=gnd}
+C {lab_pin.sym} 1900 200 0 0 {name=l11 lab=gnd}
+N 1980 230 1980 440 {lab=out_n}
+N 2100 200 2100 300 {lab=in_n}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2080 330 0 0 {name=Mhold_n l=0.45e-6 w=1e-6 ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {base to emitter in power-down} 2110 385 0 0 0.2 0.2 {}
+N 2100 360 2100 400 {lab=out_n}
+N 1980 400 2100 400 {lab=out_n}
+N 2030 330 2060 330 {lab=pdb}
+C {lab_pin.sym} 2030 330 0 0 {name=l12 lab=pdb}
+N 2100 330 2210 330 {lab=vcc}
+C {lab_pin.sym} 2210 330 0 1 {name=l13 lab=vcc}
+C {sg13g2_pr/rppd.sym} 1980 470 0 1 {name=Rt_n w=2e-6 l=2.5e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {360 ohm tail, 3 mA at tt} 2015 448 0 0 0.2 0.2 {}
+N 1980 500 1980 560 {lab=foot_n}
+C {lab_wire.sym} 1980 535 0 1 {name=l14 lab=foot_n}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 590 0 1 {name=Mfoot_n l=0.45e-6 w=60e-6 ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {footer, wide so its drop stays small at ss_hot} 1970 628 0 1 0.2 0.2 {}
+N 1980 590 1980 620 {lab=gnd}
+N 1980 620 1980 700 {lab=gnd}
+N 2020 590 2060 590 {lab=pdb}
+C {lab_pin.sym} 2060 590 0 1 {name=l15 lab=pdb}
+N 1440 300 1980 300 {lab=out_n}
+N 1800 300 1800 340 {lab=out_n}
+C {sg13g2_pr/cap_cmim.sym} 1800 370 0 1 {name=Cl_n model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
+T {C_L of 0.1 pF, the coils do the lift} 1790 420 0 1 0.2 0.2 {}
+N 1800 400 1800 700 {lab=gnd}
+N 1540 300 1540 340 {lab=out_n}
+C {sg13g2_pr/cap_cpara.sym} 1540 370 0 1 {name=Cw_out_n model=cparasitic C=20f spiceprefix=X}
+T {line to the mixer} 1530 420 0 1 0.2 0.2 {}
+N 1540 400 1540 700 {lab=gnd}
