@@ -10,7 +10,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := lna_core lna_bypass gain_switch follower mixer if_buffer bias
 # cells whose schematics are still written by xschem/CELL.py; the others are drawn in xschem
-GENERATED := mixer if_buffer
+GENERATED := mixer
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 DRAWN := $(GENERATED:%=build/xschem/%.sch)
 CONFIGS := $(wildcard signoff/*.toml)
