@@ -650,6 +650,7 @@ check stability_garbled_tables {
 }
 
 source [file join $here noise.tcl]
+source [file join $here linearity.tcl]
 
 file delete -force [scratch]
 

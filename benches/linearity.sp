@@ -1,0 +1,61 @@
+Pegrin linearity bench
+
+.include $ROOT/circuits/coil.sp
+.include $ROOT/circuits/lna.sp
+.include $ROOT/circuits/pegrin.sp
+.include $ROOT/build/probes/pegrin.save
+.include $ROOT/benches/host.sp
+.include $ROOT/benches/channel.sp
+
+.param if_hz=1e9 rload=100
+* RF at the row's frequency in GHz
+.param rf_in_ghz={rf_ghz}
+.param f_rf={rf_in_ghz*1e9} f_lo={f_rf+if_hz}
+* LO of 0 dBm into 100 ohm
+.param a_lo={sqrt(800*1e-3)}
+
+* Available RF power of each level. The 1 dB point lies near -21.6 dBm in at ff_cold and -19.4 dBm at ss_hot,
+* so the 2 dB steps span it with room at every corner.
+.param levels=11
+.param pin0_dbm=-40 pin1_dbm=-30 pin2_dbm=-28 pin3_dbm=-26 pin4_dbm=-24 pin5_dbm=-22
+.param pin6_dbm=-20 pin7_dbm=-18 pin8_dbm=-16 pin9_dbm=-14 pin10_dbm=-12
+
+* level k is read over t_first + k t_slot to that plus t_window, and steps up t_settle before its window
+.param t_first=3e-9 t_slot=3e-9 t_settle=1e-9 t_window=2e-9
+* the run ends 10 ps after the last window, so that rounding of the stop time can't cut the window short
+.param t_stop={t_first+levels*t_slot-t_settle+10e-12}
+
+* peak EMF of a 100 ohm differential source for an available power
+.func emf(dbm) {sqrt(800*pow(10, dbm/10)*1e-3)}
+* Each step waits for a whole RF period, so it starts in phase with the running tone at a zero crossing. The small
+* offset keeps a product that is whole in exact arithmetic from rounding up a period.
+.func start(k) {ceil((t_first+k*t_slot-t_settle)*f_rf-1e-3)/f_rf}
+
+* RF as a stack of steps on the p side, mirrored onto the n side, each side through 50 ohm
+vlevel0 rf_0 0 dc 0 sin(0 {emf(pin0_dbm)/2} {f_rf})
+vlevel1 rf_1 rf_0 dc 0 sin(0 {(emf(pin1_dbm)-emf(pin0_dbm))/2} {f_rf} {start(1)})
+vlevel2 rf_2 rf_1 dc 0 sin(0 {(emf(pin2_dbm)-emf(pin1_dbm))/2} {f_rf} {start(2)})
+vlevel3 rf_3 rf_2 dc 0 sin(0 {(emf(pin3_dbm)-emf(pin2_dbm))/2} {f_rf} {start(3)})
+vlevel4 rf_4 rf_3 dc 0 sin(0 {(emf(pin4_dbm)-emf(pin3_dbm))/2} {f_rf} {start(4)})
+vlevel5 rf_5 rf_4 dc 0 sin(0 {(emf(pin5_dbm)-emf(pin4_dbm))/2} {f_rf} {start(5)})
+vlevel6 rf_6 rf_5 dc 0 sin(0 {(emf(pin6_dbm)-emf(pin5_dbm))/2} {f_rf} {start(6)})
+vlevel7 rf_7 rf_6 dc 0 sin(0 {(emf(pin7_dbm)-emf(pin6_dbm))/2} {f_rf} {start(7)})
+vlevel8 rf_8 rf_7 dc 0 sin(0 {(emf(pin8_dbm)-emf(pin7_dbm))/2} {f_rf} {start(8)})
+vlevel9 rf_9 rf_8 dc 0 sin(0 {(emf(pin9_dbm)-emf(pin8_dbm))/2} {f_rf} {start(9)})
+vlevel10 rf_10 rf_9 dc 0 sin(0 {(emf(pin10_dbm)-emf(pin9_dbm))/2} {f_rf} {start(10)})
+erf_n rf_mirror 0 rf_10 0 -1
+rrf_p rf_10 rf_p 50
+rrf_n rf_mirror rf_n 50
+
+* code 15, powered up
+vcode code_a 0 {vdd}
+vpd pd_a 0 0
+
+.save v(if_p) v(if_n)
+.tran 1p {t_stop} 0 {0.05/f_lo}
+
+.control
+run
+write linearity.raw
+.endc
+.end
