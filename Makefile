@@ -10,15 +10,15 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := lna_core lna_bypass gain_switch follower mixer if_buffer bias
 # cells whose schematics are still written by xschem/CELL.py; the others are drawn in xschem
-GENERATED := mixer
+GENERATED :=
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 DRAWN := $(GENERATED:%=build/xschem/%.sch)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist layout pictures probes drawn schematics signoff test crossed mismatch-schematic clean
+.PHONY: all netlist layout pictures probes drawn schematics model signoff test crossed mismatch-schematic clean
 
-all: drawn netlist layout probes
+all: drawn netlist layout probes model
 
 layout: build/gds/lna_core.gds
 
@@ -31,6 +31,12 @@ pictures: build/gds/lna_core.gds
 	$(PYTHON_EXE) layout/picture.py build/gds/lna_core.gds doc/lna_core_layout.png
 
 netlist: $(NETLISTS)
+
+model: build/model/pegrin.osdi
+
+build/model/pegrin.osdi: model/pegrin.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
 
 probes: build/probes/pegrin.save build/probes/wakeup_tails.save
 
@@ -68,8 +74,9 @@ build/probes/wakeup_tails.save: benches/wakeup_tails.txt
 signoff: all
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-test:
+test: build/model/pegrin.osdi
 	tclsh tests/run.tcl
+	python3 -m unittest discover -s tests -p 'test_model*.py'
 
 # The extraction merges each steering row's four bit 2 units into one device, so the mismatch run of the lna
 # bench is repeated on the schematic, where every unit draws its own sample
