@@ -9,16 +9,13 @@ export PDK
 PYTHON_EXE ?= /opt/eda/bin/python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := lna_core lna_bypass gain_switch follower mixer if_buffer bias
-# cells whose schematics are still written by xschem/CELL.py; the others are drawn in xschem
-GENERATED :=
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-DRAWN := $(GENERATED:%=build/xschem/%.sch)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist layout pictures probes drawn schematics model signoff test crossed mismatch-schematic clean
+.PHONY: all netlist layout pictures probes signoff test crossed mismatch-schematic clean
 
-all: drawn netlist layout probes model
+all: netlist layout probes
 
 layout: build/gds/lna_core.gds
 
@@ -32,23 +29,7 @@ pictures: build/gds/lna_core.gds
 
 netlist: $(NETLISTS)
 
-model: build/model/pegrin.osdi
-
-build/model/pegrin.osdi: model/pegrin.va
-	@mkdir -p $(@D)
-	openvaf $< -o $@
-
 probes: build/probes/pegrin.save build/probes/wakeup_tails.save
-
-# Generated schematics are redrawn by their scripts; signoff checks that the committed ones equal these
-drawn: $(DRAWN)
-
-build/xschem/%.sch: xschem/%.py xschem/sheet.py
-	@mkdir -p $(@D)
-	python3 xschem/$*.py $(@D)
-
-schematics:
-	for cell in $(GENERATED); do python3 xschem/$$cell.py xschem || exit 1; done
 
 # xschem exits 0 even when it writes nothing, so the netlist is checked for its .subckt line
 build/netlist/%.spice: xschem/%.sch
@@ -74,9 +55,8 @@ build/probes/wakeup_tails.save: benches/wakeup_tails.txt
 signoff: all
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-test: build/model/pegrin.osdi
+test:
 	tclsh tests/run.tcl
-	python3 -m unittest discover -s tests -p 'test_model*.py'
 
 # The extraction merges each steering row's four bit 2 units into one device, so the mismatch run of the lna
 # bench is repeated on the schematic, where every unit draws its own sample
