@@ -31,5 +31,14 @@ let nf_db = 10*log10(total/source)
 write noise.raw
 
 print nf_db
+
+* noise figure across the band, for the datasheet
+noise v(follower_p, follower_n) vrf lin 21 2e9 12e9 1
+setplot noise2
+let source = onoise_rrf_p^2 + onoise_rrf_n^2
+let nf_band_db = 10*log10(onoise_spectrum^2/source)
+set wr_singlescale
+set wr_vecnames
+wrdata noise_band.txt nf_band_db
 .endc
 .end
