@@ -13,9 +13,9 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist layout pictures probes signoff test crossed mismatch-schematic clean
+.PHONY: all netlist layout pictures probes model signoff test crossed mismatch-schematic clean
 
-all: netlist layout probes
+all: netlist layout probes model
 
 layout: build/gds/lna_core.gds
 
@@ -28,6 +28,12 @@ pictures: build/gds/lna_core.gds
 	$(PYTHON_EXE) layout/picture.py build/gds/lna_core.gds doc/lna_core_layout.png
 
 netlist: $(NETLISTS)
+
+model: build/model/pegrin.osdi
+
+build/model/pegrin.osdi: model/pegrin.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
 
 probes: build/probes/pegrin.save build/probes/wakeup_tails.save
 
@@ -55,8 +61,9 @@ build/probes/wakeup_tails.save: benches/wakeup_tails.txt
 signoff: all
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-test:
+test: build/model/pegrin.osdi
 	tclsh tests/run.tcl
+	python3 -m unittest discover -s tests -p 'test_model*.py'
 
 # The extraction merges each steering row's four bit 2 units into one device, so the mismatch run of the lna
 # bench is repeated on the schematic, where every unit draws its own sample
