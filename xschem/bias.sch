@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Bias: power-down logic, supply rails, reference, and the lines to the LNA, mixer and IF buffer} 0 -300 0 0 0.6 0.6 {}
+T {Bias with the power-down logic, supply rails, reference and the lines to the LNA, mixer and IF buffer} 0 -300 0 0 0.6 0.6 {}
 C {iopin.sym} 60 700 0 1 {name=p1 lab=iref}
 C {iopin.sym} 60 200 0 1 {name=p2 lab=pd}
 C {iopin.sym} 800 260 0 0 {name=p3 lab=pdx}
@@ -199,7 +199,7 @@ N 3500 1060 3500 1090 {lab=gnd}
 N 3500 1090 3500 1300 {lab=gnd}
 N 3420 1060 3460 1060 {lab=pdb}
 C {lab_pin.sym} 3420 1060 0 0 {name=l25 lab=pdb}
-T {LNA rails: divider, replicas and on-rail loop} 0 1500 0 0 0.4 0.4 {}
+T {LNA rails with divider, replicas and on-rail loop} 0 1500 0 0 0.4 0.4 {}
 N 60 1600 3100 1600 {lab=vswf}
 C {lab_pin.sym} 60 1600 0 0 {name=l26 lab=vswf}
 N 60 2600 4450 2600 {lab=gnd}
@@ -412,7 +412,7 @@ N 4620 2110 4640 2110 {lab=pdx}
 C {lab_pin.sym} 4620 2110 0 0 {name=l74 lab=pdx}
 N 4680 2110 4790 2110 {lab=gnd}
 C {lab_pin.sym} 4790 2110 0 1 {name=l75 lab=gnd}
-T {LNA CE line loop: forces the replica current to the mirrored 375 uA} 300 2700 0 0 0.4 0.4 {}
+T {LNA CE line loop, which forces the replica current to the mirrored 375 uA} 300 2700 0 0 0.4 0.4 {}
 N 300 2800 1660 2800 {lab=vsw}
 C {lab_pin.sym} 300 2800 0 0 {name=l76 lab=vsw}
 N 300 3700 2240 3700 {lab=gnd}

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Follower: emitter followers between the LNA and the mixer} 0 -250 0 0 0.5 0.5 {}
+T {Emitter followers between the LNA and the mixer} 0 -250 0 0 0.5 0.5 {}
 T {pdx is not used in this cell} 0 -170 0 0 0.3 0.3 {}
 C {iopin.sym} 100 200 0 1 {name=p1 lab=in_p}
 C {iopin.sym} 2200 200 0 0 {name=p2 lab=in_n}

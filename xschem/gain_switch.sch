@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Gain switch: one inverter per code bit; PMOS switches put each steering line on v_on or v_off} -100 -300 0 0 0.5 0.5 {}
+T {Gain switch with one inverter per code bit and PMOS switches that put each steering line on v_on or v_off} -100 -300 0 0 0.5 0.5 {}
 T {1 um of switch per steering unit, so every unit sees the same line impedance} -100 -220 0 0 0.3 0.3 {}
 C {iopin.sym} 0 400 0 1 {name=p1 lab=code0}
 C {iopin.sym} 1300 400 0 1 {name=p2 lab=code1}

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {IF buffer: emitter followers to the IF pads} 0 -300 0 0 0.5 0.5 {}
+T {IF buffer, emitter followers to the IF pads} 0 -300 0 0 0.5 0.5 {}
 T {Resistor tails with footers, so no npn sits under an emitter that power-down parks at vcc} 0 -220 0 0 0.3 0.3 {}
 T {pdx is not used in this cell} 0 -170 0 0 0.3 0.3 {}
 C {iopin.sym} 0 200 0 1 {name=p1 lab=in_p}
