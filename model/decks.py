@@ -25,8 +25,8 @@ def alter_code(code, vdd):
 
 
 # Bias cell nodesets, as the lna bench gives them; the npn13G2 self-heating network can reach a NaN without them
-BIAS_NODESET = """.nodeset v(v_on)={vdd-0.45} v(v_off)={vdd-0.85} v(vb_ce)=0.87 v(vb_mix)=1.13 v(vb_quad)={0.85+0.44*vdd}
-+ v(vb_buf)={vdd-0.15} v(vmid)={vdd/2} v(pdx)=0 v(pdb)={vdd}
+BIAS_NODESET = """.nodeset v(v_on)={vdd-0.45} v(v_off)={vdd-0.85} v(vb_ce)=0.87 v(vb_mix)=1.13
++ v(vb_quad)={0.85+0.44*vdd} v(vb_buf)={vdd-0.15} v(vmid)={vdd/2} v(pdx)=0 v(pdb)={vdd}
 + v(xbias.ref)=1.13 v(xbias.vsw)={vdd} v(xbias.vswf)={vdd} v(xbias.vref)={0.52*vdd} v(xbias.vcas)={0.74*vdd}
 + v(xbias.xt)={0.52*vdd} v(xbias.von)={vdd-0.45} v(xbias.x2t)={0.52*vdd} v(xbias.x)={0.52*vdd-0.2}
 + v(xbias.x2)={0.52*vdd-0.2}"""

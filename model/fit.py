@@ -25,8 +25,9 @@ LAW_CODES = (1, 15)
 CODES = range(1, 16)
 STOP = 5e-9
 WINDOW = (3e-9, 5e-9)
-# The tanh switching edges need finer steps than the transistors: at 6.25 ps the Gear method reads the model's
-# gain up to 0.12 dB low.
+# The transistors keep the conversion bench's largest step of 6.25 ps, which reads their gain about 0.1 dB below a
+# 2 ps run at tt. The model takes 2 ps, because at 6.25 ps the Gear method reads its sharper tanh edges up to 0.12 dB
+# low.
 MODEL_STEP = 2e-12
 BOLTZMANN_OVER_Q = 8.617333e-5
 
@@ -248,14 +249,16 @@ def fit(lna, output, block, temperature):
     sweep = lna[high]
 
     # Input resistance that gives the model's input the base voltage of the transistors
-    base = [abs(at(lna[code], differential(lna[code], "v(xlna.base_p)", "v(xlna.base_n)"), RF_HZ)) for code in LAW_CODES]
+    base = [abs(at(lna[code], differential(lna[code], "v(xlna.base_p)", "v(xlna.base_n)"), RF_HZ))
+            for code in LAW_CODES]
     share = float(np.mean(base))
     params["rin_ohm"] = resistance_for(share)
 
     # Load shape from the LNA output at full code
     out = abs(differential(sweep, "v(lna_p)", "v(lna_n)"))
     chosen = (sweep["scale"] >= SHAPE_HZ[0] * 0.999) & (sweep["scale"] <= SHAPE_HZ[1] * 1.001)
-    _, params["lna_zero_hz"], params["lna_pole_hz"], params["lna_pole_q"] = fit_load_shape(sweep["scale"][chosen], out[chosen])
+    shape = fit_load_shape(sweep["scale"][chosen], out[chosen])
+    params["lna_zero_hz"], params["lna_pole_hz"], params["lna_pole_q"] = shape[1:]
 
     # R_L' at the bottom of the band, then the law through two codes
     impedance = differential(output, "v(lna_p)", "v(lna_n)") / 2
@@ -277,7 +280,8 @@ def fit(lna, output, block, temperature):
     params["follower_ohm"] = (1 / (1 / both - admittance)).real
     if params["follower_ohm"] <= 0:
         raise BenchError(f"the follower output resistance {params['follower_ohm']:.4g} ohm is not positive")
-    loaded = abs(at(sweep, differential(sweep, "v(follower_p)", "v(follower_n)") / differential(sweep, "v(lna_p)", "v(lna_n)"), RF_HZ))
+    follower = differential(sweep, "v(follower_p)", "v(follower_n)") / differential(sweep, "v(lna_p)", "v(lna_n)")
+    loaded = abs(at(sweep, follower, RF_HZ))
     params["follower_gain"] = loaded / abs(follower_share(params, RF_HZ))
 
     # LO termination that gives the pins their LO amplitude, and the switching pair's knee
@@ -411,7 +415,8 @@ def main():
     run_deck(folder, "block", text, environment)
     block = {
         "op": read_table(folder / "block_op.txt", ["v(if_p)", "v(if_n)"]),
-        "drive": read_table(folder / "block_drive.txt", ["v(follower_p)", "v(follower_n)", "i(vsense_p)", "i(vsense_n)"]),
+        "drive": read_table(folder / "block_drive.txt",
+                            ["v(follower_p)", "v(follower_n)", "i(vsense_p)", "i(vsense_n)"]),
         "follower": read_table(folder / "block_follower.txt", ["v(follower_p)", "v(follower_n)"]),
         "mixer": read_table(folder / "block_mixer.txt", ["v(mixer_p)", "v(mixer_n)"]),
         "buffer": read_table(folder / "block_buffer.txt", ["v(if_p)", "v(if_n)"]),
@@ -427,8 +432,8 @@ def main():
     stimulus = dict(codes=list(CODES), vdd=vdd, rf_hz=RF_HZ, rf_peak=emf_peak(PIN_DBM), lo_hz=LO_HZ,
                     lo_peak=emf_peak(LO_DBM), stop=STOP)
     model_dut = "ndut rf_p rf_n lo_p lo_n if_p if_n code0 code1 code2 code3 pd iref vcc 0 pegrin_fitted"
-    text = decks.conversion_deck("model", [header, host, card], model_dut, step=MODEL_STEP, control=f"pre_osdi {osdi}\n",
-                                 **stimulus)
+    text = decks.conversion_deck("model", [header, host, card], model_dut, step=MODEL_STEP,
+                                 control=f"pre_osdi {osdi}\n", **stimulus)
     run_deck(folder, "model", text, environment)
     channel_dut = "xdut rf_p rf_n lo_p lo_n if_p if_n code0 code1 code2 code3 pd iref vcc 0 pegrin"
     files = [header, netlist, *circuits, root / "circuits" / "pegrin.sp", host]

@@ -1,8 +1,4 @@
-// Behavioural model of the Pegrin receiver channel, with the pins of the transistor channel
-//
-// Inside, every node carries a differential voltage against gnd, and the impedances are those of one side of
-// the channel (half circuit). The LNA current at code k is (k/15 g_m - 1/R_f) v, which includes the signal that
-// FB1 feeds forward into the output. Its load is R_L' shaped by two poles and a zero.
+// Behavioural model of the Pegrin channel, pin for pin
 
 `include "constants.vams"
 `include "disciplines.vams"
@@ -10,6 +6,9 @@
 module pegrin(rf_p, rf_n, lo_p, lo_n, if_p, if_n, code0, code1, code2, code3, pd, iref, vcc, gnd);
     inout rf_p, rf_n, lo_p, lo_n, if_p, if_n, code0, code1, code2, code3, pd, iref, vcc, gnd;
     electrical rf_p, rf_n, lo_p, lo_n, if_p, if_n, code0, code1, code2, code3, pd, iref, vcc, gnd;
+
+    // The internal nodes carry differential voltages against gnd, and every impedance is that of one side of the
+    // channel (half circuit), as g_m, R_f and R_L' are.
     electrical lna_pole, lna_out, mixer_in, mixer_out;
 
     // input match
@@ -25,7 +24,7 @@ module pegrin(rf_p, rf_n, lo_p, lo_n, if_p, if_n, code0, code1, code2, code3, pd
 
     // follower into the mixer input
     parameter real follower_gain = 0.95 from (0:inf);
-    parameter real follower_ohm = 10 from [0:inf);
+    parameter real follower_ohm = 10 from (0:inf);
     parameter real mixer_in_ohm = 1e3 from (0:inf];
     parameter real mixer_in_f = 0.2e-12 from [0:inf);
 
@@ -58,7 +57,8 @@ module pegrin(rf_p, rf_n, lo_p, lo_n, if_p, if_n, code0, code1, code2, code3, pd
         I(rf_p, rf_n) <+ V(rf_p, rf_n) / rin_ohm;
         I(lo_p, lo_n) <+ V(lo_p, lo_n) / lo_ohm;
 
-        // LNA gain law, inverting, then the load's pole pair and zero
+        // LNA, inverting. FB1 feeds v/R_f forward into the output against the steered current, which costs
+        // most at low codes. The load then adds its pole pair and zero.
         drive = -on * (code / 15 * gm_s - 1 / rf_ohm) * rl_ohm * V(rf_p, rf_n);
         I(lna_pole) <+ V(lna_pole, gnd) - drive;
         I(lna_pole) <+ ddt(V(lna_pole, gnd)) / (`M_TWO_PI * lna_pole_hz * lna_pole_q);

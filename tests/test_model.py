@@ -251,8 +251,10 @@ class Fit(unittest.TestCase):
 
     def test_inductive_mixer_input(self):
         lna, output, block = measured(KNOWN)
-        block["drive"]["i(vsense_p)"] = np.conj(block["drive"]["i(vsense_p)"] / block["drive"]["v(follower_p)"]) * block["drive"]["v(follower_p)"]
-        block["drive"]["i(vsense_n)"] = -block["drive"]["i(vsense_p)"]
+        drive = block["drive"]
+        inductive = np.conj(drive["i(vsense_p)"] / drive["v(follower_p)"])
+        drive["i(vsense_p)"] = inductive * drive["v(follower_p)"]
+        drive["i(vsense_n)"] = -drive["i(vsense_p)"]
         with self.assertRaisesRegex(fit.BenchError, "not a resistor and a capacitor"):
             fit.fit(lna, output, block, temperature=27.0)
 
