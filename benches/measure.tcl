@@ -1031,6 +1031,12 @@ proc measure::run_conversion {folder} {
     set t1 [param $params win_a_stop]
     set leak [magnitude [tone $times $output [expr {$rf + $intermediate}] $t0 $t1]]
     print lo_leak_dbm [dbm $leak $load]
+    set parts [leak_parts $times [difference $raw xdut.mixer_p xdut.mixer_n] \
+        [difference $raw xdut.xmixer.rf_emitter_p xdut.xmixer.rf_emitter_n] \
+        [difference $raw xdut.xmixer.quad_emitter_p xdut.xmixer.quad_emitter_n] [expr {$rf + $intermediate}] $t0 $t1]
+    dict for {name value} $parts {
+        print ${name}_mv [expr {$value * 1e3}]
+    }
     if {![dict exists $raw i(vvcc)]} {
         fail "no supply current i(vvcc) in the run's data"
     }
@@ -1039,6 +1045,20 @@ proc measure::run_conversion {folder} {
     lassign [worst_npn $raw $devices 0 collector] vce device
     print vce_max_v $vce
     puts "largest Vce: $device"
+}
+
+# Where the LO at the IF comes from. The quad commutes any DC imbalance of the RF pair to the LO frequency, and
+# the RF emitters sit on their own tails, so their DC difference tracks that imbalance. An unequal quad shows as LO
+# at the quad emitters. Each part is in volts: the LO at the mixer output, the RF emitter offset and the quad's LO.
+proc measure::leak_parts {times mixer rf_emitters quad_emitters lo t0 t1} {
+    foreach {name values} [list mixer $mixer rf_emitters $rf_emitters quad_emitters $quad_emitters] {
+        if {[llength $values] != [llength $times] || [llength $times] < 2} {
+            fail "the $name difference has [llength $values] points against [llength $times] times"
+        }
+    }
+    return [dict create lo_leak_mixer [magnitude [tone $times $mixer $lo $t0 $t1]] \
+        rf_pair_offset [average $times $rf_emitters $t0 $t1] \
+        quad_lo [magnitude [tone $times $quad_emitters $lo $t0 $t1]]]
 }
 
 proc measure::run_powerdown {folder} {

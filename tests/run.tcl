@@ -103,6 +103,27 @@ check tone_window_outside_the_run {
     refuses {measure::tone $times $values 1e9 0 2e-9} "*not the window*"
 }
 
+# LO leakage parts: 2 mV of LO at the mixer, a -3 mV emitter offset under 1 mV of LO, 5 mV of LO at the quad
+check leak_parts_known_answers {
+    set lo {2 * acos(-1) * 8e9 * $t}
+    lassign [sampled 3e-9 "expr {0.002 * cos($lo) + 0.0004 * cos(2 * acos(-1) * 1e9 * \$t)}"] times mixer
+    lassign [sampled 3e-9 "expr {-0.003 + 0.001 * cos($lo)}"] - emitters
+    lassign [sampled 3e-9 "expr {0.005 * sin($lo) + 0.02 * cos(2 * $lo)}"] - quad
+    set parts [measure::leak_parts $times $mixer $emitters $quad 8e9 1e-9 3e-9]
+    near [dict get $parts lo_leak_mixer] 0.002 2e-5 "LO at the mixer"
+    near [dict get $parts rf_pair_offset] -0.003 2e-5 "RF emitter offset, with its sign"
+    near [dict get $parts quad_lo] 0.005 5e-5 "LO at the quad emitters"
+    set parts [measure::leak_parts $times $quad $emitters $mixer 8e9 1e-9 3e-9]
+    near [dict get $parts lo_leak_mixer] 0.005 5e-5 "LO at the mixer, inputs swapped"
+    near [dict get $parts quad_lo] 0.002 2e-5 "LO at the quad, inputs swapped"
+}
+
+check leak_parts_missing_node {
+    lassign [sampled 1e-9 {expr {cos(2 * acos(-1) * 8e9 * $t)}}] times values
+    refuses {measure::leak_parts $times $values {} $values 8e9 0 1e-9} "*rf_emitters difference has 0 points*"
+    refuses {measure::leak_parts $times $values [lrange $values 1 end] $values 8e9 0 1e-9} "*rf_emitters*"
+}
+
 check dbm_of_a_known_power {
     near [measure::dbm [expr {sqrt(2 * 100 * 1e-3)}] 100] 0.0 1e-9 "0 dBm into 100 ohm"
     near [measure::dbm 0.01 50] -30.0 1e-9 "10 mV peak into 50 ohm"

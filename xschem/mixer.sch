@@ -4,9 +4,11 @@ K {}
 V {}
 S {}
 E {}
-T {Gilbert mixer: RF pair on a resistor tail, switching quad, resistor loads} -1000 -300 0 0 0.5 0.5 {}
-T {The tail is rppd like the reference resistor behind vb_mix, so the current follows iref} -1000 -220 0 0 0.3 0.3 {}
-T {pdb is not used in this cell} -1000 -170 0 0 0.3 0.3 {}
+T {Gilbert mixer: RF pair on split resistor tails, switching quad, resistor loads} -1000 -300 0 0 0.5 0.5 {}
+T {The tails are rppd like the reference resistor behind vb_mix, so the current follows iref} -1000 -240 0 0 0.3 0.3 {}
+T {Each RF emitter has its own tail and the degeneration meets across Ce. A DC imbalance of the RF pair is commuted
+by the quad to the LO frequency at the IF, so the pair is split into units and sees 106 ohm of DC degeneration.} -1000 -210 0 0 0.3 0.3 {}
+T {pdb is not used in this cell} -1000 -130 0 0 0.3 0.3 {}
 C {iopin.sym} 200 740 0 1 {name=p1 lab=rf_p}
 C {iopin.sym} 2800 740 0 0 {name=p2 lab=rf_n}
 C {iopin.sym} -1000 300 0 1 {name=p3 lab=lo_p}
@@ -48,12 +50,12 @@ T {quad base wiring} 110 575 0 0 0.2 0.2 {}
 N 100 550 100 1200 {lab=gnd}
 T {side p} 300 -100 0 0 0.4 0.4 {}
 N 400 0 400 70 {lab=vcc}
-C {sg13g2_pr/rppd.sym} 400 100 0 1 {name=R1 w=4e-6 l=2.78e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-T {200 ohm, 0.5 V drop at 2.5 mA} 260 78 0 1 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 400 100 0 1 {name=R1 w=4e-6 l=3.2e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {225 ohm, 0.56 V drop at 2.5 mA} 260 78 0 1 0.2 0.2 {}
 N 400 130 400 200 {lab=if_p}
 N 550 0 550 70 {lab=vcc}
 C {sg13g2_pr/cap_cmim.sym} 550 100 0 0 {name=C1 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
-T {150 fF, LO roll-off near 3 GHz} 560 150 0 0 0.2 0.2 {}
+T {150 fF, with Cd the load pole} 560 150 0 0 0.2 0.2 {}
 N 550 130 550 200 {lab=if_p}
 N 400 200 800 200 {lab=if_p}
 N 700 200 700 240 {lab=if_p}
@@ -108,29 +110,41 @@ N 380 900 380 940 {lab=rf_base_p}
 C {sg13g2_pr/cap_cpara.sym} 380 970 0 0 {name=C15 model=cparasitic C=10f spiceprefix=X}
 T {RF base wiring} 390 1045 0 0 0.2 0.2 {}
 N 380 1000 380 1200 {lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 650 900 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=4}
-T {2.5 mA, four emitters for a low re} 680 928 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 650 900 0 0 {name=Q1[3:0] model=npn13G2 spiceprefix=X Nx=1}
+T {2.5 mA in four one-emitter units, each its own mismatch draw} 680 928 0 0 0.2 0.2 {}
 N 670 900 750 900 {lab=gnd}
 C {lab_pin.sym} 750 900 0 1 {name=l12 lab=gnd}
-N 670 930 670 1000 {lab=rf_emitter_p}
+N 670 930 670 960 {lab=rf_emitter_p}
+N 670 960 670 1000 {lab=rf_emitter_p}
+N 560 960 670 960 {lab=rf_emitter_p}
+C {sg13g2_pr/rppd.sym} 560 1030 0 1 {name=Rt_p[31:0] w=2e-6 l=25.9e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {106 ohm tail as 32 units, 2.5 mA; each unit draws its own sheet resistance} 525 1008 0 1 0.2 0.2 {}
+N 560 960 560 1000 {lab=rf_emitter_p}
+N 560 1060 560 1200 {lab=gnd}
 C {lab_wire.sym} 670 970 0 0 {name=l13 lab=rf_emitter_p}
-C {sg13g2_pr/rppd.sym} 670 1030 0 0 {name=R9 w=10e-6 l=0.66e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-T {24 ohm, sets the gain} 635 1008 0 1 0.2 0.2 {}
-N 670 1060 670 1100 {lab=tail}
-N 670 1100 2330 1100 {lab=tail}
-C {lab_wire.sym} 1000 1100 0 0 {name=l14 lab=tail}
-N 1500 1100 1500 1120 {lab=tail}
-C {sg13g2_pr/rppd.sym} 1500 1150 0 0 {name=R11 w=20e-6 l=2.86e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-T {41 ohm, 5 mA from vb_mix} 1465 1128 0 1 0.2 0.2 {}
-N 1500 1180 1500 1200 {lab=gnd}
+C {sg13g2_pr/rppd.sym} 670 1030 0 0 {name=R9 w=10e-6 l=0.7e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {25 ohm, with the tails 41 ohm between the emitters, sets the gain} 695 1008 0 0 0.2 0.2 {}
+N 670 1060 670 1080 {lab=deg_p}
+N 670 1080 1500 1080 {lab=deg_p}
+C {lab_wire.sym} 1000 1080 0 0 {name=l14 lab=deg_p}
+C {sg13g2_pr/cap_cmim.sym} 1500 1110 0 0 {name=Ce model=cap_cmim w=58e-6 l=58e-6 m=1 spiceprefix=X}
+T {5 pF, 16 ohm at 2 GHz} 1620 1100 0 0 0.2 0.2 {}
+N 1500 1140 2330 1140 {lab=deg_n}
+C {lab_wire.sym} 2000 1140 0 0 {name=l14b lab=deg_n}
 T {side n} 2500 -100 0 0 0.4 0.4 {}
+C {sg13g2_pr/cap_cmim.sym} 1500 160 0 0 {name=Cd model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
+T {0.1 pF across the loads; with C1 and C2 a pole near 2 GHz takes the LO down before the buffer} 1620 150 0 0 0.2 0.2 {}
+N 1500 100 1500 130 {lab=if_p}
+C {lab_pin.sym} 1500 100 0 0 {name=l70 lab=if_p}
+N 1500 190 1500 220 {lab=if_n}
+C {lab_pin.sym} 1500 220 0 0 {name=l71 lab=if_n}
 N 2600 0 2600 70 {lab=vcc}
-C {sg13g2_pr/rppd.sym} 2600 100 0 0 {name=R2 w=4e-6 l=2.78e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-T {200 ohm, 0.5 V drop at 2.5 mA} 2740 78 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2600 100 0 0 {name=R2 w=4e-6 l=3.2e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {225 ohm, 0.56 V drop at 2.5 mA} 2740 78 0 0 0.2 0.2 {}
 N 2600 130 2600 200 {lab=if_n}
 N 2450 0 2450 70 {lab=vcc}
 C {sg13g2_pr/cap_cmim.sym} 2450 100 0 1 {name=C2 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
-T {150 fF, LO roll-off near 3 GHz} 2440 150 0 1 0.2 0.2 {}
+T {150 fF, with Cd the load pole} 2440 150 0 1 0.2 0.2 {}
 N 2450 130 2450 200 {lab=if_n}
 N 2200 200 2600 200 {lab=if_n}
 N 2300 200 2300 240 {lab=if_n}
@@ -187,15 +201,21 @@ N 2620 900 2620 940 {lab=rf_base_n}
 C {sg13g2_pr/cap_cpara.sym} 2620 970 0 1 {name=C16 model=cparasitic C=10f spiceprefix=X}
 T {RF base wiring} 2610 1045 0 1 0.2 0.2 {}
 N 2620 1000 2620 1200 {lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 2350 900 0 1 {name=Q2 model=npn13G2 spiceprefix=X Nx=4}
-T {2.5 mA, four emitters for a low re} 2320 928 0 1 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 2350 900 0 1 {name=Q2[3:0] model=npn13G2 spiceprefix=X Nx=1}
+T {2.5 mA in four one-emitter units, each its own mismatch draw} 2320 928 0 1 0.2 0.2 {}
 N 2330 900 2250 900 {lab=gnd}
 C {lab_pin.sym} 2250 900 0 0 {name=l33 lab=gnd}
-N 2330 930 2330 1000 {lab=rf_emitter_n}
+N 2330 930 2330 960 {lab=rf_emitter_n}
+N 2330 960 2330 1000 {lab=rf_emitter_n}
+N 2330 960 2440 960 {lab=rf_emitter_n}
+C {sg13g2_pr/rppd.sym} 2440 1030 0 0 {name=Rt_n[31:0] w=2e-6 l=25.9e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {106 ohm tail as 32 units, 2.5 mA; each unit draws its own sheet resistance} 2475 1008 0 0 0.2 0.2 {}
+N 2440 960 2440 1000 {lab=rf_emitter_n}
+N 2440 1060 2440 1200 {lab=gnd}
 C {lab_wire.sym} 2330 970 0 1 {name=l34 lab=rf_emitter_n}
-C {sg13g2_pr/rppd.sym} 2330 1030 0 1 {name=R10 w=10e-6 l=0.66e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-T {24 ohm, sets the gain} 2365 1008 0 0 0.2 0.2 {}
-N 2330 1060 2330 1100 {lab=tail}
+C {sg13g2_pr/rppd.sym} 2330 1030 0 1 {name=R10 w=10e-6 l=0.7e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {25 ohm, sets the gain} 2305 1008 0 1 0.2 0.2 {}
+N 2330 1060 2330 1140 {lab=deg_n}
 T {LO termination and coupling} 3500 180 0 0 0.3 0.3 {}
 N 3450 300 4000 300 {lab=lo_n}
 N 3900 300 3900 340 {lab=lo_n}
