@@ -17,7 +17,16 @@ C {iopin.sym} 0 700 0 1 {name=p8 lab=gnd}
 N 0 0 1980 0 {lab=vcc}
 N 0 700 1980 700 {lab=gnd}
 T {side p} 100 -80 0 0 0.4 0.4 {}
-N 320 0 320 170 {lab=vcc}
+N 320 0 320 40 {lab=vcc}
+C {sg13g2_pr/rppd.sym} 320 70 0 0 {name=Rc_p w=8e-6 l=1.6e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {60 ohm, takes 0.2 V off the Vce so a full swing stays under 1.6 V} 350 48 0 0 0.2 0.2 {}
+N 320 100 320 170 {lab=coll_p}
+C {lab_wire.sym} 320 150 0 0 {name=l6 lab=coll_p}
+N 320 120 440 120 {lab=coll_p}
+C {sg13g2_pr/cap_cmim.sym} 440 150 0 0 {name=Cc_p model=cap_cmim w=52e-6 l=52e-6 m=1 spiceprefix=X}
+T {4 pF, holds the collector at RF} 470 140 0 0 0.2 0.2 {}
+N 440 180 440 200 {lab=gnd}
+C {lab_pin.sym} 440 200 0 0 {name=l5 lab=gnd}
 C {sg13g2_pr/npn13G2.sym} 300 200 0 0 {name=Qef_p model=npn13G2 spiceprefix=X Nx=4}
 T {4 emitters, about 0.75 mA each} 350 228 0 0 0.2 0.2 {}
 N 100 200 280 200 {lab=in_p}
@@ -52,7 +61,16 @@ C {sg13g2_pr/cap_cpara.sym} 760 370 0 0 {name=Cw_out_p model=cparasitic C=20f sp
 T {line to the mixer} 770 420 0 0 0.2 0.2 {}
 N 760 400 760 700 {lab=gnd}
 T {side n} 2000 -80 0 0 0.4 0.4 {}
-N 1980 0 1980 170 {lab=vcc}
+N 1980 0 1980 40 {lab=vcc}
+C {sg13g2_pr/rppd.sym} 1980 70 0 1 {name=Rc_n w=8e-6 l=1.6e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {60 ohm, takes 0.2 V off the Vce so a full swing stays under 1.6 V} 1950 48 0 1 0.2 0.2 {}
+N 1980 100 1980 170 {lab=coll_n}
+C {lab_wire.sym} 1980 150 0 1 {name=l17 lab=coll_n}
+N 1860 120 1980 120 {lab=coll_n}
+C {sg13g2_pr/cap_cmim.sym} 1860 150 0 1 {name=Cc_n model=cap_cmim w=52e-6 l=52e-6 m=1 spiceprefix=X}
+T {4 pF, holds the collector at RF} 1830 140 0 1 0.2 0.2 {}
+N 1860 180 1860 200 {lab=gnd}
+C {lab_pin.sym} 1860 200 0 0 {name=l16 lab=gnd}
 C {sg13g2_pr/npn13G2.sym} 2000 200 0 1 {name=Qef_n model=npn13G2 spiceprefix=X Nx=4}
 T {4 emitters, about 0.75 mA each} 1950 228 0 1 0.2 0.2 {}
 N 2020 200 2200 200 {lab=in_n}
