@@ -38,6 +38,11 @@ CE replica sized for the old degeneration
    CE about 20% hot. With the IF buffer raised by the new vb_buf, power reached 123 mW at ff_cold in a trial run.
    The replica resistors are 48 ohm (16 x 3 ohm) and the follower tail is 360 ohm.
 
+Follower Vce in deep compression
+   With the input stepped to -12 dBm, 7 to 10 dB past the 1 dB point, the follower devices reached 1.66 V at tt and
+   1.71 V at ss_cold and ff_cold, with the collector on vcc and the emitter swinging low. Each collector now sits
+   behind 60 ohm with a 4 pF bypass, which takes 0.2 V off the quiescent Vce, and the sweep stays under 1.56 V.
+
 Mixer and IF buffer
 -------------------
 
@@ -76,6 +81,19 @@ Fast common-mode steps at the mixer input
    A 0.45 V step in 100 ps at the mixer input drove a buffer to 1.73 V at ff_cold in a block test. The RF coupling
    capacitor went from 1 pF to 0.5 pF, at 0.35 dB of gain. In the channel the step is slowed by the steering line
    bypass, and the conversion bench, which switches the code with 50 ps edges, stays under 1.47 V.
+
+LO leakage from the RF pair's DC imbalance
+   In the ten-sample mismatch run at tt and 7 GHz the LO at the IF output read -40.7 to -25.8 dBm. The kit draws
+   the area of every npn13G2 instance with a 10 % sigma whatever its size, so the single Nx=4 RF devices differed
+   in Vbe by several mV. Over the 24 ohm degeneration that set up to 0.35 mA of DC imbalance between the two quad
+   pairs, and the quad commutes it to the LO frequency. The emitter offset tracked the leakage sample by sample
+   (about 3.8 mV of LO at the mixer per mV), and a 3 mV offset put in by hand gave -38.9 dBm. A Vbe offset put
+   into one quad device gave almost nothing. Each RF device is now four one-emitter units, each emitter has its
+   own 106 ohm tail of 32 rppd units (the sheet resistance is drawn per instance too), and the RF degeneration
+   meets across a 5 pF capacitor. A 0.1 pF capacitor across the loads puts a pole near 2 GHz under the LO, and
+   the loads and degeneration were retuned so that gain and output 1 dB point stay where they were. The ten
+   samples now read -47.5 dBm at worst. The unequal quad still shows as LO at the quad emitters and adds a part
+   that varies from sample to sample; the conversion bench prints both parts.
 
 Bias cell
 ---------
@@ -144,6 +162,21 @@ Solver failures at crossed corners
    the self-heating network of an IF buffer device. Holding the steps to 0.25 ns did not cure it at ss_high_hot.
    The start-up deck now fades both signals in over 2 ns, and every power-on run goes through at the five corners
    and the six crossings with either ramp.
+
+Code steps in one transient
+   The model bench was to step the code through 1 to 15 in one transient with a 3 ns slot a code. A code step takes
+   about 10 ns to settle: the steering lines slew through the gain_switch PMOS into their bypass capacitors (about
+   2.5 ns), and the charge they move lifts v_off by 50 mV, which takes about 10 ns to recover. With 3 ns slots
+   codes 2 and 4 read 16 and 24 dB low. Each code now runs from its own operating point for 5 ns, all fifteen in
+   one ngspice process.
+
+Model transient step
+   At the transistors' 6.25 ps maximum step the Gear method read the tanh model's gain 0.05 to 0.12 dB low. The
+   model runs at a 2 ps step, where it agrees with its own equations to 0.002 dB.
+
+Compression steps
+   A first linearity deck with 3 dB steps read the input 1 dB point 0.3 dB low at tt, because the gain curve bends
+   sharply there. The steps are 2 dB, and the remaining bias is about 0.06 dB, on the pessimistic side.
 
 Layout
 ------
