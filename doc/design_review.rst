@@ -26,9 +26,13 @@ it. A case whose cover is not built yet says so.
    * - R2
      - A model without FB1's feedforward, (a g_m - 1/R_f) R_L', misses the low codes by up to 1.8 dB.
      - serious
-     - The model's gain law carries the feedforward term.
-     - Not covered yet. The model, its bench (row model_agreement) and the unit test of its gain law are on the
-       pending list.
+     - The model's gain law carries the feedforward term, with g_m, R_f and R_L' fitted from block runs at the
+       same corner (codes 1 and 15).
+     - model bench over codes 1 to 15 at every corner, row model_agreement; the unit test in tests/test_model.py
+       runs the compiled model at a = 1/15, g_m = 0.232 S and R_f = 350 ohm and reads 0.815 of a g_m R_L'. The
+       planted fault bit0_on_main1 moves the law by 4 dB and fails the row. The plan's single transient with a
+       3 ns slot a code could not be used, because a code step takes about 10 ns to settle (see the design
+       failures), so each code runs from its own operating point.
    * - R3
      - Unbypassed steering bases with equal switches break the split by emitter area, and code 8 falls below code 7.
      - serious
@@ -41,12 +45,15 @@ it. A case whose cover is not built yet says so.
      - serious
      - C_L of 0.5 pF at most, with the peaking coils doing most of the lift.
      - conversion bench at every RF point prints the gain at -40 dBm (cg_db) and at -30 dBm (cg_m30_db); in the
-       run the README names they agree within 0.13 dB. The linearity bench is not built yet.
+       run the README names they agree within 0.13 dB. `make linearity-sweep` runs the linearity bench at 2 and
+       12 GHz on the transistors and over the band on the model (doc/linearity_sweep.rst).
    * - R5
      - The DC hold was worked at one corner and one code, and missed idle steering devices and the follower tail.
      - serious
      - The CE collector is held at vcc - 1.3 V by a replica, and the DC plan is worked at both cold and hot ends.
-     - conversion bench, row vce_operation, over codes 15 and 0 and the steps between them.
+     - conversion bench, row vce_operation, over codes 15 and 0 and the steps between them; linearity bench,
+       project row vce_linearity, over the input sweep to -12 dBm. The follower collectors sit behind 60 ohm so
+       that the deepest step stays under 1.6 V.
    * - R6
      - A rails-first wake-up lifts the CE collector above 1.6 V while the CE is still starting.
      - serious
@@ -69,7 +76,9 @@ it. A case whose cover is not built yet says so.
      - A 0.3 V mixer load drop caps the output 1 dB point below 0 dBm.
      - moderate
      - The mixer is AC-coupled to the IF buffer, so its load drop is free of the buffer's bias.
-     - Not covered yet: the linearity bench (row op1db, a stretch row) is on the pending list.
+     - linearity bench at every corner (row op1db, a stretch row), which prints the largest Vce and its device
+       at every input level. The row is still missed at four of the five corners; the datasheet gives the
+       figures and the stage that compresses first.
    * - R10
      - The LNA's gain and noise budgets described two different designs.
      - moderate
@@ -144,8 +153,14 @@ it. A case whose cover is not built yet says so.
      - LO leakage at the IF output is set by mismatch and falls into two groups over the ten samples, the worst at
        -26 dBm.
      - moderate
-     - Not fixed yet. The mechanism is still to be found.
-     - Not covered yet. The lo_leakage row reports the ten samples.
+     - The mechanism is the DC imbalance of the mixer's RF pair, which the quad commutes to the LO frequency; the
+       kit draws a 10 % area sigma for every npn13G2 instance, whatever its size. The RF devices are now four
+       one-emitter units each on their own split tails (32 rppd units a side) with the degeneration coupled
+       through 5 pF, and a 0.1 pF capacitor across the mixer loads puts a pole under the LO. Gain and output 1 dB
+       point were kept by retuning the loads and degeneration.
+     - conversion bench, row lo_leakage (ten samples at tt, 7 GHz), which also prints the LO at the mixer output,
+       the RF emitter offset and the LO at the quad emitters for every sample. Every sample is under -45 dBm in
+       the run the README names.
    * - X1
      - The locked corners pair slow devices with the low supply and fast ones with the high supply. The other
        pairings, and passives that move apart from the bipolars, were not run.
