@@ -64,6 +64,7 @@ signoff: all
 test: build/model/pegrin.osdi
 	tclsh tests/run.tcl
 	python3 -m unittest discover -s tests -p 'test_model*.py'
+	python3 -m unittest discover -s tests -p 'test_plots*.py'
 
 # The extraction merges each steering row's four bit 2 units into one device, so the mismatch run of the lna
 # bench is repeated on the schematic, where every unit draws its own sample
@@ -73,6 +74,17 @@ mismatch-schematic: all
 # every bench at the crossed corners of sweeps/crossed.toml, outside CI
 crossed: all
 	tclsh sweeps/crossed.tcl build/crossed
+
+# Datasheet plots and row table from a finished run of each configuration. matplotlib gets its own environment in
+# build/venv and keeps its cache there, so the target needs nothing in HOME.
+RUN ?= build/signoff/pegrin
+CORE_RUN ?= build/signoff/lna_core
+
+.PHONY: datasheet
+datasheet:
+	test -x build/venv/bin/python || python3 -m venv build/venv
+	build/venv/bin/pip install --quiet --no-cache-dir --disable-pip-version-check matplotlib==3.11.2
+	MPLCONFIGDIR=$(abspath build/venv/matplotlib) build/venv/bin/python doc/plots.py $(RUN) $(CORE_RUN) doc/datasheet
 
 clean:
 	rm -rf build
