@@ -536,7 +536,7 @@ def draw_conversion_gain(plt, data, config, folder):
         colour, marker = config.colour(corner)
         chosen = [(rf, gain) for name, rf, gain in data["conversion"]["points"] if name == corner]
         axes.plot(*zip(*chosen), linestyle="none", marker=marker, color=colour, markersize=7,
-                  markeredgecolor="white", label=corner)
+                  markerfacecolor="none", markeredgewidth=1.6, label=corner)
     # room under the lowest code for the legend
     lowest = min(band[f"code{code}"].min() for code in CODES)
     axes.set_ylim(bottom=lowest - 12)
@@ -564,7 +564,9 @@ def draw_s11(plt, data, folder):
         axes.plot([], [], color="grey", linestyle=style, label=f"{data['lna']['view']}, {corner}{worst_note}")
     limit = data["s11"]["limit"]
     axes.axhline(limit, color="tab:red", linestyle=":", linewidth=1.5, label=f"limit {limit:g} dB")
-    axes.set_ylim(top=max(limit + 1, axes.get_ylim()[1]))
+    # room under the curves for the legend
+    lowest = min(s11_db(table).min() for _, tables, _ in sets for table in tables.values())
+    axes.set_ylim(bottom=lowest - 4, top=max(limit + 1, axes.get_ylim()[1]))
     axes.set_xlabel("Frequency (GHz)")
     axes.set_ylabel("|S11| (dB)")
     axes.set_xlim(2, 12)
@@ -644,10 +646,11 @@ def draw_compression(plt, data, config, folder):
                  label=f"output 1 dB point min {limit:g} dBm (stretch)")
     left.set_xlabel("Available input power (dBm)")
     left.set_ylabel("IF output power (dBm)")
-    left.legend(loc="lower right")
     right.set_xlabel("Available input power (dBm)")
     right.set_ylabel("Conversion gain (dB)")
-    right.legend(loc="lower left", title=f"{data['linearity_view']}, 7 GHz, code 15")
+    handles = right.get_legend_handles_labels()[0] + left.get_legend_handles_labels()[0]
+    figure.legend(handles=handles, loc="outside lower center", ncols=min(len(handles), 4),
+                  title=f"{data['linearity_view']}, 7 GHz, code 15")
     save(figure, folder, "compression.png")
 
 
