@@ -64,6 +64,7 @@ signoff: all
 test: build/model/pegrin.osdi
 	tclsh tests/run.tcl
 	python3 -m unittest discover -s tests -p 'test_model*.py'
+	python3 -m unittest discover -s tests -p 'test_sweep*.py'
 	python3 -m unittest discover -s tests -p 'test_plots*.py'
 
 # The extraction merges each steering row's four bit 2 units into one device, so the mismatch run of the lna
@@ -74,6 +75,12 @@ mismatch-schematic: all
 # every bench at the crossed corners of sweeps/crossed.toml, outside CI
 crossed: all
 	tclsh sweeps/crossed.tcl build/crossed
+
+# The fitted model's 1 dB points over 2 to 12 GHz at four codes, held to the transistors at 2, 7 and 12 GHz, all at
+# tt. The runs go to build/sweep, and the tables to doc/linearity_sweep.rst.
+.PHONY: linearity-sweep
+linearity-sweep: all
+	python3 model/sweep.py build/sweep doc/linearity_sweep.rst
 
 # Datasheet plots and row table from a finished run of each configuration. matplotlib gets its own environment in
 # build/venv and keeps its cache there, so the target needs nothing in HOME.

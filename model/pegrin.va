@@ -32,6 +32,9 @@ module pegrin(rf_p, rf_n, lo_p, lo_n, if_p, if_n, code0, code1, code2, code3, pd
     parameter real lo_ohm = 100 from (0:inf);
     parameter real lo_knee_v = 0.052 from (0:inf);
     parameter real mixer_gm_s = 0.02 from [0:inf);
+    // The RF pair's current saturates at mixer_gm_s * rf_knee_v. The default keeps it linear over any level
+    // the benches drive.
+    parameter real rf_knee_v = 1e3 from (0:inf);
     parameter real mixer_ohm = 300 from (0:inf);
     parameter real mixer_f = 0.3e-12 from [0:inf);
 
@@ -73,7 +76,7 @@ module pegrin(rf_p, rf_n, lo_p, lo_n, if_p, if_n, code0, code1, code2, code3, pd
         // mixer, a tanh switching pair into its load
         lo_switch = tanh(V(lo_p, lo_n) / lo_knee_v);
         I(mixer_out) <+ V(mixer_out, gnd) / mixer_ohm + ddt(mixer_f * V(mixer_out, gnd));
-        I(mixer_out) <+ mixer_gm_s * V(mixer_in, gnd) * lo_switch;
+        I(mixer_out) <+ mixer_gm_s * rf_knee_v * tanh(V(mixer_in, gnd) / rf_knee_v) * lo_switch;
 
         // IF buffer, each side behind its own output resistance
         I(if_p, gnd) <+ (V(if_p, gnd) - if_dc_v - 0.5 * buffer_gain * V(mixer_out, gnd)) / buffer_ohm;

@@ -396,6 +396,56 @@ set wr_vecnames
         for code in fit.CODES:
             self.assertAlmostEqual(gains[code], fit.conversion_gain_db(KNOWN, code), delta=0.01, msg=f"code {code}")
 
+    def knee_run(self, name, knee=None):
+        """Peak mixer input and IF output of a 100 MHz tone at code 15 with the LO held at 1 V, so that the mixer
+        passes the RF pair's current as it is."""
+        card = self.folder / f"{name}_card.sp"
+        text = fit.model_card(KNOWN, "test")
+        card.write_text(text if knee is None else f"{text}+ rf_knee_v={knee:.9g}\n")
+        frequency = 100e6
+        emf = fit.emf_peak(-10.0)
+        deck = f"""Model RF knee test
+.include {card}
+vcc vcc 0 2.5
+vcode code 0 2.5
+vrf_p rf_a_p 0 dc 0 sin(0 {emf / 2:g} {frequency:g})
+vrf_n rf_a_n 0 dc 0 sin(0 {-emf / 2:g} {frequency:g})
+rrf_p rf_a_p rf_p 50
+rrf_n rf_a_n rf_n 50
+vlo lo_p 0 1
+rload if_p if_n 100
+ndut rf_p rf_n lo_p 0 if_p if_n code code code code 0 0 vcc 0 pegrin_fitted
+.control
+pre_osdi {OSDI}
+set wr_singlescale
+set wr_vecnames
+tran 1p 20n 0 2p
+let mixer_in = ndut#mixer_in
+wrdata {name}.txt v(if_p) v(if_n) mixer_in
+.endc
+.end
+"""
+        fit.run_deck(self.folder, name, deck, self.environment)
+        table = fit.read_table(self.folder / f"{name}.txt", ["v(if_p)", "v(if_n)", "mixer_in"])
+        output = fit.differential(table, "v(if_p)", "v(if_n)")
+        return (abs(fit.tone(table["scale"], table["mixer_in"], frequency, 10e-9, 20e-9)),
+                abs(fit.tone(table["scale"], output, frequency, 10e-9, 20e-9)) / emf)
+
+    def test_rf_knee(self):
+        # tanh(x cos) keeps a fundamental 1 dB below x at a peak drive x of 0.713 of the knee
+        self.assertGreater(fit.tanh_fundamental(0.7125) / 0.7125, 10 ** (-1 / 20))
+        self.assertLess(fit.tanh_fundamental(0.7135) / 0.7135, 10 ** (-1 / 20))
+
+        # the default knee leaves the chain as linear as the equations
+        drive, linear = self.knee_run("linear")
+        half = fit.LOAD_OHM / 2
+        expected = abs(fit.follower_output(KNOWN, 15, 100e6) * KNOWN["mixer_gm_s"] * fit.mixer_load(KNOWN, 100e6)
+                       * KNOWN["buffer_gain"] * half / (half + KNOWN["buffer_ohm"]))
+        self.assertAlmostEqual(20 * math.log10(linear / expected), 0.0, delta=0.001)
+
+        compressed = self.knee_run("knee", drive / 0.713)[1]
+        self.assertAlmostEqual(20 * math.log10(compressed / linear), -1.0, delta=0.005)
+
     def test_power_down_silences_the_output(self):
         card = self.folder / "card.sp"
         card.write_text(fit.model_card(KNOWN, "test"))
