@@ -1,7 +1,8 @@
 Pegrin loop kick bench
 * LNA, follower and mixer input with the bias cell at code 15, as the lna bench holds them. From the operating point,
-* 10 uA is stepped into one loop node at a time with a 20 ps edge, from 1 V across 100 kohm whose other end sits at
-* the node's own level. Each node's waveform goes to kick_NODE.txt for measure.tcl.
+* 10 uA is stepped into one loop node with a 20 ps edge, from 1 V across 100 kohm whose other end sits at the node's
+* own level. The node is numbered by kick_node (v_on, vb_ce, vb_mix, the bit 3 main and dump lines), one run each, and
+* its waveform goes to kick_NODE.txt for measure.tcl.
 
 .include $ROOT/circuits/coil.sp
 .include $ROOT/circuits/lna.sp
@@ -23,6 +24,7 @@ rrf_n rf_n 0 50
 .param which=0 t_kick=1e-9 t_edge=20e-12 r_kick=100e3 i_kick=10e-6 t_stop=201e-9
 .param hold1=0 hold2=0 hold3=0 hold4=0 hold5=0
 .csparam run_stop={t_stop}
+.csparam kicked={kick_node}
 
 * one source a node; only the one numbered by which steps
 vkick1 kick1 0 pwl(0 {hold1} {t_kick} {hold1} {t_kick+t_edge} {hold1+(which==1)*i_kick*r_kick})
@@ -63,12 +65,14 @@ destroy all
 * judged against a final value taken while the node still moves.
 let which = 1
 foreach node v_on vb_ce vb_mix xlna.main3 xlna.dump3
-  alterparam which = $&which
-  reset
-  tran 10p $&run_stop
-  let voltage = v($node)
-  wrdata kick_{$node}.txt voltage
-  destroy all
+  if which = kicked
+    alterparam which = $&which
+    reset
+    tran 10p $&run_stop
+    let voltage = v($node)
+    wrdata kick_{$node}.txt voltage
+    destroy all
+  end
   let which = which + 1
 end
 .endc

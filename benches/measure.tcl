@@ -1201,7 +1201,12 @@ proc measure::run_kick {folder} {
     set params [deck_params [file join $folder run.sp]]
     set kick [param $params t_kick]
     set stop [param $params t_stop]
-    set figures [kick_figures $folder {v_on vb_ce vb_mix xlna.main3 xlna.dump3} $kick $stop]
+    set nodes {v_on vb_ce vb_mix xlna.main3 xlna.dump3}
+    set which [param $params kick_node]
+    if {$which != round($which) || $which < 1 || $which > [llength $nodes]} {
+        fail "kick_node $which names none of the [llength $nodes] kicked nodes"
+    }
+    set figures [kick_figures $folder [list [lindex $nodes [expr {int(round($which)) - 1}]]] $kick $stop]
     dict for {node response} [dict get $figures nodes] {
         dict with response {
             puts [format "kick %s: step %.1f uV, overshoot %.4g %%, ring %.4g %%, ring-down %.2f ns" $node \
