@@ -124,6 +124,17 @@ check leak_parts_missing_node {
     refuses {measure::leak_parts $times $values [lrange $values 1 end] $values 8e9 0 1e-9} "*rf_emitters*"
 }
 
+check kick_node_out_of_range {
+    set folder [file join [scratch] kick_node]
+    file mkdir $folder
+    foreach which {0 6 2.5} {
+        set channel [open [file join $folder run.sp] w]
+        puts $channel "* kick\n.param kick_node=$which\n.param t_kick=1e-9 t_stop=201e-9"
+        close $channel
+        refuses {measure::run_kick $folder} "*names none of the 5 kicked nodes*"
+    }
+}
+
 check dbm_of_a_known_power {
     near [measure::dbm [expr {sqrt(2 * 100 * 1e-3)}] 100] 0.0 1e-9 "0 dBm into 100 ohm"
     near [measure::dbm 0.01 50] -30.0 1e-9 "10 mV peak into 50 ohm"
