@@ -1,0 +1,220 @@
+Pegrin receiver channel
+=======================
+
+Pegrin is one receiver channel of a monolithic vector network analyser, delivered as a hard macro on IHP SG13G2. It
+converts a 2 to 12 GHz differential input to a 1 GHz IF with flat conversion gain. A 4-bit code sets the gain over
+about 25 dB without moving the input match, because the current that the code steers away from the output drives a
+second shunt-feedback branch into the same LNA input. The channel runs from 2.375 to 2.625 V and from -40 to 105 C,
+and has a power-down pin with a defined wake-up.
+
+::
+
+    rf_p/n --Cin--L1--[ lna_core ]--peaking--[ follower ]--Cac--[ mixer ]--Cif--[ if_buffer ]-- if_p/n
+                        CE pair, 2 x 4 steering pairs                 Gilbert cell     EF into 100 ohm
+                        FB1 out -> base, FB2 dump -> base                  ^
+    code[3:0] --[ gain_switch ]-- steering base lines       lo_p/n --[ 100 ohm termination, pd short ]
+    iref, pd  --[ bias ]-- vb_ce, v_on, v_off, vb_mix, vb_quad, vb_buf, vmid, pdx, pdb
+
+The LNA core (lna_core) is drawn in KLayout, checked with the kit's DRC and LVS decks and simulated from its
+extraction. The follower, mixer, IF buffer, gain switch, bias cell and the bypass beside the core are xschem
+schematics with estimated wire loads. The input and peaking coils are lumped models with a Q of 10, placed outside
+the drawn core.
+
+Every figure on this page comes from one run of the sign-off, named under `Source of the figures`_, and says whether
+it comes from the transistors (extracted core, other blocks schematic) or from the Verilog-A model.
+
+Ports
+-----
+
+==============  =========  ==========================================================================================
+Pin             Direction  Description
+==============  =========  ==========================================================================================
+rf_p, rf_n      in         RF input, 2 to 12 GHz, 100 ohm differential, AC-coupled on chip (no DC bias needed)
+lo_p, lo_n      in         LO at RF + 1 GHz, 0 dBm from a 100 ohm differential source into the on-chip 2 x 50 ohm
+                           termination, AC-coupled to the quad; shorted by an NMOS in power-down
+if_p, if_n      out        1 GHz IF, emitter followers for a floating 100 ohm differential load; DC level 1.30 to
+                           1.65 V over the corners, so the load must not draw DC to ground
+code0 to code3  in         gain code, CMOS levels of vcc (threshold near vcc/2); 15 is full gain, 0 is the lowest
+pd              in         power-down when high, CMOS levels of vcc
+iref            in         100 uA reference current from the host; the pin sits at 1.03 to 1.22 V over the corners,
+                           and in power-down the current is diverted into an on-chip dummy at about the same level
+vcc, gnd        supply     2.375 to 2.625 V
+==============  =========  ==========================================================================================
+
+The benches drive every code and pd pin through 100 ohm with 50 ps edges, and feed iref from 5 V through 38.5 kohm
+with 2 pF on the pin.
+
+Operating conditions
+--------------------
+
+====================  ==========================================================================
+Supply                2.375 to 2.625 V
+Temperature           -40 to 105 C (junction as simulated)
+RF source             100 ohm differential
+LO                    RF + 1 GHz, 0 dBm from 100 ohm differential
+IF load               100 ohm differential, floating
+Reference current     100 uA into iref
+====================  ==========================================================================
+
+The sign-off corners are tt (2.5 V, 27 C) and the four ends of process, supply and temperature: ss_cold and ss_hot
+(slow bipolars, high resistance and capacitance, 2.375 V, -40 and 105 C) and ff_cold and ff_hot (fast, low, 2.625 V).
+
+Gain code
+---------
+
+The code selects how many of the 15 steering units send the CE current to the output. Code 15 is full gain, and
+each lower code steers more current to the dump load, which feeds the second feedback branch. The gain follows
+(k/15 g_m - 1/R_f) R_L', where the last term is the feedforward of the feedback resistor, so the low codes fall
+faster than the code. Every step from code 1 to 15 is positive at every corner and in every mismatch sample, by at
+least 0.47 dB, and the range from code 1 to 15 is more than 25 dB. At tt and 7 GHz the channel gives:
+
+====  =====  ====  =====  ====  =====  ====  =====
+Code  dB     Code  dB     Code  dB     Code  dB
+====  =====  ====  =====  ====  =====  ====  =====
+1     -4.1   5     11.8   9     16.9   13    20.2
+2     3.2    6     13.4   10    17.8   14    20.8
+3     7.1    7     14.8   11    18.7   15    21.5
+4     9.7    8     15.9   12    19.5
+====  =====  ====  =====  ====  =====  ====  =====
+
+These are transistor figures from the model bench's channel runs (gains.csv of the tt run); the model gives the same
+within 0.11 dB at tt.
+
+A code change settles in about 10 ns: the steering lines slew into their bypass capacitors in about 2.5 ns, and the
+charge they move lifts v_off by 50 mV, which takes about 10 ns to recover. In a channel run at tt made while the
+model bench was designed, the gain after a step from code 7 to 8 was 1.1 dB short of its final value 2 ns later and
+0.18 dB short after 10 ns. Production trim is a table of codes held by the host, and
+gain figures here are before trim.
+
+Results
+-------
+
+The table lists every row of the specification and of the project, with its limit, the worst figure over the run's
+corners (and over the mismatch samples where the row has any), where that figure occurs, and its view. Stretch rows
+are printed and gate nothing. A row with no limit is reported.
+
+.. include:: datasheet/datasheet_rows.rst
+
+Conversion gain
+~~~~~~~~~~~~~~~
+
+.. figure:: datasheet/conversion_gain.png
+
+   Conversion gain against RF frequency for every code at tt, from the model fitted at tt (lines), with the
+   transistors at code 15 at 2, 7 and 12 GHz at every corner (markers).
+
+.. figure:: datasheet/lna_gain.png
+
+   LNA and follower gain from the source EMF against frequency for every code at tt (transistors, AC).
+
+.. figure:: datasheet/gain_code.png
+
+   Conversion gain against code at 7 GHz at every corner, model (lines) and transistors (markers). The model takes
+   its parameters from block runs at the same corner.
+
+Input match
+~~~~~~~~~~~
+
+.. figure:: datasheet/s11.png
+
+   S11 against frequency for every code at tt and at the corner with the worst S11 (transistors, extracted core).
+
+The complex S11 moves by at most 0.014 between any two codes (s11_code_shift), because FB2 draws the same current
+into the base as FB1 whatever the code.
+
+Noise
+~~~~~
+
+.. figure:: datasheet/noise_figure.png
+
+   Noise figure of the LNA and follower at code 15 against frequency at every corner, from .noise (transistors,
+   extracted core). The specification holds it at 6 GHz.
+
+Linearity
+~~~~~~~~~
+
+.. figure:: datasheet/compression.png
+
+   Output power and conversion gain against input power at 7 GHz and code 15 at every corner (transistors).
+
+The output 1 dB point misses the 0 dBm stretch goal at four of the five corners. The LNA and follower stay linear to
+about -19 dBm in, and the mixer output compresses first, with the IF buffer adding a few tenths of a dB. The input is
+driven to -12 dBm, 7 to 10 dB past the input 1 dB point, and every npn13G2 stays under 1.6 V all the way
+(vce_linearity). Over the band and the lower codes we use the model, with its mixer knee fitted to the transistors'
+output 1 dB point at 7 GHz and code 15 at tt. Its output 1 dB point stays within 0.1 dB of -0.68 dBm from 2 to 12 GHz
+and at codes 15, 11, 7 and 3, while the transistors' moves to -1.19 dBm at 2 GHz. The sweep and its check against the
+transistors are in `doc/linearity_sweep.rst` (`make linearity-sweep`).
+
+LO leakage
+~~~~~~~~~~
+
+The LO at the IF output is reported from ten mismatch samples at tt and 7 GHz: -74.9 to -46.3 dBm, so every sample
+is under -45 dBm, about 25 dB below the IF at -40 dBm in. Without mismatch it is -95 dBm. With mismatch it is set by the DC imbalance of the mixer's RF pair, which the quad commutes to the LO
+frequency, and to a smaller part by unequal quad devices. The kit draws a 10 % area sigma for every npn13G2 instance,
+whatever its size, so the RF devices are four one-emitter units a side on their own tails of 32 resistor units, with
+the RF degeneration coupled through 5 pF, and a 0.1 pF capacitor across the mixer loads puts a pole under the LO. The
+conversion bench prints the three parts for every sample: the LO at the mixer output, the DC offset between the RF
+emitters and the LO at the quad emitters. In the worst sample (sample 2) they read 2.6 mV, -3.4 mV and 19 mV. Before
+this design the ten samples read -40.7 to -25.8 dBm.
+
+Power-down and wake-up
+~~~~~~~~~~~~~~~~~~~~~~
+
+In power-down every npn base is switched to its own emitter, the CE collectors, steering rails and quad emitters are
+held near vcc/2, iref is diverted into a dummy and the LO port is shorted. The supply current is then 0.61 uA at
+most (105 C, 2.625 V).
+
+.. figure:: datasheet/wakeup.png
+
+   Every tail current after pd is released at tt, normalised to its final value (transistors). The channel converts
+   at 2 GHz from the release.
+
+The last tail settles within 2 % 98 to 169 ns after release over the corners. From power-on with pd low (supply
+rising in 10 ns or 1 us with every capacitor empty), the channel converts with every tail within 0.1 % of its DC
+operating point. During a 10 ns supply ramp the steering devices see up to 2.6 V for about
+30 ns; the specification's 1.6 V covers operation and wake-up, and this figure is reported only.
+
+Model
+~~~~~
+
+`model/pegrin.va` is a pin-for-pin Verilog-A model of the channel, compiled with OpenVAF. It has a constant input
+resistance, the LNA law above with a zero and a pole pair for the loads and peaking, the follower's gain and output
+resistance, a tanh mixer into its load (with an RF knee, linear unless fitted) and the IF buffer behind its output
+resistance. The model bench fits it at every corner from block runs of the transistors (the LNA at codes 1 and 15, the
+follower, mixer and buffer block) and compares it with the whole channel over codes 1 to 15 at 7 GHz. A unit test holds
+its gain law to design review case R2: at a = 1/15, g_m = 0.232 S and R_f = 350 ohm it gives 0.815 of a g_m R_L'.
+
+Layout
+~~~~~~
+
+.. figure:: lna_core_layout.png
+
+   lna_core as drawn by `layout/lna_core.py` (KLayout, the kit's layer colours).
+
+The core is 259.6 x 107.3 um (27,851 um2). It has no DRC violation, and LVS matches 98 devices and 27 ports. The two
+sides mirror each other. The CE is eight Nx=4 devices interleaved p n n p over n p p n, and each side's steering units
+sit in a common-centroid main row and dump row with dummies at both ends. The level above must land on the out and dump
+buses with at least 15 Via3 cuts each, and on gnd at the ground line.
+
+Known limits
+~~~~~~~~~~~~
+
+- The output 1 dB point (stretch) is missed at four corners, as above.
+- In the netlist that signoff extracts from lna_core, the four bit 2 units of each steering row come out as one device,
+  so the extracted mismatch run draws one sample where the layout has four. The same run on the schematic, where every
+  unit draws its own sample, stands in for it.
+- ngspice prints the resistor model's own current-density and voltage warnings for the CE degeneration, a bias-cell
+  resistor and the long keepers. The SG13G2 Process Specification, sections 2.7 and 2.15, limits an rsil resistor's
+  current by its contacts (0.3 mA a contact); the contact count of the drawn degeneration resistors was not checked
+  against it.
+- The channel has no logic, so there is no logic bench and no planted logic fault.
+
+Source of the figures
+---------------------
+
+The table and the plots were made by `make datasheet` (doc/plots.py) from the records of one `signoff run` of both
+configurations, made with `make signoff` in a clean clone of commit 8e3ba50 on 2026-12-20 with the locked files beside
+it: signoff/pegrin.toml gave SIGNOFF PASS and signoff/lna_core.toml SIGNOFF PASS. Every channel figure comes from the
+transistors with lna_core from its extraction (capacitance only) and the other blocks as schematics; model figures
+say so. The circuits have not changed since that commit. The code table and the LO leakage parts are read from the same
+run's folders (the model bench's gains.csv at tt, the conversion bench's post.log per sample).

@@ -23,72 +23,28 @@ schematics.
 
 ## Results
 
-The figures below come from the `signoff run` of both configurations that `.ci/run` made in a clean clone of commit
-33ab178 on 2026-12-20, with an empty HOME and the locked files beside it. In every bench of `signoff/pegrin.toml`
-lna_core is its extracted layout (capacitance only) and the other blocks are schematics, so the view of each channel
-figure is "extracted core". signoff's own table calls these runs "met on the schematic", because the other blocks are
-not drawn. Corners are tt and the four ends ss_cold, ss_hot, ff_cold and ff_hot, and the mismatch rows ran ten seeded
-samples at tt. The verdict of `signoff/pegrin.toml` is SIGNOFF OPEN: every binding row with a bench is met, and the
-items in `signoff/pending` are still open. `signoff/lna_core.toml` gives SIGNOFF PASS.
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the ports and pin levels, the operating conditions,
+every row with its limit, worst figure, place and view, and the main curves. Its figures come from one `make signoff`
+run in a clean clone of commit 8e3ba50 on 2026-12-20, with the locked files beside it: `signoff/pegrin.toml` gave
+SIGNOFF PASS and `signoff/lna_core.toml` SIGNOFF PASS. Every channel bench simulates lna_core from its extraction and
+the other blocks as schematics. The main figures of that run:
 
-| Row | Limit | Worst | Where | Range over the run | Status |
-|---|---|---|---|---|---|
-| conversion_gain | at least 12 dB | 17.24 dB | ss_hot, 12 GHz | 17.24 to 22.63 | met |
-| flatness | at most 1.5 dB | 0.84 dB | ss_cold | 0.21 to 0.84 | met |
-| s11 | at most -7 dB | -8.37 dB | ss_hot | -15.28 to -8.37 | met, extracted core |
-| gain_range | at least 12 dB | 25.07 dB | ss_cold | 25.07 to 26.21 | met |
-| gain_monotonic | at least 0 dB | 0.621 dB | ss_cold | 0.621 to 0.632 | met |
-| gain_monotonic_mismatch | at least 0 dB | 0.468 dB | tt, sample 8 | 0.468 to 0.613 | met (see the note on bit 2) |
-| noise_figure | at most 5 dB | 4.49 dB | ss_hot | 2.49 to 4.49 | met |
-| powerdown_current | at most 2 uA | 0.61 uA | ff_cold at 105 C, 2.625 V | 0.48 to 0.61 | met |
-| powerdown_base_hold | at most 0.05 V | 0.038 V | ss_hot | 0.020 to 0.038 | met |
-| power | at most 120 mW | 96.3 mW | tt, 7 GHz | | met |
-| vce_operation | at most 1.6 V | 1.46 V | ff_cold, 7 GHz | 1.39 to 1.46 | met |
-| vce_wakeup | at most 1.6 V | 1.52 V | ff_hot | 1.37 to 1.52 | met |
-| stability | mu at least 1 | 1.137 | ss_hot | 1.137 to 1.254 | met |
-| function_typical | at least 12 dB | 20.45 dB | tt, 2 GHz | | met |
-| function_corners | at least 12 dB | 18.19 dB | ss_hot, 2 GHz | 18.19 to 22.23 | met |
-| model_agreement | at most 1 dB | | | | no model yet |
-| op1db (stretch) | at least 0 dBm | | | | no bench yet |
-| wakeup_time (stretch) | at most 200 ns | 168.5 ns | ss_cold | 97.7 to 168.5 | met |
-| lo_leakage (reported) | | -25.8 dBm | tt, 7 GHz, sample 2 | -40.7 to -25.8 | reported |
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| conversion_gain | at least 12 dB | 17.82 dB | ss_hot, 12 GHz |
+| flatness | at most 1.5 dB | 0.84 dB | ss_cold |
+| s11 | at most -7 dB | -8.37 dB | ss_hot |
+| noise_figure | at most 5 dB | 4.49 dB | ss_hot |
+| model_agreement | at most 1 dB | 0.16 dB | ss_hot |
+| power | at most 120 mW | 96.3 mW | tt |
+| op1db (stretch) | at least 0 dBm | -2.45 dBm | ss_hot; missed at four of five corners |
+| lo_leakage (reported) | | -46.3 dBm | worst of ten mismatch samples at tt, 7 GHz |
 
-The project's own rows, in `signoff/pegrin.toml` and `signoff/lna_core.toml`:
-
-| Row | Limit | Worst | Where | Range over the run | Status |
-|---|---|---|---|---|---|
-| vce_powerdown | at most 1.6 V | 1.32 V | ff_hot | 1.19 to 1.32 | met |
-| s11_code_shift | at most 0.05 | 0.014 | ss_cold | 0.010 to 0.014 | met |
-| startup_gain | at least 12 dB | 18.20 dB | ss_hot, 1 us ramp | 18.20 to 22.24 | met |
-| startup_settling | at most 2 % | 0.073 % | ss_cold, 10 ns ramp | 0.027 to 0.073 | met |
-| startup_vce (reported) | | 2.61 V | ff_hot, 10 ns ramp | 1.34 to 2.61 | reported |
-| stability_common_mode | mu at least 1 | 1.136 | ss_hot | 1.136 to 1.268 | met |
-| kick_ring | at most 30 % | 5.5 % | ss_hot, vb_mix | 0.2 to 5.5 | met |
-| kick_ringdown | at most 100 ns | 92.4 ns | ss_hot, bit 3 dump line | 55.9 to 92.4 | met |
-| core_s11 | at most -7 dB | -8.37 dB | ss_hot | -15.29 to -8.37 | met, extracted core |
-
-The conversion gain over 2, 7 and 12 GHz at code 15, with its spread at each corner:
-
-| Corner | 2 GHz | 7 GHz | 12 GHz | Spread |
-|---|---|---|---|---|
-| tt | 20.45 dB | 20.50 dB | 20.35 dB | 0.15 dB |
-| ss_cold | 21.64 dB | 21.59 dB | 21.20 dB | 0.44 dB |
-| ss_hot | 18.18 dB | 17.95 dB | 17.24 dB | 0.95 dB |
-| ff_cold | 22.23 dB | 22.47 dB | 22.63 dB | 0.40 dB |
-| ff_hot | 18.61 dB | 18.76 dB | 18.78 dB | 0.17 dB |
-
-At -30 dBm the gain stays within 0.16 dB of the gain at -40 dBm at every corner, frequency and mismatch sample.
-
-In the previous landing's run, with the core as a schematic with estimated wire loads, the worst S11 was -9.14 dB and
-the worst flatness 0.53 dB. The extracted core gives -8.37 dB and 0.84 dB, which leaves S11 1.4 dB of margin. The
-noise figure keeps 0.5 dB.
-
-Two planted faults are caught in the same run. A steering row's end dummy drawn as a ninth bit 3 unit fails LVS of
-lna_core. FB2 returned from the output instead of the dump node, in schematic and layout alike, passes LVS, and
-s11_code_shift catches it at every corner (0.62 to 0.79 against 0.05). The channel has no logic, so there is no logic
-fault.
-
-The whole of `.ci/run` took 11 min 23 s of wall time on this 8-core machine and 69 min 14 s of CPU in that run.
+Three planted faults are caught in the same run, each a patch under `tests/faults/` that signoff applies to a copy. A
+steering row's end dummy drawn as a ninth bit 3 unit fails LVS of lna_core. FB2 returned from the output instead of
+the dump node, in schematic and layout alike, passes LVS and fails s11_code_shift at every corner. A bit 0 unit with
+its base on the bit 1 line, in schematic and layout alike, passes LVS and fails model_agreement (4.0 dB at tt). The
+channel has no logic, so there is no logic fault.
 
 ### Bit 2 in the extraction
 
@@ -96,8 +52,8 @@ In the netlist that signoff extracts from lna_core and simulates, the four bit 2
 as one npn13G2 with Nx=4, while the units of bits 0, 1 and 3 stay separate as drawn. The circuit is the same, but one
 device draws one mismatch sample where the layout has four. This stands as a `tool:` item in `signoff/pending`. In its
 place `make mismatch-schematic` runs the lna bench's ten samples on the schematic, where every unit draws its own
-sample. Its smallest gain step was 0.517 dB (tt, sample 2; ten samples from 0.517 to 0.635 dB), in a run of commit
-7ba940e (the same lna circuit), against 0.468 dB in the extracted run. Both stay well above zero.
+sample. Its smallest gain step was 0.517 dB (tt, sample 2; ten samples from 0.517 to 0.636 dB), in a run of commit
+feaf817 (the same circuit as 8e3ba50), against 0.466 dB in the extracted run. Both stay well above zero.
 
 ## Layout
 
@@ -122,14 +78,16 @@ the ground line.
 
 ## Running it
 
-The project needs the machine's `signoff` command, ngspice, xschem, Magic, Netgen, Tcl, Python 3 and a Python with the
-klayout module (`PYTHON_EXE`, default `/opt/eda/bin/python3`), with the IHP SG13G2 kit under `$PDK_ROOT` (default
+The project needs the machine's `signoff` command, ngspice, xschem, OpenVAF, Magic, Netgen, Tcl, Python 3 with NumPy
+and a Python with the klayout module (`PYTHON_EXE`, default `/opt/eda/bin/python3`), with the IHP SG13G2 kit under `$PDK_ROOT` (default
 `/opt/pdk`). `signoff` is the sign-off of this project. Its last line is the verdict, and only `SIGNOFF PASS` is
 signed off; `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`.
 
 ```
-make signoff              # netlists, draws the layout, then runs signoff on every configuration in signoff/
-make test                 # tests of the bench measurements; prints 'N passed, N failed'
+make signoff              # netlists, layout and model, then signoff on every configuration in signoff/
+make test                 # tests of the measurements, the model and the plot script
+make datasheet            # plots and row table of doc/datasheet.rst from a signoff run (RUN=, CORE_RUN=)
+make linearity-sweep      # the fitted model's 1 dB points over the band and codes, into doc/linearity_sweep.rst
 make pictures             # renews doc/lna_core_layout.png
 make crossed              # every bench at the crossed corners of sweeps/crossed.toml, outside CI
 make mismatch-schematic   # the lna bench's mismatch samples on the schematic core
@@ -141,15 +99,7 @@ samples).
 
 ## Ports
 
-| Pin | Direction | Description |
-|---|---|---|
-| rf_p, rf_n | in | RF input, 100 ohm differential, AC-coupled on chip |
-| lo_p, lo_n | in | LO at RF + 1 GHz, 0 dBm into the on-chip 100 ohm termination; shorted in power-down |
-| if_p, if_n | out | 1 GHz IF, emitter-follower outputs into a floating 100 ohm load |
-| code0 to code3 | in | gain code, CMOS levels of vcc, 15 is full gain and 0 is isolation |
-| pd | in | power-down when high, CMOS levels of vcc |
-| iref | in | 100 uA reference current from the host, sunk by the bias cell and diverted into a dummy in power-down |
-| vcc, gnd | supply | 2.375 to 2.625 V |
+The pins, their levels and the operating conditions are in the datasheet.
 
 ## Design
 
@@ -169,18 +119,21 @@ The steering bases are RF grounds. Each base line is bypassed in lna_bypass besi
 its switch in gain_switch scale with the bit weight, so every unit emitter sees the same base impedance and the gain
 stays monotonic. The CE collector is held at vcc - 1.3 V by the on rail, which a replica steering device in the bias
 cell sets. The follower drives the mixer through a coupling capacitor because the LNA output level moves with the
-code. The Gilbert mixer has a degenerated RF pair on an rppd tail, a quad of single-emitter devices and 200 ohm loads,
-and its RF pair is biased from vb_mix, a shunt-regulated line whose 2 pF carries 500 ohm in series to damp the loop.
-The mixer is AC-coupled to the IF buffer, a 6 mA emitter follower per side into the 100 ohm load.
+code. Each follower collector sits behind 60 ohm with a 4 pF bypass, so that a full swing in deep compression keeps
+its Vce under 1.6 V. The Gilbert mixer's RF pair is four one-emitter units a side, each side on its own 106 ohm tail
+of 32 rppd units, with the RF degeneration coupled between the emitters through 5 pF. A DC imbalance of the RF pair
+would be commuted by the quad to the LO frequency at the IF, and the kit draws the area of every npn13G2 instance with
+a 10 % sigma, so the split units and tails are what keep the LO leakage down. The quad is four single-emitter
+devices, the loads are 225 ohm with 0.1 pF across them to put a pole under the LO, and the RF pair is biased from
+vb_mix, a shunt-regulated line whose 2 pF carries 500 ohm in series to damp the loop. The mixer is AC-coupled to the
+IF buffer, a 6 mA emitter follower per side into the 100 ohm load.
 
 In power-down every npn base is switched to its own emitter. The CE collectors, the steering rails and the quad
 emitters are held at vmid, about vcc/2 from a 5 Mohm divider, so no npn sits across the whole supply when
 pd is released. The follower and buffer tails are rppd resistors with sg13_hv footers, iref is diverted into a dummy,
 and an sg13_hv NMOS shorts the LO port ahead of its coupling capacitors.
 
-Leaf cells are xschem schematics in `xschem/`. lna_core and lna_bypass are drawn in xschem. gain_switch, follower,
-mixer, if_buffer and bias are still written by one Python script each on `xschem/sheet.py`, and signoff checks that
-the committed schematics equal fresh runs of those scripts. The coil model, the LNA with its coils and the channel
+Every leaf cell is a schematic drawn in xschem in `xschem/`. The coil model, the LNA with its coils and the channel
 top level are SPICE in `circuits/`. The coils are lumped models with a Q of 10 at 7 GHz, because the kit has no
 inductor model for ngspice. The kit's MOS subcircuits compute their junction areas from w and ng when none are
 given, so the schematics give none.
@@ -191,7 +144,8 @@ The benches are plain ngspice decks in `benches/`, judged by `signoff` in `signo
 includes the locked limits in `signoff/pegrin.limits.toml`. The drawn core has its own configuration,
 `signoff/lna_core.toml` (kind analog). Every simulation runs with a 1 Tohm shunt on each node, which keeps the solver
 out of a NaN in the npn13G2 self-heating network. Measurements that plain `.meas` can't make are in
-`benches/measure.tcl` and `benches/noise.tcl` and are tested by `make test`.
+`benches/measure.tcl`, `benches/noise.tcl` and `benches/linearity.tcl`, the model's fit in `model/fit.py`, and all of
+them are tested by `make test`.
 
 | Bench | What it runs | Rows |
 |---|---|---|
@@ -203,6 +157,8 @@ out of a NaN in the npn13G2 self-heating network. Measurements that plain `.meas
 | startup | whole channel from power-on with pd low and code 15: supply and code pins rise from 0 to vdd in 10 ns and in 1 us with every capacitor empty, then 250 ns at full supply with the LO and 2 GHz at -40 dBm over the last 50 ns; a second run from the DC operating point gives each tail's settled value | startup_gain, startup_settling, startup_vce |
 | stability | the lna bench's circuit, AC from 0.1 to 100 GHz at every code, two runs for each mode (one driven from each port); S-parameters and mu in measure.tcl | stability, stability_common_mode |
 | kick | the same circuit at code 15 from its operating point, 10 uA stepped in 20 ps into v_on, vb_ce, vb_mix and the bit 3 steering lines in turn, 200 ns each | kick_ring, kick_ringdown |
+| linearity | whole channel at code 15 and 7 GHz, input stepped from -40 dBm and then -30 to -12 dBm in 2 dB steps in one transient; 1 dB points by interpolation, Vce of every npn13G2 from the first step past the 1 dB point | op1db (stretch), vce_linearity |
+| model (command) | model/fit.py: block runs (LNA at codes 1 and 15, follower, mixer and buffer) give the model's parameters at the corner, then the model and the whole channel over codes 1 to 15 at 7 GHz, each code from its own operating point | model_agreement |
 | core (lna_core.toml) | the lna bench's circuit around the extracted core, AC at codes 15 and 0 | core_s11 |
 
 Flatness is the worse of the gain referred to the LNA pin voltage and the gain referred to the source EMF, so input
@@ -235,23 +191,21 @@ fast ones at the low supply, and passives on the other side of the bipolars. `ma
 stability and kick at six of them, outside CI. Every row was met there. The figures and the cases that they stress are
 in `doc/crossed_corners.rst`.
 
-In that CI run, with every core busy, a conversion run took 8 to 43 s of one core (3596 time points at tt and
-7 GHz), an lna run 24 to 39 s, a wakeup run 106 to 139 s, a startup run 23 to 41 s with either ramp, a stability run
-82 to 106 s and a kick run 277 to 323 s.
+The crossed-corner figures come from runs of an earlier circuit, before the mixer's RF pair was split into units
+and the follower collectors got their resistors; `doc/crossed_corners.rst` names its commit.
 
-Still open, and printed by CI from `signoff/pending`: the model bench and the fault that must move a figure of the
-model, the linearity bench, the datasheet, the five leaf cells that are still written by scripts, and the bit 2 item
-above.
+The only item in `signoff/pending` is the bit 2 note above, a `tool:` item that gates nothing.
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf schematics, and the scripts that still write five of them |
+| xschem/ | leaf schematics, all drawn in xschem |
 | circuits/ | coil model, LNA with its coils, channel top level (SPICE) |
 | layout/ | the lna_core layout script and the picture script |
 | benches/ | ngspice decks and the measurement scripts |
+| model/ | the Verilog-A model, its fit (the model bench) and the linearity sweep |
 | signoff/ | configurations, the copy of the locked limits, the pending list |
 | sweeps/ | the crossed-corner configuration and its runner |
 | tests/ | measurement tests, their cases, and the planted faults |
-| doc/ | design review table, design failures, crossed corners, layout picture |
+| doc/ | datasheet with its plots and their script, design review table, design failures, crossed corners, linearity sweep, layout picture |
