@@ -58,8 +58,18 @@ build/probes/wakeup_tails.save: benches/wakeup_tails.txt
 	@mkdir -p $(@D)
 	awk '!/^#/ && NF == 3 { for (i = 2; i <= 3; i++) if ($$i != "0") print ".save v(" $$i ")" }' $< > $@
 
+# The configurations run side by side, because lna_core's DRC and LVS take one core for minutes while the channel's
+# benches can use the rest; each one's printout is shown whole when both are done.
 signoff: all
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@mkdir -p build/logs
+	@for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  { signoff run $(SIGNOFF_ONLY) $$config > build/logs/$$name.signoff.log 2>&1; echo $$? > build/logs/$$name.signoff.status; } & \
+	done; wait
+	@status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); cat build/logs/$$name.signoff.log; echo; \
+	  [ "$$(cat build/logs/$$name.signoff.status 2>/dev/null)" = 0 ] || status=1; \
+	done; exit $$status
 
 test: build/model/pegrin.osdi
 	tclsh tests/run.tcl
