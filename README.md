@@ -42,9 +42,9 @@ the other blocks as schematics. The main figures of that run:
 
 Three planted faults are caught in the same run, each a patch under `tests/faults/` that signoff applies to a copy. A
 steering row's end dummy drawn as a ninth bit 3 unit fails LVS of lna_core. FB2 returned from the output instead of
-the dump node, in schematic and layout alike, passes LVS and fails s11_code_shift at every corner. A bit 0 unit with
-its base on the bit 1 line, in schematic and layout alike, passes LVS and fails model_agreement (4.0 dB at tt). The
-channel has no logic, so there is no logic fault.
+the dump node, in schematic and layout alike, passes LVS and fails s11_code_shift at every corner (0.62 to 0.79
+against 0.05). A bit 0 unit with its base on the bit 1 line, in schematic and layout alike, passes LVS and fails
+model_agreement at every corner (3.5 to 4.3 dB against 1 dB). The channel has no logic, so there is no logic fault.
 
 ### Bit 2 in the extraction
 
@@ -79,9 +79,9 @@ the ground line.
 ## Running it
 
 The project needs the machine's `signoff` command, ngspice, xschem, OpenVAF, Magic, Netgen, Tcl, Python 3 with NumPy
-and a Python with the klayout module (`PYTHON_EXE`, default `/opt/eda/bin/python3`), with the IHP SG13G2 kit under `$PDK_ROOT` (default
-`/opt/pdk`). `signoff` is the sign-off of this project. Its last line is the verdict, and only `SIGNOFF PASS` is
-signed off; `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`.
+and a Python with the klayout module (`PYTHON_EXE`, default `/opt/eda/bin/python3`), with the IHP SG13G2 kit under
+`$PDK_ROOT` (default `/opt/pdk`). `signoff` is the sign-off of this project. Its last line is the verdict, and only
+`SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`.
 
 ```
 make signoff              # netlists, layout and model, then signoff on every configuration in signoff/
@@ -156,7 +156,7 @@ them are tested by `make test`.
 | wakeup | whole channel from a settled power-down with the LO running, pd released at 2 ns, 250 ns of conversion at 2 GHz | function_typical, function_corners, vce_wakeup, wakeup_time |
 | startup | whole channel from power-on with pd low and code 15: supply and code pins rise from 0 to vdd in 10 ns and in 1 us with every capacitor empty, then 250 ns at full supply with the LO and 2 GHz at -40 dBm over the last 50 ns; a second run from the DC operating point gives each tail's settled value | startup_gain, startup_settling, startup_vce |
 | stability | the lna bench's circuit, AC from 0.1 to 100 GHz at every code, two runs for each mode (one driven from each port); S-parameters and mu in measure.tcl | stability, stability_common_mode |
-| kick | the same circuit at code 15 from its operating point, 10 uA stepped in 20 ps into v_on, vb_ce, vb_mix and the bit 3 steering lines in turn, 200 ns each | kick_ring, kick_ringdown |
+| kick | the same circuit at code 15 from its operating point, 10 uA stepped in 20 ps into one of v_on, vb_ce, vb_mix and the bit 3 steering lines (kick_node 1 to 5, one run each), 200 ns | kick_ring, kick_ringdown |
 | linearity | whole channel at code 15 and 7 GHz, input stepped from -40 dBm and then -30 to -12 dBm in 2 dB steps in one transient; 1 dB points by interpolation, Vce of every npn13G2 from the first step past the 1 dB point | op1db (stretch), vce_linearity |
 | model (command) | model/fit.py: block runs (LNA at codes 1 and 15, follower, mixer and buffer) give the model's parameters at the corner, then the model and the whole channel over codes 1 to 15 at 7 GHz, each code from its own operating point | model_agreement |
 | core (lna_core.toml) | the lna bench's circuit around the extracted core, AC at codes 15 and 0 | core_s11 |
