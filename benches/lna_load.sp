@@ -27,4 +27,5 @@ xmixer follower_p follower_n lo_p lo_n mixer_p mixer_n vb_mix vb_quad vmid pdx p
 + v(xbias.x2)={0.52*vdd-0.2}
 + v(xlna.coll_p)={vdd-1.3} v(xlna.coll_n)={vdd-1.3} v(xlna.base_p)=0.85 v(xlna.base_n)=0.85
 + v(xlna.xcore.emit_p)=0.02 v(xlna.xcore.emit_n)=0.02 v(lna_p)={vdd-0.2} v(lna_n)={vdd-0.2}
-+ v(follower_p)={vdd-1.05} v(follower_n)={vdd-1.05}
++ v(follower_p)={vdd-1.05} v(follower_n)={vdd-1.05} v(xfollower.coll_p)={vdd-0.2} v(xfollower.coll_n)={vdd-0.2}
++ v(xmixer.rf_emitter_p)=0.27 v(xmixer.rf_emitter_n)=0.27 v(xmixer.deg_p)=0.27 v(xmixer.deg_n)=0.27
