@@ -90,12 +90,14 @@ process and passives.
 Results
 -------
 
-The figures come from one run of ``sweeps/crossed.tcl`` on 2026-12-20 (started 07:31 UTC, 48 runs, six at a time with
-SLOTS=6, 311 s of wall time) on an exported copy of commit 8829f4d, whose circuits and benches are those of the
-README's results. lna_core is simulated from its extraction, and the other blocks are schematics. The table below is
-the ``table.rst`` that ``sweeps/crossed.tcl --tables`` rebuilt from that run's printouts. Conditions follow each row's
-name. The power and
-function_typical rows bind at tt only and are given here for reference, and the startup_vce row has no limit.
+The figures come from one run of ``sweeps/crossed.tcl`` on 2026-12-20 (started 12:37 UTC, 48 runs, seven at a time
+with SLOTS=7, 623 s of wall time) in a clean clone of commit 8e3ba50, whose circuits are those of the datasheet's run.
+In that run the lna bench at ss_high_hot lost its operating point (see below), so the six lna runs were repeated on
+commit fc796cc, which only adds starting guesses to the lna bench's circuit; at the five locked corners those guesses
+leave every lna and noise figure unchanged to 1e-8. lna_core is simulated from its extraction, and the other blocks
+are schematics. The table below is the ``table.rst`` that ``sweeps/crossed.tcl --tables`` rebuilt from the printouts
+of all 48 runs. Conditions follow each row's name. The power and function_typical rows bind at tt only and are given
+here for reference, and the startup_vce row has no limit.
 
 .. list-table::
    :header-rows: 1
@@ -111,27 +113,27 @@ function_typical rows bind at tt only and are given here for reference, and the 
    * - vce_wakeup rf_ghz=2
      - at most 1.6 V
      - 1.528
-     - 1.359
-     - 1.374
-     - 1.398
-     - 1.493
-     - 1.526
+     - 1.357
+     - 1.372
+     - 1.397
+     - 1.487
+     - 1.525
    * - function_typical rf_ghz=2
      - at least 12 dB
-     - 18.56
-     - 22.01
-     - 19.09
-     - 15.6
-     - 24.62
-     - 21.1
+     - 18.98
+     - 23.18
+     - 20.19
+     - 16.51
+     - 25.3
+     - 21.59
    * - function_corners rf_ghz=2
      - at least 12 dB
-     - 18.56
-     - 22.01
-     - 19.09
-     - 15.6
-     - 24.62
-     - 21.1
+     - 18.98
+     - 23.18
+     - 20.19
+     - 16.51
+     - 25.3
+     - 21.59
    * - wakeup_time rf_ghz=2
      - at most 200 ns
      - 134.9
@@ -142,20 +144,20 @@ function_typical rows bind at tt only and are given here for reference, and the 
      - 143.1
    * - conversion_gain rf_ghz=2.0
      - at least 12 dB
-     - 18.56
-     - 22.01
-     - 19.09
-     - 15.61
-     - 24.63
-     - 21.1
+     - 18.99
+     - 23.19
+     - 20.19
+     - 16.5
+     - 25.3
+     - 21.58
    * - power rf_ghz=2.0
      - at most 120 mW
-     - 98.8
-     - 91.74
-     - 88.4
-     - 89.23
-     - 101.7
-     - 104.4
+     - 98.51
+     - 91.93
+     - 88.57
+     - 89.18
+     - 101.6
+     - 104.1
    * - vce_operation rf_ghz=2.0
      - at most 1.6 V
      - 1.521
@@ -166,20 +168,20 @@ function_typical rows bind at tt only and are given here for reference, and the 
      - 1.44
    * - conversion_gain rf_ghz=12.0
      - at least 12 dB
-     - 17.73
-     - 22.38
-     - 19.29
-     - 15.52
-     - 24.54
-     - 20.59
+     - 18.32
+     - 23.82
+     - 20.58
+     - 16.64
+     - 25.43
+     - 21.25
    * - power rf_ghz=12.0
      - at most 120 mW
-     - 98.8
-     - 91.74
-     - 88.4
-     - 89.23
-     - 101.7
-     - 104.4
+     - 98.52
+     - 91.93
+     - 88.57
+     - 89.19
+     - 101.6
+     - 104.1
    * - vce_operation rf_ghz=12.0
      - at most 1.6 V
      - 1.521
@@ -190,58 +192,58 @@ function_typical rows bind at tt only and are given here for reference, and the 
      - 1.44
    * - flatness
      - at most 1.5 dB
-     - 0.6138
-     - 0.5315
-     - 0.3032
-     - 0.2064
-     - 1.021
-     - 0.6167
+     - 0.6094
+     - 0.529
+     - 0.3008
+     - 0.207
+     - 1.018
+     - 0.6141
    * - s11
      - at most -7 dB
-     - -8.595
-     - -15.46
+     - -8.597
+     - -15.47
      - -16.21
      - -12.42
      - -13.64
-     - -9.621
+     - -9.622
    * - gain_range
      - at least 12 dB
-     - 25.82
-     - 25.28
-     - 25.75
-     - 26.83
+     - 25.83
+     - 25.29
+     - 25.76
+     - 26.84
      - 24.62
-     - 25.46
+     - 25.47
    * - gain_monotonic
      - at least 0 dB
-     - 0.631
-     - 0.6224
-     - 0.6232
-     - 0.6287
-     - 0.6243
-     - 0.6275
+     - 0.6314
+     - 0.6227
+     - 0.6235
+     - 0.629
+     - 0.6246
+     - 0.628
    * - s11_code_shift
      - at most 0.05
-     - 0.01305
-     - 0.01023
-     - 0.01091
-     - 0.01097
-     - 0.01495
-     - 0.01294
+     - 0.01303
+     - 0.01007
+     - 0.0109
+     - 0.01113
+     - 0.01463
+     - 0.0127
    * - powerdown_current temp=105 vdd=2.625
      - at most 2 uA
-     - 0.4803
-     - 0.6071
-     - 0.586
-     - 0.586
+     - 0.4804
+     - 0.6072
+     - 0.5861
+     - 0.5861
      - 0.5015
      - 0.5015
    * - powerdown_base_hold
      - at most 0.05 V
-     - 0.0351
+     - 0.03509
      - 0.02104
-     - 0.02374
-     - 0.03771
+     - 0.02373
+     - 0.03769
      - 0.01973
      - 0.03117
    * - vce_powerdown
@@ -257,25 +259,25 @@ function_typical rows bind at tt only and are given here for reference, and the 
      - 4.438
      - 2.506
      - 3.082
-     - 4.741
+     - 4.74
      - 2.309
-     - 3.808
+     - 3.807
    * - startup_gain ramp_ns=10.0 rf_ghz=2
      - at least 12 dB
-     - 18.57
-     - 22.02
-     - 19.11
-     - 15.62
-     - 24.64
-     - 21.11
+     - 18.99
+     - 23.18
+     - 20.18
+     - 16.51
+     - 25.3
+     - 21.58
    * - startup_settling ramp_ns=10.0 rf_ghz=2
      - at most 2 %
-     - 0.02891
-     - 0.06271
-     - 0.04419
-     - 0.03436
+     - 0.05059
+     - 0.09746
+     - 0.06848
+     - 0.05578
      - 0.1029
-     - 0.0503
+     - 0.07988
    * - startup_vce ramp_ns=10.0 rf_ghz=2
      - no limit V
      - 2.615
@@ -286,31 +288,31 @@ function_typical rows bind at tt only and are given here for reference, and the 
      - 2.609
    * - startup_gain ramp_ns=1000.0 rf_ghz=2
      - at least 12 dB
-     - 18.57
-     - 22.02
-     - 19.11
-     - 15.62
-     - 24.64
-     - 21.11
+     - 18.99
+     - 23.18
+     - 20.18
+     - 16.51
+     - 25.3
+     - 21.58
    * - startup_settling ramp_ns=1000.0 rf_ghz=2
      - at most 2 %
-     - 0.03002
-     - 0.06291
-     - 0.04428
-     - 0.03442
-     - 0.05933
-     - 0.05162
+     - 0.05169
+     - 0.09754
+     - 0.06842
+     - 0.05593
+     - 0.09186
+     - 0.08118
    * - startup_vce ramp_ns=1000.0 rf_ghz=2
      - no limit V
      - 1.451
-     - 1.339
+     - 1.229
      - 1.389
      - 1.352
-     - 1.469
-     - 1.357
+     - 1.323
+     - 1.347
 
 Every row is met at every crossing. The worst figure of each row compares with the worst of the five locked corners
-in the CI run named in the README as follows.
+in the datasheet's run (commit 8e3ba50) as follows.
 
 .. list-table::
    :header-rows: 1
@@ -319,11 +321,11 @@ in the CI run named in the README as follows.
      - Worst crossing
      - Worst locked corner
    * - conversion_gain
-     - 15.52 dB at ss_bcs_hot, 12 GHz
-     - 17.24 dB at ss_hot, 12 GHz
+     - 16.50 dB at ss_bcs_hot, 2 GHz
+     - 17.82 dB at ss_hot, 12 GHz
    * - flatness
      - 1.02 dB at ff_wcs_cold
-     - 0.84 dB at ss_cold
+     - 0.835 dB at ss_cold
    * - s11
      - -8.60 dB at ss_high_hot
      - -8.37 dB at ss_hot
@@ -331,41 +333,41 @@ in the CI run named in the README as follows.
      - 24.62 dB at ff_wcs_cold
      - 25.07 dB at ss_cold
    * - gain_monotonic
-     - 0.622 dB at ff_low_cold
+     - 0.623 dB at ff_low_cold
      - 0.621 dB at ss_cold
    * - noise_figure
      - 4.74 dB at ss_bcs_hot
      - 4.49 dB at ss_hot
    * - powerdown_current
-     - 0.61 uA at ff_low_cold
-     - 0.61 uA at ff_cold
+     - 0.607 uA at ff_low_cold
+     - 0.607 uA at ff_cold
    * - powerdown_base_hold
-     - 0.038 V at ss_bcs_hot
-     - 0.038 V at ss_hot
+     - 0.0377 V at ss_bcs_hot
+     - 0.0379 V at ss_hot
    * - vce_operation
-     - 1.521 V at ss_high_hot, 12 GHz
-     - 1.460 V at ff_cold, 7 GHz
+     - 1.52 V at ss_high_hot, 12 GHz
+     - 1.46 V at ff_cold, 7 GHz
    * - vce_wakeup
-     - 1.528 V at ss_high_hot
-     - 1.522 V at ff_hot
+     - 1.53 V at ss_high_hot, 2 GHz
+     - 1.52 V at ff_hot, 2 GHz
    * - function_corners
-     - 15.60 dB at ss_bcs_hot
-     - 18.19 dB at ss_hot
-   * - wakeup_time (stretch)
-     - 172.3 ns at ff_wcs_cold
-     - 168.5 ns at ss_cold
+     - 16.51 dB at ss_bcs_hot, 2 GHz
+     - 18.60 dB at ss_hot, 2 GHz
+   * - wakeup_time
+     - 172.3 ns at ff_wcs_cold, 2 GHz
+     - 168.5 ns at ss_cold, 2 GHz
    * - vce_powerdown
-     - 1.317 V at ff_wcs_hot
-     - 1.316 V at ff_hot
+     - 1.32 V at ff_wcs_hot
+     - 1.32 V at ff_hot
    * - s11_code_shift
-     - 0.0150 at ff_wcs_cold
-     - 0.0142 at ss_cold
+     - 0.0146 at ff_wcs_cold
+     - 0.014 at ss_cold
    * - startup_gain
-     - 15.62 dB at ss_bcs_hot
-     - 18.20 dB at ss_hot
+     - 16.51 dB at ss_bcs_hot, 1000 ns ramp, 2 GHz
+     - 18.60 dB at ss_hot, 1000 ns ramp, 2 GHz
    * - startup_settling
-     - 0.103 % at ff_wcs_cold
-     - 0.073 % at ss_cold
+     - 0.103 % at ff_wcs_cold, 10 ns ramp, 2 GHz
+     - 0.0985 % at ff_cold, 1000 ns ramp, 2 GHz
 
 The crossings are the worse case for most rows, and every figure keeps its margin. The smallest margins are the noise
 figure at ss_bcs_hot (0.26 dB), vce_operation and vce_wakeup at ss_high_hot (0.08 and 0.07 V), and S11 at
@@ -374,18 +376,20 @@ gain and the highest noise figure, and fast bipolars with slow passives (the ff_
 highest gain and the most peaking. The powerdown_current row is measured at 105 C and 2.625 V at every corner, so
 ff_low_cold and ff_cold run the same condition there.
 
-On the 10 ns power-on ramp startup_vce reaches 2.36 to 2.62 V on steering devices of the LNA core (a bit 3 or bit 1
-unit in these runs), while the CE collector is still near ground and the output and dump nodes already follow vcc. On
-the 1 us ramp it stays at 1.34 to 1.47 V. No row limits this figure.
+On the 10 ns power-on ramp startup_vce reaches 2.36 to 2.61 V on steering devices of the LNA core, while the CE
+collector is still near ground and the output and dump nodes already follow vcc. On the 1 us ramp it stays at 1.23 to
+1.45 V. No row limits this figure.
 
 What did not run at first
 -------------------------
 
-No row was missed at a crossing, but three runs of the first sweeps stopped in the solver: the lna bench at
+No row was missed at a crossing, but runs of the sweeps stopped in the solver. In the first sweeps the lna bench at
 ss_high_hot lost its operating point at code 1, and the 1 us power-on run at ss_bcs_hot and then the 10 ns one at
 ss_high_hot stalled with "timestep too small" in the IF buffer. Each came from a NaN in the npn13G2 self-heating
 network. A 1 Tohm shunt on every node and a 2 ns fade-in of the start-up bench's LO and RF cure all three, at the
-crossings and at the locked corners. doc/failures.rst tells the story.
+crossings and at the locked corners. After the mixer's RF pair was split into units and the follower collectors got
+their resistors, the lna bench at ss_high_hot lost its operating point again, at code 15, with the same NaN. Starting
+guesses for the follower collectors and the mixer's RF emitters bring it through. doc/failures.rst tells the story.
 
 Benches not run
 ---------------
@@ -393,5 +397,6 @@ Benches not run
 - conversion at 7 GHz, where the power row is set.
 - The mismatch rows gain_monotonic_mismatch and lo_leakage, left out by ``--samples 0``.
 - stability and kick, whose loops the sweep does not cover.
-- model_agreement and op1db, which have no bench yet.
+- model and linearity, which run at the locked corners; the model's linearity over the band is in
+  doc/linearity_sweep.rst.
 - The core bench of ``signoff/lna_core.toml``, which runs at the locked corners only.

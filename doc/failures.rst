@@ -163,6 +163,12 @@ Solver failures at crossed corners
    The start-up deck now fades both signals in over 2 ns, and every power-on run goes through at the five corners
    and the six crossings with either ramp.
 
+Operating point at ss_high_hot after the mixer split
+   Once the mixer's RF pair was split into units and the follower collectors got their resistors, the lna bench at
+   the ss_high_hot crossing lost its operating point at code 15, with the same NaN in the self-heating network of a
+   steering device. Starting guesses for the follower collectors and the mixer's RF emitters bring it through, and
+   at the five locked corners they leave every lna and noise figure unchanged to 1e-8.
+
 Code steps in one transient
    The model bench was to step the code through 1 to 15 in one transient with a 3 ns slot a code. A code step takes
    about 10 ns to settle: the steering lines slew through the gain_switch PMOS into their bypass capacitors (about

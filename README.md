@@ -191,9 +191,6 @@ fast ones at the low supply, and passives on the other side of the bipolars. `ma
 stability and kick at six of them, outside CI. Every row was met there. The figures and the cases that they stress are
 in `doc/crossed_corners.rst`.
 
-The crossed-corner figures come from runs of an earlier circuit, before the mixer's RF pair was split into units
-and the follower collectors got their resistors; `doc/crossed_corners.rst` names its commit.
-
 The only item in `signoff/pending` is the bit 2 note above, a `tool:` item that gates nothing.
 
 ## Repository
