@@ -137,8 +137,9 @@ Linearity
 
    Output power and conversion gain against input power at 7 GHz and code 15 at every corner (transistors).
 
-The output 1 dB point misses the 0 dBm stretch goal at four of the five corners. The LNA and follower stay linear to
-about -19 dBm in, and the mixer output compresses first, with the IF buffer adding a few tenths of a dB. The input is
+The output 1 dB point misses the 0 dBm stretch goal at four of the five corners. A stage-by-stage split of a tt run,
+made before the mixer's loads and degeneration were retuned, found the LNA and follower linear to about -19 dBm in,
+the mixer output compressing first and the IF buffer adding a few tenths of a dB. The input is
 driven to -12 dBm, 7 to 10 dB past the input 1 dB point, and every npn13G2 stays under 1.6 V all the way
 (vce_linearity). Over the band and the lower codes we use the model, with its mixer knee fitted to the transistors'
 output 1 dB point at 7 GHz and code 15 at tt. Its output 1 dB point stays within 0.1 dB of -0.68 dBm from 2 to 12 GHz
