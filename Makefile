@@ -19,9 +19,11 @@ all: netlist layout probes model
 
 layout: build/gds/lna_core.gds
 
+# The kit's PCell library writes and deletes a fixed file in the temporary folder as it loads, so two builds at once
+# (signoff's fault copies) would race for it; each build keeps its own.
 build/gds/%.gds: layout/%.py
-	@mkdir -p $(@D)
-	$(PYTHON_EXE) $< $@
+	@mkdir -p $(@D) build/tmp
+	TMPDIR=$(abspath build/tmp) $(PYTHON_EXE) $< $@
 
 # committed picture of the drawn core
 pictures: build/gds/lna_core.gds
