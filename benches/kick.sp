@@ -68,7 +68,7 @@ foreach node v_on vb_ce vb_mix xlna.main3 xlna.dump3
   if which = kicked
     alterparam which = $&which
     reset
-    tran 10p $&run_stop
+    tran 50p $&run_stop
     let voltage = v($node)
     wrdata kick_{$node}.txt voltage
     destroy all
