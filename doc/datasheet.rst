@@ -219,6 +219,6 @@ it: signoff/pegrin.toml gave SIGNOFF PASS and signoff/lna_core.toml SIGNOFF PASS
 transistors with lna_core from its extraction (capacitance only) and the other blocks as schematics; model figures
 say so. The circuits have not changed since that commit. The benches have changed in two ways that move no figure
 by more than their rounding: the kick bench runs one node a run at a 50 ps step (its ring and ring-down at tt within
-0.07 % and 0.05 ns of the earlier runs), and the lna bench's circuit has starting guesses for four more nodes (every
+0.07 % and 0.05 ns of the earlier runs), and the lna bench's circuit has starting guesses for six more nodes (every
 lna and noise figure at the five corners unchanged to 1e-8). The code table and the LO leakage parts are read from the same
 run's folders (the model bench's gains.csv at tt, the conversion bench's post.log per sample).
