@@ -218,7 +218,7 @@ configurations, made with `make signoff` in a clean clone of commit 8e3ba50 on 2
 it: signoff/pegrin.toml gave SIGNOFF PASS and signoff/lna_core.toml SIGNOFF PASS. Every channel figure comes from the
 transistors with lna_core from its extraction (capacitance only) and the other blocks as schematics; model figures
 say so. The circuits have not changed since that commit. The benches have changed in two ways that move no figure
-by more than their rounding: the kick bench runs one node a run at a 50 ps step (its ring and ring-down at tt within
-0.07 % and 0.05 ns of the earlier runs), and the lna bench's circuit has starting guesses for six more nodes (every
+by more than their rounding: the kick bench runs one node a run at a 50 ps step (its worst ring and ring-down at every
+corner within 0.07 % and 0.05 ns of the earlier runs, in the CI run of 3b26db5), and the lna bench's circuit has starting guesses for six more nodes (every
 lna and noise figure at the five corners unchanged to 1e-8). The code table and the LO leakage parts are read from the same
 run's folders (the model bench's gains.csv at tt, the conversion bench's post.log per sample).

@@ -46,6 +46,11 @@ the dump node, in schematic and layout alike, passes LVS and fails s11_code_shif
 against 0.05). A bit 0 unit with its base on the bit 1 line, in schematic and layout alike, passes LVS and fails
 model_agreement at every corner (3.5 to 4.3 dB against 1 dB). The channel has no logic, so there is no logic fault.
 
+The whole of `.ci/run` took 22 min 38 s of wall time and 147 min of CPU on this 8-core machine, in a clean clone of
+commit 3b26db5 beside the project with an empty HOME. Both configurations gave SIGNOFF PASS with the same figures as
+the datasheet's run, apart from the kick rows (worst ring 5.48 % and ring-down 92.3 ns, both at ss_hot), and the tests
+gave 84 Tcl and 99 Python passes with no failure.
+
 ### Bit 2 in the extraction
 
 In the netlist that signoff extracts from lna_core and simulates, the four bit 2 units of each steering row come out
