@@ -49,7 +49,9 @@ model_agreement at every corner (3.5 to 4.3 dB against 1 dB). The channel has no
 The whole of `.ci/run` took 22 min 38 s of wall time and 147 min of CPU on this 8-core machine, in a clean clone of
 commit 3b26db5 beside the project with an empty HOME. Both configurations gave SIGNOFF PASS with the same figures as
 the datasheet's run, apart from the kick rows (worst ring 5.48 % and ring-down 92.3 ns, both at ss_hot), and the tests
-gave 84 Tcl and 99 Python passes with no failure.
+gave 84 Tcl and 99 Python passes with no failure. The same run on commit bc79aad, which changes only this README and
+the datasheet's text, took 29 min 18 s and 191 min of CPU for the same work, so the machine's speed moves the time by
+about a quarter and leaves little of the 30 minutes spare on a slow day.
 
 ### Bit 2 in the extraction
 
