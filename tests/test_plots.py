@@ -1,7 +1,9 @@
 """Tests of the reading and the worst figures of doc/plots.py (python3 -m unittest)."""
 
+import atexit
 import math
 import shutil
+import subprocess
 import sys
 import tempfile
 import unittest
@@ -16,6 +18,21 @@ sys.path.insert(0, str(ROOT / "doc"))
 import plots  # noqa: E402
 
 TAU = 1e3 * 159.155e-15
+
+# The raw files are made once per test run from tests/cases/plots_rc.sp, because waveforms are not committed
+_RAW_FOLDER = []
+
+
+def simulated(name):
+    if not _RAW_FOLDER:
+        folder = Path(tempfile.mkdtemp(prefix="pegrin_plots_"))
+        atexit.register(shutil.rmtree, folder, True)
+        shutil.copy(CASES / "plots_rc.sp", folder)
+        done = subprocess.run(["ngspice", "-b", "plots_rc.sp"], cwd=folder, capture_output=True, text=True)
+        if done.returncode != 0 or not (folder / "plots_ac.raw").exists():
+            raise RuntimeError(f"ngspice could not make the raw files: {done.stdout[-500:]}{done.stderr[-500:]}")
+        _RAW_FOLDER.append(folder)
+    return _RAW_FOLDER[0] / name
 
 
 class Worst(unittest.TestCase):
@@ -159,7 +176,7 @@ class Tables(unittest.TestCase):
 
 class Raw(unittest.TestCase):
     def test_transient_known(self):
-        raw = plots.read_raw(CASES / "plots_tran.raw")
+        raw = plots.read_raw(simulated("plots_tran.raw"))
         self.assertEqual(list(raw), ["time", "v(in)", "v(out)"])
         times = raw["time"]
         self.assertAlmostEqual(times[-1], 2e-9, delta=1e-15)
@@ -171,14 +188,14 @@ class Raw(unittest.TestCase):
                                delta=0.01)
 
     def test_ac_known(self):
-        raw = plots.read_raw(CASES / "plots_ac.raw")
+        raw = plots.read_raw(simulated("plots_ac.raw"))
         np.testing.assert_allclose(raw["frequency"], [0.5e9, 1e9, 1.5e9])
         # 1 / (1 + j f / 1 GHz)
         expected = 1 / (1 + 1j * raw["frequency"] / 1e9)
         np.testing.assert_allclose(raw["v(out)"], expected, atol=1e-6)
 
     def test_cut_short(self):
-        data = (CASES / "plots_tran.raw").read_bytes()
+        data = (simulated("plots_tran.raw")).read_bytes()
         with tempfile.TemporaryDirectory() as folder:
             path = Path(folder) / "cut.raw"
             path.write_bytes(data[:-100])
@@ -213,7 +230,7 @@ class Wakeup(unittest.TestCase):
     def test_tails_normalised_to_their_end(self):
         with tempfile.TemporaryDirectory() as folder:
             folder = Path(folder)
-            shutil.copy(CASES / "plots_tran.raw", folder / "wakeup.raw")
+            shutil.copy(simulated("plots_tran.raw"), folder / "wakeup.raw")
             shutil.copy(CASES / "plots_wakeup.sp", folder / "run.sp")
             found = plots.wakeup_currents(folder, plots.read_tails(CASES / "plots_tails.txt"))
             self.assertEqual(list(found["curves"]), ["input", "output"])
@@ -226,7 +243,7 @@ class Wakeup(unittest.TestCase):
     def test_missing_node(self):
         with tempfile.TemporaryDirectory() as folder:
             folder = Path(folder)
-            shutil.copy(CASES / "plots_tran.raw", folder / "wakeup.raw")
+            shutil.copy(simulated("plots_tran.raw"), folder / "wakeup.raw")
             shutil.copy(CASES / "plots_wakeup.sp", folder / "run.sp")
             with self.assertRaisesRegex(plots.InputError, r"no vector v\(xdut.tail\)"):
                 plots.wakeup_currents(folder, [("tail", "xdut.tail", "0")])
