@@ -14,7 +14,7 @@ Pegrin linearity bench
 * LO of 0 dBm into 100 ohm
 .param a_lo={sqrt(800*1e-3)}
 
-* Available RF power of each level. The input 1 dB point lies between -21.6 and -19.3 dBm over the five corners.
+* Available RF power of each level. The input 1 dB point lies between -22.4 and -19.9 dBm over the five corners.
 * The steps are 2 dB because linear interpolation across 3 dB steps read it 0.3 dB low at tt.
 .param levels=11
 .param pin0_dbm=-40 pin1_dbm=-30 pin2_dbm=-28 pin3_dbm=-26 pin4_dbm=-24 pin5_dbm=-22

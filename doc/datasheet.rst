@@ -81,9 +81,10 @@ These are transistor figures from the model bench's channel runs (gains.csv of t
 within 0.11 dB at tt.
 
 A code change settles in about 10 ns: the steering lines slew into their bypass capacitors in about 2.5 ns, and the
-charge they move lifts v_off by 50 mV, which takes about 10 ns to recover. In a channel run at tt made while the
-model bench was designed, the gain after a step from code 7 to 8 was 1.1 dB short of its final value 2 ns later and
-0.18 dB short after 10 ns. Production trim is a table of codes held by the host, and
+charge they move lifts v_off by 50 mV, which takes about 10 ns to recover. These figures come from channel runs at
+tt made while the model bench was designed, on the circuit before the mixer's RF pair was split and the follower
+collectors got their resistors; the gain after a step from code 7 to 8 was then 1.1 dB short of its final value 2 ns
+later and 0.18 dB short after 10 ns. No run of the present circuit has measured a code step. Production trim is a table of codes held by the host, and
 gain figures here are before trim.
 
 Results
@@ -140,7 +141,7 @@ Linearity
 The output 1 dB point misses the 0 dBm stretch goal at four of the five corners. A stage-by-stage split of a tt run,
 made before the mixer's loads and degeneration were retuned, found the LNA and follower linear to about -19 dBm in,
 the mixer output compressing first and the IF buffer adding a few tenths of a dB. The input is
-driven to -12 dBm, 7 to 10 dB past the input 1 dB point, and every npn13G2 stays under 1.6 V all the way
+driven to -12 dBm, 8 to 10 dB past the input 1 dB point, and every npn13G2 stays under 1.6 V all the way
 (vce_linearity). Over the band and the lower codes we use the model, with its mixer knee fitted to the transistors'
 output 1 dB point at 7 GHz and code 15 at tt. Its output 1 dB point stays within 0.1 dB of -0.68 dBm from 2 to 12 GHz
 and at codes 15, 11, 7 and 3, while the transistors' moves to -1.19 dBm at 2 GHz. The sweep and its check against the
@@ -150,7 +151,7 @@ LO leakage
 ~~~~~~~~~~
 
 The LO at the IF output is reported from ten mismatch samples at tt and 7 GHz: -74.9 to -46.3 dBm, so every sample
-is under -45 dBm, about 25 dB below the IF at -40 dBm in. Without mismatch it is -95 dBm. With mismatch it is set by the DC imbalance of the mixer's RF pair, which the quad commutes to the LO
+is under -45 dBm, about 28 dB below the IF at -40 dBm in. Without mismatch it is -95 dBm. With mismatch it is set by the DC imbalance of the mixer's RF pair, which the quad commutes to the LO
 frequency, and to a smaller part by unequal quad devices. The kit draws a 10 % area sigma for every npn13G2 instance,
 whatever its size, so the RF devices are four one-emitter units a side on their own tails of 32 resistor units, with
 the RF degeneration coupled through 5 pF, and a 0.1 pF capacitor across the mixer loads puts a pole under the LO. The
@@ -172,8 +173,8 @@ most (105 C, 2.625 V).
 
 The last tail settles within 2 % 98 to 169 ns after release over the corners. From power-on with pd low (supply
 rising in 10 ns or 1 us with every capacitor empty), the channel converts with every tail within 0.1 % of its DC
-operating point. During a 10 ns supply ramp the steering devices see up to 2.6 V for about
-30 ns; the specification's 1.6 V covers operation and wake-up, and this figure is reported only.
+operating point. During a 10 ns supply ramp the steering devices see up to 2.61 V (startup_vce); the specification's
+1.6 V covers operation and wake-up, and this figure is reported only.
 
 Model
 ~~~~~

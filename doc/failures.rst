@@ -92,7 +92,7 @@ LO leakage from the RF pair's DC imbalance
    own 106 ohm tail of 32 rppd units (the sheet resistance is drawn per instance too), and the RF degeneration
    meets across a 5 pF capacitor. A 0.1 pF capacitor across the loads puts a pole near 2 GHz under the LO, and
    the loads and degeneration were retuned so that gain and output 1 dB point stay where they were. The ten
-   samples now read -47.5 dBm at worst. The unequal quad still shows as LO at the quad emitters and adds a part
+   samples read -46.3 dBm at worst in the datasheet's run. The unequal quad still shows as LO at the quad emitters and adds a part
    that varies from sample to sample; the conversion bench prints both parts.
 
 Bias cell
