@@ -81,11 +81,11 @@ These are transistor figures from the model bench's channel runs (gains.csv of t
 within 0.11 dB at tt.
 
 A code change settles in about 10 ns: the steering lines slew into their bypass capacitors in about 2.5 ns, and the
-charge they move lifts v_off by 50 mV, which takes about 10 ns to recover. These figures come from channel runs at
-tt made while the model bench was designed, on the circuit before the mixer's RF pair was split and the follower
+charge they move lifts v_off by 50 mV, which takes about 10 ns to recover. These figures come from channel runs at tt
+made while the model bench was designed, on the circuit before the mixer's RF pair was split and the follower
 collectors got their resistors; the gain after a step from code 7 to 8 was then 1.1 dB short of its final value 2 ns
-later and 0.18 dB short after 10 ns. No run of the present circuit has measured a code step. Production trim is a table of codes held by the host, and
-gain figures here are before trim.
+later and 0.18 dB short after 10 ns. No run of the present circuit has measured a code step. Production trim is a
+table of codes held by the host, and gain figures here are before trim.
 
 Results
 -------
@@ -150,14 +150,15 @@ transistors are in `doc/linearity_sweep.rst` (`make linearity-sweep`).
 LO leakage
 ~~~~~~~~~~
 
-The LO at the IF output is reported from ten mismatch samples at tt and 7 GHz: -74.9 to -46.3 dBm, so every sample
-is under -45 dBm, about 28 dB below the IF at -40 dBm in. Without mismatch it is -95 dBm. With mismatch it is set by the DC imbalance of the mixer's RF pair, which the quad commutes to the LO
-frequency, and to a smaller part by unequal quad devices. The kit draws a 10 % area sigma for every npn13G2 instance,
-whatever its size, so the RF devices are four one-emitter units a side on their own tails of 32 resistor units, with
-the RF degeneration coupled through 5 pF, and a 0.1 pF capacitor across the mixer loads puts a pole under the LO. The
-conversion bench prints the three parts for every sample: the LO at the mixer output, the DC offset between the RF
-emitters and the LO at the quad emitters. In the worst sample (sample 2) they read 2.6 mV, -3.4 mV and 19 mV. Before
-this design the ten samples read -40.7 to -25.8 dBm.
+The LO at the IF output is reported from ten mismatch samples at tt and 7 GHz: -74.9 to -46.3 dBm, so every sample is
+under -45 dBm, about 28 dB below the IF at -40 dBm in. Without mismatch it is -95 dBm. With mismatch it is set by the
+DC imbalance of the mixer's RF pair, which the quad commutes to the LO frequency, and to a smaller part by unequal
+quad devices. The kit draws a 10 % area sigma for every npn13G2 instance, whatever its size, so the RF devices are
+four one-emitter units a side on their own tails of 32 resistor units, with the RF degeneration coupled through 5 pF,
+and a 0.1 pF capacitor across the mixer loads puts a pole under the LO. The conversion bench prints the three parts
+for every sample: the LO at the mixer output, the DC offset between the RF emitters and the LO at the quad emitters.
+In the worst sample (sample 2) they read 2.6 mV, -3.4 mV and 19 mV. Before this design the ten samples read -40.7 to
+-25.8 dBm.
 
 Power-down and wake-up
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -217,9 +218,10 @@ Source of the figures
 The table and the plots were made by `make datasheet` (doc/plots.py) from the records of one `signoff run` of both
 configurations, made with `make signoff` in a clean clone of commit 8e3ba50 on 2026-12-20 with the locked files beside
 it: signoff/pegrin.toml gave SIGNOFF PASS and signoff/lna_core.toml SIGNOFF PASS. Every channel figure comes from the
-transistors with lna_core from its extraction (capacitance only) and the other blocks as schematics; model figures
-say so. The circuits have not changed since that commit. The benches have changed in two ways that move no figure
-by more than their rounding: the kick bench runs one node a run at a 50 ps step (its worst ring and ring-down at every
-corner within 0.07 % and 0.05 ns of the earlier runs, in the CI run of 3b26db5), and the lna bench's circuit has starting guesses for six more nodes (every
-lna and noise figure at the five corners unchanged to 1e-8). The code table and the LO leakage parts are read from the same
-run's folders (the model bench's gains.csv at tt, the conversion bench's post.log per sample).
+transistors with lna_core from its extraction (capacitance only) and the other blocks as schematics; model figures say
+so. The circuits have not changed since that commit. The benches have changed in two ways that move no figure by more
+than their rounding: the kick bench runs one node a run at a 50 ps step (its worst ring and ring-down at every corner
+within 0.07 % and 0.05 ns of the earlier runs, in the CI run of 3b26db5), and the lna bench's circuit has starting
+guesses for six more nodes (every lna and noise figure at the five corners unchanged to 1e-8). The code table and the
+LO leakage parts are read from the same run's folders (the model bench's gains.csv at tt, the conversion bench's
+post.log per sample).
