@@ -45,8 +45,9 @@ it. A case whose cover is not built yet says so.
      - serious
      - C_L of 0.5 pF at most, with the peaking coils doing most of the lift.
      - conversion bench at every RF point prints the gain at -40 dBm (cg_db) and at -30 dBm (cg_m30_db); in the
-       run the README names they agree within 0.13 dB. `make linearity-sweep` runs the linearity bench at 2 and
-       12 GHz on the transistors and over the band on the model (doc/linearity_sweep.rst).
+       clean-clone CI run of 5ec332e they agree within 0.15 dB (0.141 dB at ff_cold, 12 GHz). `make
+       linearity-sweep` runs the linearity bench at 2 and 12 GHz on the transistors and over the band on the model
+       (doc/linearity_sweep.rst).
    * - R5
      - The DC hold was worked at one corner and one code, and missed idle steering devices and the follower tail.
      - serious
