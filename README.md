@@ -198,7 +198,8 @@ fast ones at the low supply, and passives on the other side of the bipolars. `ma
 stability and kick at six of them, outside CI. Every row was met there. The figures and the cases that they stress are
 in `doc/crossed_corners.rst`.
 
-The only item in `signoff/pending` is the bit 2 note above, a `tool:` item that gates nothing.
+`signoff/pending` holds the bit 2 note above, a `tool:` item, and the unmet stretch row op1db with its figures at
+every corner; neither gates the verdict.
 
 ## Repository
 
