@@ -9,10 +9,13 @@ Pegrin conversion bench
 .include $ROOT/build/probes/pegrin.save
 .include $ROOT/benches/host.sp
 .include $ROOT/benches/channel.sp
+.include $ROOT/benches/channel_guesses.sp
 
 .param if_hz=1e9 rload=100 pin_dbm=-40 pin_high_dbm=-30
-.param win_a_start=3e-9 win_a_stop=5e-9 t_high=5e-9 win_c_start=6e-9 win_c_stop=8e-9
-.param t_down=8.2e-9 t_up=12.2e-9 t_stop=16e-9 t_edge=50e-12
+* Every tone is a whole number of GHz, so one IF period is a whole window. From the operating point the gain over 1 to
+* 2 ns lies within 0.01 dB of that over 1 to 3 ns. The largest Vce follows each code step by under 2.5 ns.
+.param win_a_start=1e-9 win_a_stop=2e-9 t_high=2e-9 win_c_start=3e-9 win_c_stop=4e-9
+.param t_down=4.2e-9 t_up=7.2e-9 t_stop=10.2e-9 t_edge=50e-12
 .param f_rf={rf_ghz*1e9} f_lo={rf_ghz*1e9+if_hz}
 * peak EMF of a 100 ohm differential source for a given available power
 .param a_low={sqrt(800*pow(10, pin_dbm/10)*1e-3)}

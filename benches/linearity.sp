@@ -8,20 +8,26 @@ Pegrin linearity bench
 .include $ROOT/benches/channel.sp
 
 .param if_hz=1e9 rload=100
+
+* the compressed waveforms need ngspice's own truncation tolerance; trtol=20 read the 1 dB point 0.3 dB low
+.option trtol=7
 * RF at the row's frequency in GHz
 .param rf_in_ghz={rf_ghz}
 .param f_rf={rf_in_ghz*1e9} f_lo={f_rf+if_hz}
 * LO of 0 dBm into 100 ohm
 .param a_lo={sqrt(800*1e-3)}
 
-* Available RF power of each level. The input 1 dB point lies between -22.4 and -19.9 dBm over the five corners.
-* The steps are 2 dB because linear interpolation across 3 dB steps read it 0.3 dB low at tt.
-.param levels=11
-.param pin0_dbm=-40 pin1_dbm=-30 pin2_dbm=-28 pin3_dbm=-26 pin4_dbm=-24 pin5_dbm=-22
-.param pin6_dbm=-20 pin7_dbm=-18 pin8_dbm=-16 pin9_dbm=-14 pin10_dbm=-12
+* Available RF power of each level. The input 1 dB point lies between -22.4 and -19.9 dBm over the five corners,
+* so the steps start at -26 dBm. They are 2 dB because linear interpolation across 3 dB steps read it 0.3 dB low at
+* tt.
+.param levels=9
+.param pin0_dbm=-40 pin1_dbm=-26 pin2_dbm=-24 pin3_dbm=-22 pin4_dbm=-20
+.param pin5_dbm=-18 pin6_dbm=-16 pin7_dbm=-14 pin8_dbm=-12
 
-* level k is read over t_first + k t_slot to that plus t_window, and steps up t_settle before its window
-.param t_first=3e-9 t_slot=3e-9 t_settle=1e-9 t_window=2e-9
+* Level k is read over t_first + k t_slot to that plus t_window, and steps up t_settle before its window. Every
+* tone is a whole number of GHz, so one IF period is a whole window. At every corner the gain over it lies within
+* 0.003 dB of that over two periods up to -20 dBm, and the largest Vce of a level is reached in its first 0.5 ns.
+.param t_first=1e-9 t_slot=2e-9 t_settle=1e-9 t_window=1e-9
 * the run ends 10 ps after the last window, so that rounding of the stop time can't cut the window short
 .param t_stop={t_first+levels*t_slot-t_settle+10e-12}
 
@@ -41,10 +47,8 @@ vlevel5 rf_5 rf_4 dc 0 sin(0 {(emf(pin5_dbm)-emf(pin4_dbm))/2} {f_rf} {start(5)}
 vlevel6 rf_6 rf_5 dc 0 sin(0 {(emf(pin6_dbm)-emf(pin5_dbm))/2} {f_rf} {start(6)})
 vlevel7 rf_7 rf_6 dc 0 sin(0 {(emf(pin7_dbm)-emf(pin6_dbm))/2} {f_rf} {start(7)})
 vlevel8 rf_8 rf_7 dc 0 sin(0 {(emf(pin8_dbm)-emf(pin7_dbm))/2} {f_rf} {start(8)})
-vlevel9 rf_9 rf_8 dc 0 sin(0 {(emf(pin9_dbm)-emf(pin8_dbm))/2} {f_rf} {start(9)})
-vlevel10 rf_10 rf_9 dc 0 sin(0 {(emf(pin10_dbm)-emf(pin9_dbm))/2} {f_rf} {start(10)})
-erf_n rf_mirror 0 rf_10 0 -1
-rrf_p rf_10 rf_p 50
+erf_n rf_mirror 0 rf_8 0 -1
+rrf_p rf_8 rf_p 50
 rrf_n rf_mirror rf_n 50
 
 * code 15, powered up

@@ -19,6 +19,9 @@ rref rf_a_n 0 1g noisy=0
 rrf_p rf_a_p rf_p 50 temp=16.85
 rrf_n rf_a_n rf_n 50 temp=16.85
 
+* ngspice runs no .noise under KLU, which the configuration selects for every other bench
+.option sparse
+
 .control
 noise v(follower_p, follower_n) vrf lin 1 6e9 6e9 1
 setplot noise1

@@ -1,8 +1,8 @@
 Pegrin start-up bench
 * Power-on with pd low and code 15: the supply and the code pins rise from 0 to vdd in ramp_ns with every capacitor
-* empty. The LO and a -40 dBm RF tone at 2 GHz fade in over 2 ns from 50 ns before the end. A second run starts the
-* same channel from its DC operating point with the same signals, and the post command compares the tails at the end
-* of both runs.
+* empty. The LO and a -40 dBm RF tone at 2 GHz fade in over 2 ns from 10 ns before the end. A second run starts the
+* same channel from its DC operating point with the same signals for 8 ns, and the post command compares the tails at
+* the end of both runs.
 
 .include $ROOT/circuits/coil.sp
 .include $ROOT/circuits/lna.sp
@@ -11,7 +11,7 @@ Pegrin start-up bench
 .include $ROOT/benches/reference.sp
 .include $ROOT/benches/channel.sp
 
-.param t_fade=2e-9 if_hz=1e9 rload=100 pin_dbm=-40 t_settle=250e-9 t_signal=50e-9 t_reference=8e-9
+.param t_fade=2e-9 if_hz=1e9 rload=100 pin_dbm=-40 t_settle=250e-9 t_signal=10e-9 t_reference=8e-9
 .param f_rf={rf_ghz*1e9} f_lo={rf_ghz*1e9+if_hz}
 .param a_rf={sqrt(800*pow(10, pin_dbm/10)*1e-3)}
 

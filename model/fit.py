@@ -23,8 +23,11 @@ SHAPE_HZ = (2e9, 20e9)
 SWEEP_POINTS = 19
 LAW_CODES = (1, 15)
 CODES = range(1, 16)
-STOP = 5e-9
-WINDOW = (3e-9, 5e-9)
+# Each run starts from its operating point and is read over one IF period, which holds a whole number of periods of
+# every tone. At tt, ss_cold, ff_cold and ff_hot the channel's gain over 1 to 2 ns lies within 0.001 dB of that over
+# 1 to 3 ns at codes 1, 8 and 15.
+STOP = 2e-9
+WINDOW = (1e-9, 2e-9)
 # The transistors keep the conversion bench's largest step of 6.25 ps, which reads their gain about 0.1 dB below a
 # 2 ps run at tt. The model takes 2 ps, because at 6.25 ps the Gear method reads its sharper tanh edges up to 0.12 dB
 # low.
@@ -336,9 +339,17 @@ def model_card(params, corner):
     return f"* Pegrin model parameters fitted at {corner}\n.model pegrin_fitted pegrin {values}\n"
 
 
+# An operating point that dynamic gmin stepping misses can still be found by true gmin or source stepping. Only when
+# those fail too does ngspice fall back to a transient operating point, which can leave a loop in a wrong state.
 LOG_ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|interrupted due to error|timestep too small|"
-                        r"unable to open|no such command|could not find|gmin stepping failed|source stepping failed|"
-                        r"transient op", re.I | re.M)
+                        r"unable to open|no such command|could not find|source stepping failed|transient op",
+                        re.I | re.M)
+
+
+def log_error(text):
+    """The first line of an ngspice log that makes its results worthless, or None."""
+    found = LOG_ERRORS.search(text)
+    return found.group(0).strip() if found else None
 
 
 def run_deck(folder, name, text, environment):
@@ -348,9 +359,9 @@ def run_deck(folder, name, text, environment):
     with open(log, "w") as handle:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT,
                               env=environment)
-    found = LOG_ERRORS.search(log.read_text(errors="replace"))
+    found = log_error(log.read_text(errors="replace"))
     if done.returncode != 0 or found:
-        reason = found.group(0).strip() if found else f"exit status {done.returncode}"
+        reason = found or f"exit status {done.returncode}"
         raise BenchError(f"ngspice failed on {deck} ({reason}); see {log}")
 
 
@@ -517,7 +528,7 @@ def main():
                                  control=f"pre_osdi {osdi}\n", **stimulus)
     run_deck(folder, "model", text, environment)
     channel_dut = "xdut rf_p rf_n lo_p lo_n if_p if_n code0 code1 code2 code3 pd iref vcc 0 pegrin"
-    files = [header, netlist, *circuits, root / "circuits" / "pegrin.sp", host]
+    files = [header, netlist, *circuits, root / "circuits" / "pegrin.sp", host, root / "benches" / "channel_guesses.sp"]
     run_deck(folder, "channel", decks.conversion_deck("channel", files, channel_dut, **stimulus), environment)
     model = gains_db(folder, "model")
     channel = gains_db(folder, "channel")

@@ -306,6 +306,16 @@ class Decks(unittest.TestCase):
             with self.assertRaisesRegex(fit.BenchError, "(?i)timestep too small"):
                 fit.run_deck(Path(folder), "stalled", (CASES / "model_stalled.sp").read_text(), dict(os.environ))
 
+    def test_operating_point_fallbacks(self):
+        found_by_true_gmin = ("Warning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\n"
+                              "Note: True gmin stepping completed\nNo. of Data Rows : 344\n")
+        self.assertIsNone(fit.log_error(found_by_true_gmin))
+        transient_op = ("Warning: Dynamic gmin stepping failed\nWarning: True gmin stepping failed\n"
+                        "Warning: source stepping failed\nNote: Transient op started\n")
+        self.assertEqual(fit.log_error(transient_op), "source stepping failed")
+        self.assertEqual(fit.log_error("Note: Transient op started\n"), "Transient op")
+        self.assertEqual(fit.log_error("Error: no such vector v(if_p)\n"), "Error")
+
     def test_code_pins(self):
         self.assertEqual(decks.code_levels(5, 2.5), [2.5, 0.0, 2.5, 0.0])
         self.assertEqual(decks.code_levels(8, 2.5), [0.0, 0.0, 0.0, 2.5])

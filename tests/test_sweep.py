@@ -91,7 +91,7 @@ class Levels(unittest.TestCase):
 
     def test_bench_deck(self):
         levels = sweep.bench_levels(sweep.BENCH_DECK)
-        self.assertEqual(levels[:2], [-40, -30])
+        self.assertEqual(levels[:2], [-40, -26])
         self.assertEqual(set(np.diff(levels[1:])), {2.0})
 
     def test_extended(self):

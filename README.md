@@ -156,16 +156,16 @@ them are tested by `make test`.
 
 | Bench | What it runs | Rows |
 |---|---|---|
-| conversion | whole channel from its operating point at code 15: gain, LO leakage and power over 3 to 5 ns at -40 dBm, gain again at -30 dBm over 6 to 8 ns, then code steps 15 to 0 and back with the signal running; Vce of every npn13G2 over the whole run | conversion_gain, power, vce_operation, lo_leakage |
+| conversion | whole channel from its operating point at code 15: gain, LO leakage and power over 1 to 2 ns at -40 dBm, gain again at -30 dBm over 3 to 4 ns, then code steps 15 to 0 and back with the signal running, 3 ns at each; Vce of every npn13G2 over the whole run | conversion_gain, power, vce_operation, lo_leakage |
 | lna | LNA, follower and the real mixer input as its load, with gain_switch and bias as transistors; AC over all 16 codes | flatness, s11, gain_range, gain_monotonic, gain_monotonic_mismatch, s11_code_shift |
 | noise | the same circuit, .noise at 6 GHz and code 15 | noise_figure |
 | powerdown | whole channel with pd high: supply current from a settled transient, then the LO at 3 and 13 GHz | powerdown_current, powerdown_base_hold, vce_powerdown |
 | wakeup | whole channel from a settled power-down with the LO running, pd released at 2 ns, 250 ns of conversion at 2 GHz | function_typical, function_corners, vce_wakeup, wakeup_time |
-| startup | whole channel from power-on with pd low and code 15: supply and code pins rise from 0 to vdd in 10 ns and in 1 us with every capacitor empty, then 250 ns at full supply with the LO and 2 GHz at -40 dBm over the last 50 ns; a second run from the DC operating point gives each tail's settled value | startup_gain, startup_settling, startup_vce |
-| stability | the lna bench's circuit, AC from 0.1 to 100 GHz at every code, two runs for each mode (one driven from each port); S-parameters and mu in measure.tcl | stability, stability_common_mode |
-| kick | the same circuit at code 15 from its operating point, 10 uA stepped in 20 ps into one of v_on, vb_ce, vb_mix and the bit 3 steering lines (kick_node 1 to 5, one run each), 200 ns | kick_ring, kick_ringdown |
-| linearity | whole channel at code 15 and 7 GHz, input stepped from -40 dBm and then -30 to -12 dBm in 2 dB steps in one transient; 1 dB points by interpolation, Vce of every npn13G2 from the first step past the 1 dB point | op1db (stretch), vce_linearity |
-| model (command) | model/fit.py: block runs (LNA at codes 1 and 15, follower, mixer and buffer) give the model's parameters at the corner, then the model and the whole channel over codes 1 to 15 at 7 GHz, each code from its own operating point | model_agreement |
+| startup | whole channel from power-on with pd low and code 15: supply and code pins rise from 0 to vdd in 10 ns and in 1 us with every capacitor empty, then 250 ns at full supply with the LO and 2 GHz at -40 dBm over the last 10 ns; a second run from the DC operating point gives each tail's settled value | startup_gain, startup_settling, startup_vce |
+| stability | the lna bench's circuit, AC from 0.1 to 100 GHz at every code, two runs a code, each driving one port differentially and the other in common mode; S-parameters and mu in measure.tcl | stability, stability_common_mode |
+| kick | the same circuit at code 15 from its operating point, 10 uA stepped in 20 ps into one of v_on, vb_ce, vb_mix and the bit 3 steering lines (kick_node 1 to 5, one run each), 200 ns with steps of up to 0.5 ns | kick_ring, kick_ringdown |
+| linearity | whole channel at code 15 and 7 GHz, input stepped from -40 dBm and then -26 to -12 dBm in 2 dB steps in one transient, one IF period read 1 ns after each step; 1 dB points by interpolation, Vce of every npn13G2 from the first step past the 1 dB point | op1db (stretch), vce_linearity |
+| model (command) | model/fit.py: block runs (LNA at codes 1 and 15, follower, mixer and buffer) give the model's parameters at the corner, then the model and the whole channel over codes 1 to 15 at 7 GHz, each code 2 ns from its own operating point and read over the second ns | model_agreement |
 | core (lna_core.toml) | the lna bench's circuit around the extracted core, AC at codes 15 and 0 | core_s11 |
 
 Flatness is the worse of the gain referred to the LNA pin voltage and the gain referred to the source EMF, so input
