@@ -24,10 +24,10 @@ SWEEP_POINTS = 19
 LAW_CODES = (1, 15)
 CODES = range(1, 16)
 # Each run starts from its operating point and is read over one IF period, which holds a whole number of periods of
-# every tone. At tt, ss_cold, ff_cold and ff_hot the channel's gain over 1 to 2 ns lies within 0.001 dB of that over
-# 1 to 3 ns at codes 1, 8 and 15.
-STOP = 2e-9
-WINDOW = (1e-9, 2e-9)
+# every tone. At tt, ss_cold, ff_cold and ff_hot the channel's gain over 0.5 to 1.5 ns lies within 0.011 dB of that
+# over 1 to 3 ns at codes 1, 8 and 15.
+STOP = 1.5e-9
+WINDOW = (0.5e-9, 1.5e-9)
 # The transistors keep the conversion bench's largest step of 6.25 ps, which reads their gain about 0.1 dB below a
 # 2 ps run at tt. The model takes 2 ps, because at 6.25 ps the Gear method reads its sharper tanh edges up to 0.12 dB
 # low.

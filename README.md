@@ -165,7 +165,7 @@ them are tested by `make test`.
 | stability | the lna bench's circuit, AC from 0.1 to 100 GHz at every code, two runs a code, each driving one port differentially and the other in common mode; S-parameters and mu in measure.tcl | stability, stability_common_mode |
 | kick | the same circuit at code 15 from its operating point, 10 uA stepped in 20 ps into one of v_on, vb_ce, vb_mix and the bit 3 steering lines (kick_node 1 to 5, one run each), 200 ns with steps of up to 0.5 ns | kick_ring, kick_ringdown |
 | linearity | whole channel at code 15 and 7 GHz, input stepped from -40 dBm and then -26 to -12 dBm in 2 dB steps in one transient, one IF period read 1 ns after each step; 1 dB points by interpolation, Vce of every npn13G2 from the first step past the 1 dB point | op1db (stretch), vce_linearity |
-| model (command) | model/fit.py: block runs (LNA at codes 1 and 15, follower, mixer and buffer) give the model's parameters at the corner, then the model and the whole channel over codes 1 to 15 at 7 GHz, each code 2 ns from its own operating point and read over the second ns | model_agreement |
+| model (command) | model/fit.py: block runs (LNA at codes 1 and 15, follower, mixer and buffer) give the model's parameters at the corner, then the model and the whole channel over codes 1 to 15 at 7 GHz, each code 1.5 ns from its own operating point and read over its last IF period | model_agreement |
 | core (lna_core.toml) | the lna bench's circuit around the extracted core, AC at codes 15 and 0 | core_s11 |
 
 Flatness is the worse of the gain referred to the LNA pin voltage and the gain referred to the source EMF, so input
