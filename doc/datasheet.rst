@@ -71,14 +71,14 @@ least 0.47 dB, and the range from code 1 to 15 is more than 25 dB. At tt and 7 G
 ====  =====  ====  =====  ====  =====  ====  =====
 Code  dB     Code  dB     Code  dB     Code  dB
 ====  =====  ====  =====  ====  =====  ====  =====
-1     -4.1   5     11.8   9     16.9   13    20.2
-2     3.2    6     13.4   10    17.8   14    20.8
+1     -4.0   5     11.8   9     16.9   13    20.2
+2     3.2    6     13.4   10    17.9   14    20.9
 3     7.1    7     14.8   11    18.7   15    21.5
-4     9.7    8     15.9   12    19.5
+4     9.8    8     15.9   12    19.5
 ====  =====  ====  =====  ====  =====  ====  =====
 
 These are transistor figures from the model bench's channel runs (gains.csv of the tt run); the model gives the same
-within 0.11 dB at tt.
+within 0.12 dB at tt.
 
 A code change settles in about 10 ns: the steering lines slew into their bypass capacitors in about 2.5 ns, and the
 charge they move lifts v_off by 50 mV, which takes about 10 ns to recover. These figures come from channel runs at tt
@@ -150,8 +150,9 @@ transistors are in `doc/linearity_sweep.rst` (`make linearity-sweep`).
 LO leakage
 ~~~~~~~~~~
 
-The LO at the IF output is reported from ten mismatch samples at tt and 7 GHz: -74.9 to -46.3 dBm, so every sample is
-under -45 dBm, about 28 dB below the IF at -40 dBm in. Without mismatch it is -95 dBm. With mismatch it is set by the
+The LO at the IF output is reported from ten mismatch samples at tt and 7 GHz: -71.4 to -46.1 dBm, so every sample is
+under -45 dBm, about 28 dB below the IF at -40 dBm in. Without mismatch the bench reads -77.5 dBm over its 1 ns window
+(-95 dBm over 3 to 5 ns in earlier runs), so the quietest samples read a few dB high. With mismatch it is set by the
 DC imbalance of the mixer's RF pair, which the quad commutes to the LO frequency, and to a smaller part by unequal
 quad devices. The kit draws a 10 % area sigma for every npn13G2 instance, whatever its size, so the RF devices are
 four one-emitter units a side on their own tails of 32 resistor units, with the RF degeneration coupled through 5 pF,
@@ -215,13 +216,9 @@ Known limits
 Source of the figures
 ---------------------
 
-The table and the plots were made by `make datasheet` (doc/plots.py) from the records of one `signoff run` of both
-configurations, made with `make signoff` in a clean clone of commit 8e3ba50 on 2026-12-20 with the locked files beside
-it: signoff/pegrin.toml gave SIGNOFF PASS and signoff/lna_core.toml SIGNOFF PASS. Every channel figure comes from the
+The table and the plots were made by `make datasheet` (doc/plots.py) from the records of the `signoff run` of both
+configurations that `.ci/run` made in a clean clone of commit e5aff0d on 2026-12-20, with the locked files beside it:
+signoff/pegrin.toml gave SIGNOFF PASS and signoff/lna_core.toml SIGNOFF PASS. Every channel figure comes from the
 transistors with lna_core from its extraction (capacitance only) and the other blocks as schematics; model figures say
-so. The circuits have not changed since that commit. The benches have changed in two ways that move no figure by more
-than their rounding: the kick bench runs one node a run at a 50 ps step (its worst ring and ring-down at every corner
-within 0.07 % and 0.05 ns of the earlier runs, in the CI run of 3b26db5), and the lna bench's circuit has starting
-guesses for six more nodes (every lna and noise figure at the five corners unchanged to 1e-8). The code table and the
-LO leakage parts are read from the same run's folders (the model bench's gains.csv at tt, the conversion bench's
-post.log per sample).
+so. The code table and the LO leakage parts are read from the same run's folders (the model bench's gains.csv at tt,
+the conversion bench's post.log per sample).

@@ -173,8 +173,8 @@ Code steps in one transient
    The model bench was to step the code through 1 to 15 in one transient with a 3 ns slot a code. A code step takes
    about 10 ns to settle: the steering lines slew through the gain_switch PMOS into their bypass capacitors (about
    2.5 ns), and the charge they move lifts v_off by 50 mV, which takes about 10 ns to recover. With 3 ns slots
-   codes 2 and 4 read 16 and 24 dB low. Each code now runs from its own operating point for 5 ns, all fifteen in
-   one ngspice process.
+   codes 2 and 4 read 16 and 24 dB low. Each code now runs from its own operating point, all fifteen in one ngspice
+   process.
 
 Model transient step
    At the transistors' 6.25 ps maximum step the Gear method read the tanh model's gain 0.05 to 0.12 dB low. The
@@ -183,6 +183,21 @@ Model transient step
 Compression steps
    A first linearity deck with 3 dB steps read the input 1 dB point 0.3 dB low at tt, because the gain curve bends
    sharply there. The steps are 2 dB, and the remaining bias is about 0.06 dB, on the pessimistic side.
+
+Whole-channel operating point under KLU
+   With KLU chosen for every bench to cut CI time, the whole channel's operating point at code 15 failed at ss_hot
+   in the conversion bench and in the model bench's channel runs: singular-matrix warnings, then every gmin and
+   source stepping method and the transient operating point failed. The lna benches' starting guesses, named as
+   the channel holds them (benches/channel_guesses.sp), bring the conversion bench through. The model bench's
+   channel then still missed dynamic gmin stepping at one code and found the point by true gmin stepping, which the
+   model bench now accepts; it still fails on a failed source stepping or a transient operating point. The guesses
+   first sat inside the channel subcircuit, where they broke every power-on run, because a run with uic starts
+   from the nodeset levels. They stay at the top of the decks that need them.
+
+Truncation tolerance in compression
+   With trtol=20, which every other transient bench uses, the linearity bench read the output 1 dB point 0.3 dB
+   lower at ss_cold and 0.25 dB lower at ss_hot than with trtol=7. The compressed waveforms carry strong
+   harmonics, so the bench keeps trtol=7.
 
 Layout
 ------

@@ -23,35 +23,33 @@ schematics.
 
 ## Results
 
-The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the ports and pin levels, the operating conditions,
-every row with its limit, worst figure, place and view, and the main curves. Its figures come from one `make signoff`
-run in a clean clone of commit 8e3ba50 on 2026-12-20, with the locked files beside it: `signoff/pegrin.toml` gave
-SIGNOFF PASS and `signoff/lna_core.toml` SIGNOFF PASS. Every channel bench simulates lna_core from its extraction and
-the other blocks as schematics. The main figures of that run:
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the ports and pin levels, the operating conditions, every
+row with its limit, worst figure, place and view, and the main curves. Its figures come from the `signoff run` that
+`.ci/run` made in a clean clone of commit e5aff0d on 2026-12-20, with the locked files beside it:
+`signoff/pegrin.toml` gave SIGNOFF PASS and `signoff/lna_core.toml` SIGNOFF PASS. Every channel bench simulates
+lna_core from its extraction and the other blocks as schematics. The main figures of that run:
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| conversion_gain | at least 12 dB | 17.82 dB | ss_hot, 12 GHz |
+| conversion_gain | at least 12 dB | 17.80 dB | ss_hot, 12 GHz |
 | flatness | at most 1.5 dB | 0.84 dB | ss_cold |
 | s11 | at most -7 dB | -8.37 dB | ss_hot |
 | noise_figure | at most 5 dB | 4.49 dB | ss_hot |
-| model_agreement | at most 1 dB | 0.16 dB | ss_hot |
+| model_agreement | at most 1 dB | 0.14 dB | ff_cold |
 | power | at most 120 mW | 96.3 mW | tt |
-| op1db (stretch) | at least 0 dBm | -2.45 dBm | ss_hot; missed at four of five corners |
-| lo_leakage (reported) | | -46.3 dBm | worst of ten mismatch samples at tt, 7 GHz |
+| op1db (stretch) | at least 0 dBm | -2.46 dBm | ss_hot; missed at four of five corners |
+| lo_leakage (reported) | | -46.1 dBm | worst of ten mismatch samples at tt, 7 GHz |
 
 Three planted faults are caught in the same run, each a patch under `tests/faults/` that signoff applies to a copy. A
 steering row's end dummy drawn as a ninth bit 3 unit fails LVS of lna_core. FB2 returned from the output instead of
 the dump node, in schematic and layout alike, passes LVS and fails s11_code_shift at every corner (0.62 to 0.79
 against 0.05). A bit 0 unit with its base on the bit 1 line, in schematic and layout alike, passes LVS and fails
-model_agreement at every corner (3.5 to 4.3 dB against 1 dB). The channel has no logic, so there is no logic fault.
+model_agreement at every corner (3.5 to 4.2 dB against 1 dB). The channel has no logic, so there is no logic fault.
 
-The whole of `.ci/run` took 22 min 38 s of wall time and 147 min of CPU on this 8-core machine, in a clean clone of
-commit 3b26db5 beside the project with an empty HOME. Both configurations gave SIGNOFF PASS with the same figures as
-the datasheet's run, apart from the kick rows (worst ring 5.48 % and ring-down 92.3 ns, both at ss_hot), and the tests
-gave 84 Tcl and 99 Python passes with no failure. The same run on commit bc79aad, which changes only this README and
-the datasheet's text, took 29 min 18 s and 191 min of CPU for the same work, so the machine's speed moves the time by
-about a quarter and leaves little of the 30 minutes spare on a slow day.
+The whole of that `.ci/run` took 10 min 10 s of wall time and 65.8 min of CPU (65 min 3 s user, 44 s system) on
+this 8-core machine, beside the project with an empty HOME. The tests gave 84 Tcl and 100 Python passes with no
+failure. Two clean-clone runs of one earlier state of the project took 147 and 191 CPU-minutes, so the machine's
+speed alone can move this figure by a quarter or more. Where the time goes is under "CPU time" below.
 
 ### Bit 2 in the extraction
 
@@ -192,6 +190,40 @@ flows before the step. A regulated node returns close to where it was, so its ov
 large without any ringing (vb_ce overshoots its final step several times over). The row therefore holds the decay
 ratio, which is the swing back past the final value after the first overshoot, as a share of that overshoot. For a
 second-order loop 30 % is a damping ratio of about 0.36.
+
+### CPU time
+
+CI has to fit a 2-core machine once the other blocks are drawn and every channel bench simulates their extractions,
+so each bench runs no finer and no longer than its figures need. Every tone of the channel benches is a whole
+number of GHz, so one IF period (1 ns) holds a whole number of periods of each, and the conversion, linearity and
+model benches read their tones over one period. The stability bench drives one port differentially and the other
+in common mode in each run, so each code needs two operating points instead of four. Every bench but the noise bench
+runs with the KLU solver, without the direct operating-point attempt (noopiter) and with trtol=20. The linearity and
+kick benches keep trtol=7, because the compressed waveforms and the sub-millivolt kicks need it. The reasons and
+figures for each choice are in the decks and in `signoff/pegrin.toml`.
+
+In the clean-clone run named above, the CPU time of every process, sampled once a second, adds up to 63 of the
+65.8 minutes:
+
+| Bench | Runs | CPU minutes |
+|---|---|---|
+| wakeup | 5 | 12.8 |
+| conversion | 25 | 8.7 |
+| linearity | 5 | 6.2 |
+| bit0_on_main1 fault (model bench) | 5 | 5.9 |
+| startup | 10 | 5.7 |
+| model | 5 | 5.3 |
+| lna | 15 | 5.1 |
+| stability | 5 | 4.3 |
+| kick | 25 | 2.8 |
+| powerdown | 10 | 1.9 |
+| fb2_from_output fault (lna bench) | 5 | 1.7 |
+| builds, post commands and tests | | 1.6 |
+| core (lna_core.toml) | 5 | 0.5 |
+| noise | 5 | 0.4 |
+
+The wakeup bench is the largest, because it runs 250 ns with the LO at 3 GHz, which holds its steps to 17 ps or
+less. Before these changes CI took 147 CPU-minutes.
 
 The specification's ranges also allow crossings that the locked corners leave out: slow devices at the high supply,
 fast ones at the low supply, and passives on the other side of the bipolars. `make crossed` runs every bench but
