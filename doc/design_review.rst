@@ -5,8 +5,9 @@ The plan of the channel was reviewed before design work by readers who had no pa
 specification and the plan alone, by hand and without simulation. A second reading of the plan added four cases
 (S1 to S4). The first landed channel was then read again as netlists and waveforms, with a few runs of its own
 (L1 to L5), and the channel was run at six crossings of the specification's ranges that the locked corners leave
-out (X1, X2). The table keeps each case that held, the fix now in the design, and the bench, row or test that covers
-it. A case whose cover is not built yet says so.
+out (X1, X2). The signed-off channel was read once more, with runs through transitions and input levels that no
+bench covered (B1 to B7). The table keeps each case that held, the fix now in the design, and the bench, row or test
+that covers it. A case whose cover is not built yet says so.
 
 .. list-table::
    :header-rows: 1
@@ -184,3 +185,49 @@ it. A case whose cover is not built yet says so.
        is reported and not held. The device currents during the ramp were not examined. With a 1 us ramp the
        largest Vce is 1.40 V at the locked corners and 1.47 V at the crossings.
      - startup bench, row startup_vce (reported).
+   * - B1
+     - The input capacitors sit outside the drawn core as cap_cmim, which has no bottom plate in the kit's model,
+       and the coil terminals and their routes carry no capacitance. With 57 fF on each input and 20 fF on each
+       base, s11 reads -6.29 dB at ss_hot.
+     - serious
+     - Not built yet. The input capacitors go into the drawn core, every coil terminal and route gets an estimated
+       capacitance, and the input network is retuned.
+     - To be s11 and core_s11 at every corner and code on the extracted core with these loads.
+   * - B2
+     - The follower and IF buffer tail resistors carry 1.5 to 1.9 mA per um of rppd width against 1.2 mA per um in
+       the SG13G2 Process Specification, section 2.8.
+     - serious
+     - Not built yet. The same squares at a width that carries the current.
+     - To be a project row on the largest current density of every rppd and rsil, with the signal running.
+   * - B3
+     - About 2 ns after release the follower outputs fall 0.8 V in 0.5 ns, which drives the mixer's RF bases to
+       -0.68 V at tt, and a quad device reaches 1.522 V at ff_hot while the RF pair is still off.
+     - serious
+     - Not built yet. The wake-up order of the plan made true in the circuit.
+     - To be a project row on the lowest voltage of any npn13G2 terminal after release, beside vce_wakeup.
+   * - B4
+     - mu is lowest at exactly 100 GHz, the top of the sweep, and still falling there.
+     - moderate
+     - Not built yet. The sweep runs on until mu turns upward.
+     - To be the stability bench, printing the minimum with its frequency.
+   * - B5
+     - During the 10 ns power-on ramp the steering units see up to 2.61 V against a BVCEO of 1.4 V at its minimum
+       (SG13G2 Process Specification, section 3.1), and their currents were never examined.
+     - serious
+     - Not built yet. If any npn13G2 above 1.6 V carries more than leakage, the channel is held in power-down while
+       the supply rises.
+     - To be the startup bench, printing the worst Vce with the current of that device.
+   * - B6
+     - Entering power-down takes the bias cell's cascodes to 1.93 to 2.33 V for about 4 ns, and a release 40 ns
+       after entry leaves the mixer's RF units at up to 1.666 V at ff_cold.
+     - serious
+     - Not built yet. The power-down entry is ordered, and every node that a short power-down leaves high is held.
+     - To be a bench from conversion into power-down and back, with the largest Vce under 1.6 V and the gain back
+       within 0.1 dB.
+   * - B7
+     - 0 dBm at 7 GHz takes the follower devices to 1.889 V at tt and steering units to about 1.66 V.
+     - serious
+     - Not built yet. A stated damage-free input level of at least 0 dBm, held by the design, and an absolute
+       maximum ratings table in the datasheet.
+     - To be the linearity bench's steps carried on to 0 dBm with every Vce under 1.6 V, and the recovery after
+       the burst.

@@ -230,8 +230,8 @@ fast ones at the low supply, and passives on the other side of the bipolars. `ma
 stability and kick at six of them, outside CI. Every row was met there. The figures and the cases that they stress are
 in `doc/crossed_corners.rst`.
 
-`signoff/pending` holds the bit 2 note above, a `tool:` item, and the unmet stretch row op1db with its figures at
-every corner; neither gates the verdict.
+`signoff/pending` holds the bit 2 note above, a `tool:` item, the unmet stretch row op1db with its figures at every
+corner, and the design review cases B1 to B7, whose covers are not built yet. None of them gates the verdict.
 
 ## Repository
 
