@@ -12,8 +12,10 @@ Pegrin conversion bench
 .include $ROOT/benches/channel_guesses.sp
 
 .param if_hz=1e9 rload=100 pin_dbm=-40 pin_high_dbm=-30
-* Every tone is a whole number of GHz, so one IF period is a whole window. From the operating point the gain over 1 to
-* 2 ns lies within 0.01 dB of that over 1 to 3 ns. The largest Vce follows each code step by under 2.5 ns.
+* Every tone is a whole number of GHz, so one IF period is a whole window. From the operating point the gain over
+* 0.5 to 1.5 ns reads within 0.03 dB of that over 1 to 2 ns at every corner and RF point, and the model bench's runs
+* of the channel at 7 GHz read 1 to 2 ns within 0.001 dB of 1 to 3 ns. At ff_cold and 7 GHz the largest Vce followed
+* each code step by under 2.5 ns.
 .param win_a_start=1e-9 win_a_stop=2e-9 t_high=2e-9 win_c_start=3e-9 win_c_stop=4e-9
 .param t_down=4.2e-9 t_up=7.2e-9 t_stop=10.2e-9 t_edge=50e-12
 .param f_rf={rf_ghz*1e9} f_lo={rf_ghz*1e9+if_hz}
