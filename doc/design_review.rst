@@ -91,9 +91,9 @@ that covers it. A case whose cover is not built yet says so.
      - moderate
      - The README records the CI run's wall and CPU time and each bench's share of it. The benches read one IF
        period where a whole number of periods of every tone fits in it, the stability bench drives both modes in
-       each run, the kick bench takes steps of up to 0.5 ns, and every bench but the noise bench runs under KLU
-       without the direct operating-point attempt and with trtol=20 (linearity and kick at trtol=7). This brought
-       CI from 147 CPU-minutes to the figure the README gives.
+       each run, and the kick bench takes steps of up to 0.5 ns. The channel's benches run without the direct
+       operating-point attempt and with trtol=20 (linearity and kick at trtol=7), and all but the noise bench
+       under KLU. This brought CI from 147 CPU-minutes to the figure the README gives.
      - README, section "Verification".
    * - S1
      - In power-down the steering collectors sit at vcc while their emitters are held low, so wake-up starts with

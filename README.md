@@ -197,10 +197,11 @@ CI has to fit a 2-core machine once the other blocks are drawn and every channel
 so each bench runs no finer and no longer than its figures need. Every tone of the channel benches is a whole
 number of GHz, so one IF period (1 ns) holds a whole number of periods of each, and the conversion, linearity and
 model benches read their tones over one period. The stability bench drives one port differentially and the other
-in common mode in each run, so each code needs two operating points instead of four. Every bench but the noise bench
-runs with the KLU solver, without the direct operating-point attempt (noopiter) and with trtol=20. The linearity and
-kick benches keep trtol=7, because the compressed waveforms and the sub-millivolt kicks need it. The reasons and
-figures for each choice are in the decks and in `signoff/pegrin.toml`.
+in common mode in each run, so each code needs two operating points instead of four. The benches of
+`signoff/pegrin.toml` run without the direct operating-point attempt (noopiter) and with trtol=20, and all but the
+noise bench with the KLU solver. The linearity and kick benches keep trtol=7, because the compressed waveforms and
+the sub-millivolt kicks need it. The reasons and figures for each choice are in the decks and in
+`signoff/pegrin.toml`.
 
 In the clean-clone run named above, the CPU time of every process, sampled once a second, adds up to 63 of the
 65.8 minutes:
