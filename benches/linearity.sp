@@ -9,7 +9,8 @@ Pegrin linearity bench
 
 .param if_hz=1e9 rload=100
 
-* the compressed waveforms need ngspice's own truncation tolerance; trtol=20 read the 1 dB point 0.3 dB low
+* the compressed waveforms need ngspice's own truncation tolerance; trtol=20 read the 1 dB point 0.3 dB low at
+* ss_cold
 .option trtol=7
 * RF at the row's frequency in GHz
 .param rf_in_ghz={rf_ghz}
@@ -25,8 +26,9 @@ Pegrin linearity bench
 .param pin5_dbm=-18 pin6_dbm=-16 pin7_dbm=-14 pin8_dbm=-12
 
 * Level k is read over t_first + k t_slot to that plus t_window, and steps up t_settle before its window. Every
-* tone is a whole number of GHz, so one IF period is a whole window. At every corner the gain over it lies within
-* 0.003 dB of that over two periods up to -20 dBm, and the largest Vce of a level is reached in its first 0.5 ns.
+* tone is a whole number of GHz, so one IF period is a whole window. At tt, ss_cold and ss_hot the gain over it lay
+* within 0.005 dB of that over two periods up to -20 dBm, and at ss_cold the largest Vce of each level came in its
+* first 0.5 ns.
 .param t_first=1e-9 t_slot=2e-9 t_settle=1e-9 t_window=1e-9
 * the run ends 10 ps after the last window, so that rounding of the stop time can't cut the window short
 .param t_stop={t_first+levels*t_slot-t_settle+10e-12}
