@@ -194,6 +194,11 @@ Whole-channel operating point under KLU
    first sat inside the channel subcircuit, where they broke every power-on run, because a run with uic starts
    from the nodeset levels. They stay at the top of the decks that need them.
 
+Longer power-on steps
+   To save CI time the power-on runs were tried with steps of up to 0.5 ns instead of 0.25 ns. The 10 ns ramp at
+   ss_hot then stopped at 6.3 ns with "timestep too small" in an IF buffer device, while the supply was still
+   rising. The steps stay at 0.25 ns.
+
 Truncation tolerance in compression
    With trtol=20, which every other transient bench uses, the linearity bench read the output 1 dB point 0.3 dB
    lower at ss_cold and 0.25 dB lower at ss_hot than with trtol=7. The compressed waveforms carry strong

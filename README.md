@@ -48,8 +48,9 @@ model_agreement at every corner (3.5 to 4.2 dB against 1 dB). The channel has no
 
 The whole of that `.ci/run` took 10 min 10 s of wall time and 65.8 min of CPU (65 min 3 s user, 44 s system) on
 this 8-core machine, beside the project with an empty HOME. The tests gave 84 Tcl and 100 Python passes with no
-failure. Two clean-clone runs of one earlier state of the project took 147 and 191 CPU-minutes, so the machine's
-speed alone can move this figure by a quarter or more. Where the time goes is under "CPU time" below.
+failure. The same run on commit bbed1a8, whose benches differ only in comments, gave the same verdicts and took
+10 min 41 s and 72.9 min of CPU, so the machine's speed alone moves this figure by a tenth or more (two runs of one
+earlier state took 147 and 191 minutes). Where the time goes is under "CPU time" below.
 
 ### Bit 2 in the extraction
 
