@@ -37,7 +37,7 @@ build/model/pegrin.osdi: model/pegrin.va
 	@mkdir -p $(@D)
 	openvaf $< -o $@
 
-probes: build/probes/pegrin.save build/probes/wakeup_tails.save
+probes: build/probes/pegrin.save build/probes/wakeup_tails.save build/probes/channel_guesses.sp
 
 # xschem exits 0 even when it writes nothing, so the netlist is checked for its .subckt line
 build/netlist/%.spice: xschem/%.sch
@@ -55,6 +55,14 @@ build/probes/pegrin.save: $(NETLISTS) $(wildcard circuits/*.sp) benches/measure.
 	  echo 'xdut rf_p rf_n lo_p lo_n if_p if_n code0 code1 code2 code3 pd iref vcc 0 pegrin'; } > build/probes/top.sp
 	tclsh benches/measure.tcl saves build/probes/top.sp > $@.new
 	@mv $@.new $@
+
+# The lna benches' starting guesses, named as the channel benches hold the channel (xdut). The conversion and model
+# benches need them under KLU at ss_hot. A run with uic must not include them, because ngspice starts it from them.
+build/probes/channel_guesses.sp: benches/lna_load.sp
+	@mkdir -p $(@D)
+	{ echo '* made by make from benches/lna_load.sp'; \
+	  awk '/^\.nodeset/ { on = 1 } on && !/^(\.nodeset|\+)/ { on = 0 } on { gsub(/v\(/, "v(xdut."); print }' $<; } > $@
+	@grep -q '^\.nodeset v(xdut\.' $@ || { echo "no starting guesses in $<"; rm -f $@; exit 1; }
 
 build/probes/wakeup_tails.save: benches/wakeup_tails.txt
 	@mkdir -p $(@D)

@@ -9,7 +9,7 @@ Pegrin conversion bench
 .include $ROOT/build/probes/pegrin.save
 .include $ROOT/benches/host.sp
 .include $ROOT/benches/channel.sp
-.include $ROOT/benches/channel_guesses.sp
+.include $ROOT/build/probes/channel_guesses.sp
 
 .param if_hz=1e9 rload=100 pin_dbm=-40 pin_high_dbm=-30
 * Every tone is a whole number of GHz, so one IF period is a whole window. From the operating point the gain over

@@ -12,6 +12,7 @@ Pegrin linearity bench
 * the compressed waveforms need ngspice's own truncation tolerance; trtol=20 read the 1 dB point 0.3 dB low at
 * ss_cold
 .option trtol=7
+
 * RF at the row's frequency in GHz
 .param rf_in_ghz={rf_ghz}
 .param f_rf={rf_in_ghz*1e9} f_lo={f_rf+if_hz}
@@ -27,8 +28,8 @@ Pegrin linearity bench
 
 * Level k is read over t_first + k t_slot to that plus t_window, and steps up t_settle before its window. Every
 * tone is a whole number of GHz, so one IF period is a whole window. At tt, ss_cold and ss_hot the gain over it lay
-* within 0.005 dB of that over two periods up to -20 dBm, and at ss_cold the largest Vce of each level came in its
-* first 0.5 ns.
+* within 0.005 dB of that over two periods up to -20 dBm. At ss_cold, where Vce is highest, the largest Vce of each of
+* the top three levels over its first 2 ns lay within 0.1 mV of that over 3 ns.
 .param t_first=1e-9 t_slot=2e-9 t_settle=1e-9 t_window=1e-9
 * the run ends 10 ps after the last window, so that rounding of the stop time can't cut the window short
 .param t_stop={t_first+levels*t_slot-t_settle+10e-12}

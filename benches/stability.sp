@@ -48,7 +48,7 @@ while code < 16
 
   * The two modes hardly mix in this mirrored circuit, so each run drives one port differentially and the other in
   * common mode, and gives one column of each mode's two-port. At tt this moved mu by under 0.001 against a
-  * separate run for each mode and port, for half the operating points.
+  * separate run for each mode and port, and it needs half the operating points.
   alter @vrf_p[acmag] = 1
   alter @vrf_n[acmag] = 1
   alter @iout_p[acmag] = 0.01

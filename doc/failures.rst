@@ -186,9 +186,10 @@ Compression steps
 
 Whole-channel operating point under KLU
    With KLU chosen for every bench to cut CI time, the whole channel's operating point at code 15 failed at ss_hot
-   in the conversion bench and in the model bench's channel runs: singular-matrix warnings, then every gmin and
-   source stepping method and the transient operating point failed. The lna benches' starting guesses, named as
-   the channel holds them (benches/channel_guesses.sp), bring the conversion bench through. The model bench's
+   in the conversion bench (singular-matrix warnings, then every gmin and source stepping method and the transient
+   operating point), and the model bench's channel runs stopped on a failed gmin stepping. The lna benches'
+   starting guesses, named as the channel holds them (build/probes/channel_guesses.sp, which make writes from
+   benches/lna_load.sp), bring the conversion bench through. The model bench's
    channel then still missed dynamic gmin stepping at one code and found the point by true gmin stepping, which the
    model bench now accepts; it still fails on a failed source stepping or a transient operating point. The guesses
    first sat inside the channel subcircuit, where they broke every power-on run, because a run with uic starts
@@ -200,8 +201,8 @@ Longer power-on steps
    rising. The steps stay at 0.25 ns.
 
 Truncation tolerance in compression
-   With trtol=20, which every other transient bench uses, the linearity bench read the output 1 dB point 0.3 dB
-   lower at ss_cold and 0.25 dB lower at ss_hot than with trtol=7. The compressed waveforms carry strong
+   With trtol=20, which the other transient benches but kick use, the linearity bench read the output 1 dB point
+   about 0.3 dB lower at ss_cold and 0.25 dB lower at ss_hot than runs with trtol=7. The compressed waveforms carry strong
    harmonics, so the bench keeps trtol=7.
 
 Layout

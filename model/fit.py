@@ -528,7 +528,7 @@ def main():
                                  control=f"pre_osdi {osdi}\n", **stimulus)
     run_deck(folder, "model", text, environment)
     channel_dut = "xdut rf_p rf_n lo_p lo_n if_p if_n code0 code1 code2 code3 pd iref vcc 0 pegrin"
-    files = [header, netlist, *circuits, root / "circuits" / "pegrin.sp", host, root / "benches" / "channel_guesses.sp"]
+    files = [header, netlist, *circuits, root / "circuits" / "pegrin.sp", host, root / "build" / "probes" / "channel_guesses.sp"]
     run_deck(folder, "channel", decks.conversion_deck("channel", files, channel_dut, **stimulus), environment)
     model = gains_db(folder, "model")
     channel = gains_db(folder, "channel")

@@ -49,8 +49,9 @@ model_agreement at every corner (3.5 to 4.2 dB against 1 dB). The channel has no
 The whole of that `.ci/run` took 10 min 10 s of wall time and 65.8 min of CPU (65 min 3 s user, 44 s system) on
 this 8-core machine, beside the project with an empty HOME. The tests gave 84 Tcl and 100 Python passes with no
 failure. The same run on commit bbed1a8, whose benches differ only in comments, gave the same verdicts and took
-10 min 41 s and 72.9 min of CPU, so the machine's speed alone moves this figure by a tenth or more (two runs of one
-earlier state took 147 and 191 minutes). Where the time goes is under "CPU time" below.
+10 min 41 s and 72.9 min of CPU, and a third on e2c3deb, which changes only documents, took 9 min 21 s and 63.2 min.
+The machine's speed alone moves this figure by a tenth or more (two runs of one earlier state took 147 and 191
+minutes). Where the time goes is under "CPU time" below.
 
 ### Bit 2 in the extraction
 
@@ -233,7 +234,8 @@ stability and kick at six of them, outside CI. Every row was met there. The figu
 in `doc/crossed_corners.rst`.
 
 `signoff/pending` holds the bit 2 note above, a `tool:` item, the unmet stretch row op1db with its figures at every
-corner, and the design review cases B1 to B7, whose covers are not built yet. None of them gates the verdict.
+corner, the design review cases B1 to B7, whose covers are not built yet, and the plan's 70 CPU-minutes for CI,
+which one of three clean-clone runs missed. None of them gates the verdict.
 
 ## Repository
 
