@@ -41,6 +41,11 @@ TRACK = {"base": 58.2, "vb_ce": 59.3, "pdx": 60.2, "vmid": 61.1, "coll": 62.0}
 GROUND_Y, RESISTOR_Y, LOAD_Y, SUPPLY_Y = 50.6, 53.0, 68.0, 81.6
 FEEDBACK_AXIS = -55.0
 
+# MIM sides of the input coupling and the dump dummy
+CIN_SIDE, DUMMY_SIDE = 72.0, 4.0
+CIN_X = SPINE - 6.0 - CIN_SIDE
+DUMMY_X = SPINE - 7.75
+
 layout = pya.Layout()
 layout.dbu = 0.001
 layout.technology_name = "sg13g2"
@@ -63,13 +68,13 @@ def vline(layer, x, y1, y2, side="p", width=0.3):
     rect(layer, x - width / 2, min(y1, y2), x + width / 2, max(y1, y2), side)
 
 
-def cut(layer, x, y, side="p", count=1, rows=1):
+def cut(layer, x, y, side="p", count=1, rows=1, size=CUT, pitch=CUT_PITCH):
     """An array of via cuts, count along x and rows along y, centred on (x, y)."""
     for row in range(rows):
-        bottom = y + (row - (rows - 1) / 2) * CUT_PITCH - CUT / 2
+        bottom = y + (row - (rows - 1) / 2) * pitch - size / 2
         for n in range(count):
-            left = x + (n - (count - 1) / 2) * CUT_PITCH - CUT / 2
-            rect(layer, left, bottom, left + CUT, bottom + CUT, side)
+            left = x + (n - (count - 1) / 2) * pitch - size / 2
+            rect(layer, left, bottom, left + size, bottom + size, side)
 
 
 def via(x, y, bottom, upper, side="p", count=1, rows=1):
@@ -283,13 +288,6 @@ def bias(side):
     for y in (DUMP_Y, MAIN_Y):
         cut("via3", RISER["coll"], y, side, count=7, rows=3)
 
-    device("cmim", {"w": "10u", "l": "10u"}, -85.0, 52.0, side)
-    label("in_p", "tm1", -80.0, 57.0, side)
-    via(-85.3, 57.0, "m1", "m5", side)
-    ptap(-87.5, 56.5, 1, side)
-    rect("m1", -87.6, 56.8, -85.1, 57.2, side)
-    cut("via1", -87.5, 57.0, side)
-    vline("m2", -87.5, GROUND_Y, 57.2, side, width=0.4)
 
 
 # Feedback: C_f from out or dump to fb, R_f from fb to the base
@@ -308,6 +306,36 @@ def feedback(side):
         label(net, "tm1", x, 50.5, side)
         via(x, RESISTOR_Y + 4.08, "m1", "m2", side)
         drop((x, RESISTOR_Y + 4.08), "base", side)
+
+
+# Input coupling beside the C_f plates, and the dump dummy at the outer end of the dump bus
+def coupling(side):
+    device("cmim", {"w": f"{CIN_SIDE:g}u", "l": f"{CIN_SIDE:g}u"}, CIN_X, 0.0, side)
+
+    # rf pin on a lead to the cell edge
+    rect("tm1", CIN_X - 0.6, CIN_SIDE / 2 - 5.0, CIN_X + 1.0, CIN_SIDE / 2 + 5.0, side)
+    label("rf_p", "tm1", CIN_X, CIN_SIDE / 2, side)
+
+    # The bottom plate comes out to the in_p pin through a Metal5 tab. The TopMetal1 pad stops 2 um short of the
+    # top plate for TM1.b and MIM.e.
+    edge = CIN_X + CIN_SIDE
+    rect("m5", edge, 54.0, edge + 4.7, 60.0, side)
+    cut("topvia1", edge + 3.47, 57.0, side, count=3, rows=6, size=0.42, pitch=0.84)
+    rect("tm1", edge + 2.0, 54.0, edge + 8.0, 60.0, side)
+    label("in_p", "tm1", edge + 5.0, 57.0, side)
+
+    # The dummy is tied to the dump bus itself, as the follower is to the out bus.
+    bus = DUMP_Y + OUTPUT_BUS - 0.25
+    middle = bus + OUTPUT_WIDTH / 2
+    device("cmim", {"w": f"{DUMMY_SIDE:g}u", "l": f"{DUMMY_SIDE:g}u"}, DUMMY_X, middle - DUMMY_SIDE / 2, side)
+    rect("m3", SPINE - 1.35, bus, slot_x(0), bus + OUTPUT_WIDTH, side)
+    via(SPINE - 0.95, middle, "m3", "tm1", side)
+    rect("tm1", DUMMY_X + 2.0, middle - 0.82, SPINE - 0.95, middle + 0.82, side)
+
+    # bottom plate to the ground spine
+    vline("m5", DUMMY_X + 2.0, bus - 3.8, middle - DUMMY_SIDE / 2, side, width=0.8)
+    via(DUMMY_X + 2.0, bus - 3.4, "m2", "m5", side)
+    hline("m2", DUMMY_X + 2.0, SPINE, bus - 3.4, side, width=0.4)
 
 
 # Loads beside the CE array, fed from the Metal5 supply line
@@ -335,6 +363,7 @@ for side in ("p", "n"):
     bias(side)
     feedback(side)
     loads(side)
+    coupling(side)
 steering_buses()
 ce_array()
 shared()

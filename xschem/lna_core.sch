@@ -5,6 +5,8 @@ V {}
 S {}
 E {}
 T {LNA core: CE pair with binary steering; FB2 from the dump node keeps the match at every code} -1300 -1150 0 0 0.5 0.5 {}
+C {iopin.sym} -1200 -110 0 1 {name=p28 lab=rf_p}
+C {iopin.sym} 2400 -110 0 1 {name=p29 lab=rf_n}
 C {iopin.sym} -900 -110 0 0 {name=p1 lab=in_p}
 C {iopin.sym} 2700 -110 0 0 {name=p2 lab=in_n}
 C {iopin.sym} -800 -250 0 0 {name=p3 lab=base_p}
@@ -47,6 +49,11 @@ T {dump load equal to R_L, so FB2 mirrors FB1} 1490 -860 0 0 0.25 0.25 {}
 N 1450 -900 1450 -850 {}
 N 1450 -790 1450 -760 {}
 N 1450 -700 1450 -560 {}
+N 1450 -560 1550 -560 {}
+C {sg13g2_pr/cap_cmim.sym} 1550 -530 0 0 {name=Cdummy_p model=cap_cmim w=4e-6 l=4e-6 m=1 spiceprefix=X}
+T {24 fF, equal to the follower input on out_p, so both feedback branches see the same load} 1590 -550 0 0 0.25 0.25 {}
+N 1550 -500 1550 -480 {}
+C {lab_pin.sym} 1550 -480 0 1 {name=lcd_p lab=gnd}
 N -500 -620 120 -620 {}
 N 120 -620 200 -620 {}
 N 200 -620 470 -620 {}
@@ -182,11 +189,10 @@ C {lab_wire.sym} -300 -430 0 0 {name=lf2_p lab=fb2_p}
 C {sg13g2_pr/cap_cmim.sym} -300 -490 2 0 {name=Cf2_p model=cap_cmim w=50e-6 l=50e-6 m=1 spiceprefix=X}
 T {C_f equal to FB1} -260 -480 0 0 0.25 0.25 {}
 N -300 -340 -300 -250 {}
-N -900 -110 -900 -70 {}
-C {sg13g2_pr/cap_cmim.sym} -900 -40 0 0 {name=C1_p model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
-T {150 fF, pad side of the pi with L1} -860 -60 0 0 0.25 0.25 {}
-N -900 -10 -900 20 {}
-C {lab_pin.sym} -900 20 0 0 {name=lc1_p lab=gnd}
+N -1200 -110 -1130 -110 {}
+C {sg13g2_pr/cap_cmim.sym} -1100 -110 3 0 {name=Cin_p model=cap_cmim w=72e-6 l=72e-6 m=1 spiceprefix=X}
+T {7.8 pF, 10 ohm at 2 GHz; bottom plate on in_p, where its 55 fF to the substrate is the pad-side shunt of the pi with L1} -1300 -180 0 0 0.25 0.25 {}
+N -1070 -110 -900 -110 {}
 T {L1 (lna) from in_p to base_p} -860 -150 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1480 -300 0 0 {name=Mmid_p l=0.45e-6 w=2e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {parks the CE collector at vmid in power-down} 1390 -230 0 0 0.25 0.25 {}
@@ -212,6 +218,11 @@ T {dump load equal to R_L, so FB2 mirrors FB1} 5090 -860 0 0 0.25 0.25 {}
 N 5050 -900 5050 -850 {}
 N 5050 -790 5050 -760 {}
 N 5050 -700 5050 -560 {}
+N 5050 -560 5150 -560 {}
+C {sg13g2_pr/cap_cmim.sym} 5150 -530 0 0 {name=Cdummy_n model=cap_cmim w=4e-6 l=4e-6 m=1 spiceprefix=X}
+T {24 fF, equal to the follower input on out_n, so both feedback branches see the same load} 5190 -550 0 0 0.25 0.25 {}
+N 5150 -500 5150 -480 {}
+C {lab_pin.sym} 5150 -480 0 1 {name=lcd_n lab=gnd}
 N 3100 -620 3720 -620 {}
 N 3720 -620 3800 -620 {}
 N 3800 -620 4070 -620 {}
@@ -347,11 +358,10 @@ C {lab_wire.sym} 3300 -430 0 0 {name=lf2_n lab=fb2_n}
 C {sg13g2_pr/cap_cmim.sym} 3300 -490 2 0 {name=Cf2_n model=cap_cmim w=50e-6 l=50e-6 m=1 spiceprefix=X}
 T {C_f equal to FB1} 3340 -480 0 0 0.25 0.25 {}
 N 3300 -340 3300 -250 {}
-N 2700 -110 2700 -70 {}
-C {sg13g2_pr/cap_cmim.sym} 2700 -40 0 0 {name=C1_n model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
-T {150 fF, pad side of the pi with L1} 2740 -60 0 0 0.25 0.25 {}
-N 2700 -10 2700 20 {}
-C {lab_pin.sym} 2700 20 0 0 {name=lc1_n lab=gnd}
+N 2400 -110 2470 -110 {}
+C {sg13g2_pr/cap_cmim.sym} 2500 -110 3 0 {name=Cin_n model=cap_cmim w=72e-6 l=72e-6 m=1 spiceprefix=X}
+T {7.8 pF, 10 ohm at 2 GHz; bottom plate on in_n, where its 55 fF to the substrate is the pad-side shunt of the pi with L1} 2300 -180 0 0 0.25 0.25 {}
+N 2530 -110 2700 -110 {}
 T {L1 (lna) from in_n to base_n} 2740 -150 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 5080 -300 0 0 {name=Mmid_n l=0.45e-6 w=2e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {parks the CE collector at vmid in power-down} 4990 -230 0 0 0.25 0.25 {}
