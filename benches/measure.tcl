@@ -943,7 +943,21 @@ proc measure::mu {s11 s12 s21 s22} {
     return [expr {(1.0 - pow([magnitude $s11], 2)) / $below}]
 }
 
-# Lowest mu of one code and mode over frequency, from its two runs: {mu frequency}
+# Largest singular value of S, squared. Above 1 the two-port can deliver gain; at or under 1 it is passive, and a
+# passive two-port is unconditionally stable.
+proc measure::gain_bound {s11 s12 s21 s22} {
+    set trace 0.0
+    foreach element [list $s11 $s12 $s21 $s22] {
+        set trace [expr {$trace + pow([magnitude $element], 2)}]
+    }
+    set det [magnitude [complex_subtract [complex_multiply $s11 $s22] [complex_multiply $s12 $s21]]]
+    return [expr {($trace + sqrt(max(0.0, $trace * $trace - 4.0 * $det * $det))) / 2.0}]
+}
+
+# Lowest mu of one code and mode from its two runs, over the whole run and over the frequencies where the
+# two-port can deliver gain: {mu frequency gain_mu gain_frequency}, the last two empty where it never can. Above
+# its gain band mu falls slowly towards 1 as the follower port turns into a nearly lossless capacitance, so the
+# run must end at least half a decade above the last frequency with gain, and the two-port is passive beyond.
 proc measure::stability_mode {folder code mode} {
     set names {v(rf_p) v(rf_n) i(vsense_rf_p) i(vsense_rf_n) v(follower_p) v(follower_n) i(vsense_follower_p)
         i(vsense_follower_n)}
@@ -961,36 +975,60 @@ proc measure::stability_mode {folder code mode} {
     }
     set lowest 1e99
     set where ""
+    set gain_lowest ""
+    set gain_where ""
+    set last_gain ""
     foreach f [lindex $first 0] v1 [lindex $first 1] i1 [lindex $first 2] v2 [lindex $first 3] i2 [lindex $first 4] \
             u1 [lindex $second 1] j1 [lindex $second 2] u2 [lindex $second 3] j2 [lindex $second 4] {
-        set value [mu {*}[s_matrix [list $v1 $i1 $v2 $i2] [list $u1 $j1 $u2 $j2] $reference]]
+        set s [s_matrix [list $v1 $i1 $v2 $i2] [list $u1 $j1 $u2 $j2] $reference]
+        set value [mu {*}$s]
         if {$value < $lowest} {
             set lowest $value
             set where $f
         }
+        if {[gain_bound {*}$s] > 1.0} {
+            set last_gain $f
+            if {$gain_lowest eq "" || $value < $gain_lowest} {
+                set gain_lowest $value
+                set gain_where $f
+            }
+        }
     }
-    return [list $lowest $where]
+    set top [lindex $first 0 end]
+    if {$last_gain ne "" && $last_gain > $top / sqrt(10.0)} {
+        fail [format "code %d, %s mode: the two-port still has gain at %.4g GHz, within half a decade of the top\
+            of the run (%.4g GHz), so the lowest mu above it was not seen" $code $mode [expr {$last_gain / 1e9}] \
+            [expr {$top / 1e9}]]
+    }
+    return [list $lowest $where $gain_lowest $gain_where]
 }
 
-# Every code in both modes. Returns each {code mode} with its {mu frequency}, and the worst of each mode as
-# {mu code frequency}.
+# Every code in both modes. Returns each {code mode} with its {mu frequency gain_mu gain_frequency}, and the worst
+# of each mode as {mu code frequency}, over the whole run (worst) and within the gain band (gain_worst).
 proc measure::stability_figures {folder {codes {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15}}} {
     if {![llength $codes]} {
         fail "no code to judge"
     }
     set each [dict create]
     set worst [dict create]
+    set gain_worst [dict create]
     foreach mode {differential common} {
         dict set worst $mode [list 1e99 "" ""]
+        dict set gain_worst $mode [list "" "" ""]
         foreach code $codes {
-            lassign [stability_mode $folder $code $mode] value frequency
-            dict set each [list $code $mode] [list $value $frequency]
+            set result [stability_mode $folder $code $mode]
+            lassign $result value frequency gain_value gain_frequency
+            dict set each [list $code $mode] $result
             if {$value < [lindex [dict get $worst $mode] 0]} {
                 dict set worst $mode [list $value $code $frequency]
             }
+            set least [lindex [dict get $gain_worst $mode] 0]
+            if {$gain_value ne "" && ($least eq "" || $gain_value < $least)} {
+                dict set gain_worst $mode [list $gain_value $code $gain_frequency]
+            }
         }
     }
-    return [dict create each $each worst $worst]
+    return [dict create each $each worst $worst gain_worst $gain_worst]
 }
 
 proc measure::print {name value} {
@@ -1229,13 +1267,26 @@ proc measure::run_stability {folder} {
     set figures [stability_figures $folder]
     dict for {key result} [dict get $figures each] {
         lassign $key code mode
-        lassign $result value frequency
-        puts [format "code %d %s: mu %.4f at %.4g GHz" $code $mode $value [expr {$frequency / 1e9}]]
+        lassign $result value frequency gain_value gain_frequency
+        set line [format "code %d %s: mu %.4f at %.4g GHz" $code $mode $value [expr {$frequency / 1e9}]]
+        if {$gain_value ne ""} {
+            append line [format ", %.4f at %.4g GHz where it has gain" $gain_value [expr {$gain_frequency / 1e9}]]
+        }
+        puts $line
     }
     foreach mode {differential common} name {mu_min mu_cm_min} label {differential common-mode} {
         lassign [dict get $figures worst $mode] value code frequency
         print $name $value
-        puts [format "lowest %s mu: code %d at %.4g GHz" $label $code [expr {$frequency / 1e9}]]
+        print ${name}_ghz [expr {$frequency / 1e9}]
+        puts "lowest $label mu: code $code"
+        lassign [dict get $figures gain_worst $mode] value code frequency
+        if {$value eq ""} {
+            puts "no $label gain at any code or frequency"
+            continue
+        }
+        print ${name}_gain $value
+        print ${name}_gain_ghz [expr {$frequency / 1e9}]
+        puts "lowest $label mu where the two-port has gain: code $code"
     }
 }
 

@@ -1,8 +1,12 @@
 Pegrin stability bench
-* LNA and follower with the mixer input as the load, AC from 0.1 to 100 GHz at every code. Port 1 is the RF pins
+* LNA and follower with the mixer input as the load, AC from 0.1 to 398 GHz at every code. Port 1 is the RF pins
 * (100 ohm differential, 25 ohm common mode), port 2 the follower outputs with the mixer still attached. Each mode
 * needs two runs, one driven from each port. The port voltages and currents go to stability_codeN_MODE_driveP.txt,
 * from which measure.tcl forms the waves and mu.
+*
+* Above the band where the two-port can deliver gain (to about 85 GHz) it is passive, and mu falls slowly towards 1
+* as the follower port becomes a nearly lossless capacitance. The sweep therefore ends at 398 GHz, and measure.tcl
+* refuses a run with gain in its top half decade.
 
 .include $ROOT/circuits/coil.sp
 .include $ROOT/circuits/lna.sp
@@ -56,14 +60,14 @@ while code < 16
 
   alter @vrf_n[acphase] = 180
   alter @iout_n[acphase] = 0
-  ac dec 40 1e8 1e11
+  ac dec 40 1e8 3.981e11
   wrdata stability_code{$&code}_differential_drive1.txt v(rf_p) v(rf_n) i(vsense_rf_p) i(vsense_rf_n) v(follower_p) v(follower_n) i(vsense_follower_p) i(vsense_follower_n)
   wrdata stability_code{$&code}_common_drive2.txt v(rf_p) v(rf_n) i(vsense_rf_p) i(vsense_rf_n) v(follower_p) v(follower_n) i(vsense_follower_p) i(vsense_follower_n)
   destroy all
 
   alter @vrf_n[acphase] = 0
   alter @iout_n[acphase] = 180
-  ac dec 40 1e8 1e11
+  ac dec 40 1e8 3.981e11
   wrdata stability_code{$&code}_common_drive1.txt v(rf_p) v(rf_n) i(vsense_rf_p) i(vsense_rf_n) v(follower_p) v(follower_n) i(vsense_follower_p) i(vsense_follower_n)
   wrdata stability_code{$&code}_differential_drive2.txt v(rf_p) v(rf_n) i(vsense_rf_p) i(vsense_rf_n) v(follower_p) v(follower_n) i(vsense_follower_p) i(vsense_follower_n)
   destroy all

@@ -625,20 +625,25 @@ check s_matrix_runs_alike {
     refuses {measure::s_matrix $run $run 100.0} "*do not span*"
 }
 
-# tests/cases/stability: code 0 is a 6 dB pad (mu 4) at 1 GHz and a 12 dB pad (mu 16) at 2 GHz differentially,
-# and the reverse in common mode; code 1 is the 6 dB pad and then the amplifier of mu_unstable differentially, and
-# the 12 dB pad in common mode. Every pin also carries the other mode, which the port must cancel.
+# tests/cases/stability, at 1, 2, 4 and 8 GHz: differentially, code 0 is a 6 dB pad (mu 4) at 1 GHz and a 12 dB
+# pad (mu 16) above, and code 1 is the 6 dB pad but for the amplifier of mu_unstable at 2 GHz. In common mode,
+# code 0 is the 12 dB pad but for the 6 dB pad at 4 GHz, and code 1 is the 12 dB pad throughout. Every pin also
+# carries the other mode, which the port must cancel.
 check stability_known_two_ports {
     set figures [measure::stability_figures [file join $cases stability] {0 1}]
-    foreach {code mode value frequency} {0 differential 4 1e9 0 common 4 2e9 1 differential 0.5 2e9 1 common 16 1e9} {
+    foreach {code mode value frequency} {0 differential 4 1e9 0 common 4 4e9 1 differential 0.5 2e9 1 common 16 1e9} {
         lassign [dict get $figures each [list $code $mode]] found at
         near $found $value 1e-6 "mu of code $code, $mode"
         near $at $frequency 0 "frequency of the lowest mu of code $code, $mode"
     }
     same [lrange [dict get $figures worst differential] 1 2] {1 2000000000} "code and frequency, differential"
-    same [lrange [dict get $figures worst common] 1 2] {0 2000000000} "code and frequency, common mode"
+    same [lrange [dict get $figures worst common] 1 2] {0 4000000000} "code and frequency, common mode"
     near [lindex [dict get $figures worst differential] 0] 0.5 1e-6 "lowest differential mu"
     near [lindex [dict get $figures worst common] 0] 4 1e-6 "lowest common-mode mu"
+    lassign [dict get $figures gain_worst differential] value code frequency
+    near $value 0.5 1e-6 "lowest differential mu with gain"
+    same [list $code $frequency] {1 2000000000} "code and frequency with gain, differential"
+    same [dict get $figures gain_worst common] {{} {} {}} "common-mode gain band"
 }
 
 check stability_codes_swapped {
@@ -650,8 +655,58 @@ check stability_codes_swapped {
         file copy -force $path [file join $folder $swapped]
     }
     set figures [measure::stability_figures $folder {0 1}]
-    same [lindex [dict get $figures worst differential] 1] 0 "code of the lowest differential mu"
-    same [lindex [dict get $figures worst common] 1] 1 "code of the lowest common-mode mu"
+    same [lrange [dict get $figures worst differential] 1 2] {0 2000000000} "code and frequency, differential"
+    same [lrange [dict get $figures worst common] 1 2] {1 4000000000} "code and frequency, common mode"
+    same [lrange [dict get $figures gain_worst differential] 1 2] {0 2000000000} "code and frequency with gain"
+}
+
+# The figures as the bench prints them, with codes 2 to 15 copies of code 0
+check stability_printed_figures {
+    set folder [file join [scratch] stability_printed]
+    file mkdir $folder
+    foreach path [glob [file join $cases stability stability_code*.txt]] {
+        file copy -force $path $folder
+    }
+    foreach path [glob [file join $cases stability stability_code0_*.txt]] {
+        for {set code 2} {$code < 16} {incr code} {
+            file copy -force $path [file join $folder [string map [list code0_ code${code}_] [file tail $path]]]
+        }
+    }
+    set output [exec [info nameofexecutable] [file join $here .. benches measure.tcl] stability -dir $folder]
+    foreach {name value} {mu_min 0.5 mu_min_ghz 2 mu_cm_min 4 mu_cm_min_ghz 4 mu_min_gain 0.5 mu_min_gain_ghz 2} {
+        if {![regexp -line "^$name = (\\S+)\$" $output -> found]} {
+            error "no figure $name in '$output'"
+        }
+        near $found $value 1e-6 $name
+    }
+    if {[regexp -line {^mu_cm_min_gain} $output] || ![string match "*no common-mode gain*" $output]} {
+        error "the common-mode gain band is not reported as empty in '$output'"
+    }
+}
+
+# tests/cases/stability_top, at 1 and 2 GHz only: code 0 is passive, and its common-mode mu is lowest at the top of
+# the run; code 1 differentially is the amplifier of mu_unstable at the top
+check stability_passive_at_the_top {
+    set figures [measure::stability_figures [file join $cases stability_top] {0}]
+    lassign [dict get $figures each {0 common}] value frequency gain_value gain_frequency
+    near $value 4.0 1e-6 "common-mode mu of code 0"
+    same [list $frequency $gain_value $gain_frequency] {2000000000 {} {}} "where, and the gain band"
+    same [dict get $figures gain_worst common] {{} {} {}} "common-mode gain band"
+}
+
+check stability_gain_at_the_top {
+    refuses {measure::stability_figures [file join $cases stability_top] {0 1}} \
+        "code 1, differential mode: the two-port still has gain at 2 GHz*"
+}
+
+check gain_bound_known {
+    near [measure::gain_bound {0 0} {0.5 0} {0.5 0} {0 0}] 0.25 1e-12 "6 dB pad"
+    near [measure::gain_bound {0 0} {0.5 0} {4 0} {0 0}] 16.0 1e-12 "amplifier"
+    # a lossless reciprocal line: |S21| = 1 with S11 = S22 = 0
+    near [measure::gain_bound {0 0} {0 1} {0 1} {0 0}] 1.0 1e-12 "line"
+    # unequal reflections in either place
+    near [measure::gain_bound {0.9 0} {0 0} {0 0} {0.3 0}] 0.81 1e-12 "S11 above S22"
+    near [measure::gain_bound {0.3 0} {0 0} {0 0} {0 0.9}] 0.81 1e-12 "S22 above S11"
 }
 
 check stability_missing_code {
