@@ -53,9 +53,11 @@ blo_n 0 lo_n i = {-sqrt(800*1e-3)/100}*sin(6.283185307*{f_lo}*time)*min(1, max(0
 tran 10p $&t_stop 0 0.25n uic
 write startup.raw
 
-* the same channel from its operating point at full supply
+* The same channel from its operating point at full supply. Under KLU every stepping method failed to find that
+* operating point at ss_hot, and the Sparse solver finds it.
 alterparam power_on=0
 reset
+option sparse
 tran 2p $&t_end 0 $&t_max
 write settled.raw
 .endc

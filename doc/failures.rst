@@ -43,6 +43,52 @@ Follower Vce in deep compression
    1.71 V at ss_cold and ff_cold, with the collector on vcc and the emitter swinging low. Each collector now sits
    behind 60 ohm with a 4 pF bypass, which takes 0.2 V off the quiescent Vce, and the sweep stays under 1.56 V.
 
+Input network with every parasitic
+   Cin was a cap_cmim outside the drawn core, with no bottom plate in the kit's model, and the coils and their
+   routes carried no capacitance. Drawn into the core, Cin put 54 fF from in to the substrate on top of the 150 fF
+   of C1, and core_s11 read -6.42 dB at ss_hot against -7. With the coil windings and the routes loaded as well
+   (a 57 fF plate estimate on in and 24 fF on each coil terminal at the time) the lna bench at ss_hot read s11
+   -4.87 dB and a flatness of 2.51 dB. The retune was worked on the lna deck at codes 15 and 0 on the extracted
+   core, each row the worst of the five corners unless it names one. The s11 shift between codes stays near 0.01, so the two
+   codes stand for all sixteen.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Attempt
+        - Worst s11
+        - Worst flatness
+      * - C1 at 10 um, L1 300 pH, peaking 250 pH (as it was)
+        - -4.87 dB (ss_hot)
+        - 2.51 dB (ss_hot)
+      * - C1 at 5 um
+        - -8.02 dB (ss_hot, that corner alone)
+        - 1.60 dB (ss_hot, that corner alone)
+      * - C1 removed, L1 at 500 pH
+        - -11.98 dB (ss_hot, that corner alone)
+        - 1.29 dB (ss_hot, that corner alone)
+      * - C1 removed, L1 at 500 pH, peaking 350 pH
+        - -12.36 dB (ss_hot)
+        - 1.79 dB (ff_cold, flatness referred to the pin)
+      * - C1 removed, L1 at 400 pH, peaking 450 pH
+        - -11.73 dB (ss_hot)
+        - 1.22 dB (ss_cold)
+      * - C1 removed, L1 at 400 pH, peaking 550 pH
+        - -12.19 dB (ss_hot)
+        - 0.98 dB (ss_cold)
+
+   C1 only ever cost match once the plate was there, because Cin's bottom plate and the coil terminal already
+   form the pad-side shunt of the pi network. A longer L1 raised the pin voltage at the top of the band, which
+   tilts the gain referred to the pin, and longer peaking coils lifted the top of the band back. The design takes
+   the last row: C1 is gone, L1 is 400 pH and the peaking coils are 550 pH. The whole lna bench then gave s11 of
+   -12.34 dB and a flatness of 1.02 dB (ss_cold), and core_s11 -12.34 dB.
+
+Dump dummy on the C_f plate
+   The first drawing tied each dump dummy capacitor to the dump C_f plate. The planted fault fb2_from_output
+   moves that plate onto out, so the fault would have moved the dummy too in the layout alone and failed LVS,
+   which the fault must not. Reading the patch found it before any run. The dummy is tied to the dump collector
+   bus instead.
+
 Mixer and IF buffer
 -------------------
 
@@ -179,6 +225,21 @@ Code steps in one transient
 Model transient step
    At the transistors' 6.25 ps maximum step the Gear method read the tanh model's gain 0.05 to 0.12 dB low. The
    model runs at a 2 ps step, where it agrees with its own equations to 0.002 dB.
+
+Start-up reference under KLU
+   With the input network retuned, the startup bench's second run, the channel from its DC operating point at full
+   supply, lost that operating point at ss_hot at both ramps: dynamic and true gmin stepping and source stepping
+   all failed under KLU, and the transient operating point stopped on "timestep too small". The Sparse solver finds
+   it at once. The bench selects Sparse for that run alone, after its reset, because a reset restores the options
+   of the deck.
+
+Stability minimum at the top of the sweep
+   mu was lowest at 100 GHz, the top of the sweep, at every corner and code. Run on to 10 THz it never turns
+   upward. Above 50 to 85 GHz (the end of the band where the largest singular value of S exceeds 1) the two-port is
+   passive, S21 and S12 vanish, and mu approaches 1/|S22|, which tends to 1 as the follower port becomes a nearly
+   lossless capacitance. A rule that refused a lowest mu at the top of the run therefore failed every corner. The
+   bench now runs to 398 GHz, prints the lowest mu over the whole run and over the frequencies with gain, and
+   refuses a run whose two-port still has gain in its top half decade, since a passive two-port can't fall under 1.
 
 Compression steps
    A first linearity deck with 3 dB steps read the input 1 dB point 0.3 dB low at tt, because the gain curve bends
