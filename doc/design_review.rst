@@ -160,13 +160,15 @@ that covers it. A case whose cover is not built yet says so.
        -26 dBm.
      - moderate
      - The mechanism is the DC imbalance of the mixer's RF pair, which the quad commutes to the LO frequency; the
-       kit draws a 10 % area sigma for every npn13G2 instance, whatever its size. The RF devices are now four
-       one-emitter units each on their own split tails (32 rppd units a side) with the degeneration coupled
-       through 5 pF, and a 0.1 pF capacitor across the mixer loads puts a pole under the LO. Gain and output 1 dB
-       point were kept by retuning the loads and degeneration.
-     - conversion bench, row lo_leakage (ten samples at tt, 7 GHz), which also prints the LO at the mixer output,
-       the RF emitter offset and the LO at the quad emitters for every sample. Every sample is under -45 dBm in
-       the run the README names.
+       kit draws a 10 % area sigma for every npn13G2 instance, whatever its size. The RF devices are now
+       one-emitter units, eight a side, each side on its own split tail of 64 rppd units, with the degeneration
+       coupled through 5 pF, and 0.2 pF across the mixer loads puts a pole under the LO. Gain and output 1 dB
+       point were kept by retuning the loads and degeneration. Four units on 32 tail units and 0.1 pF held the
+       samples under -45 dBm until the input capacitors went into the core and the draws changed (see the design
+       failures).
+     - conversion bench, the reported row lo_leakage and the project row lo_leakage_gate, which fails any of the
+       ten samples at tt and 7 GHz above -45 dBm. The bench also prints the LO at the mixer output, the RF emitter
+       offset and the LO at the quad emitters for every sample.
    * - X1
      - The locked corners pair slow devices with the low supply and fast ones with the high supply. The other
        pairings, and passives that move apart from the bipolars, were not run.
@@ -190,9 +192,12 @@ that covers it. A case whose cover is not built yet says so.
        and the coil terminals and their routes carry no capacitance. With 57 fF on each input and 20 fF on each
        base, s11 reads -6.29 dB at ss_hot.
      - serious
-     - Not built yet. The input capacitors go into the drawn core, every coil terminal and route gets an estimated
-       capacitance, and the input network is retuned.
-     - To be s11 and core_s11 at every corner and code on the extracted core with these loads.
+     - Cin and the dump dummies are drawn in lna_core, with Cin's bottom plate (54 fF to the substrate) on in, where
+       it is the pad-side shunt of the pi network, so C1 is gone. Every coil carries the substrate capacitance of
+       its winding and every route between the core and a coil 10 fF (estimates in the README). L1 is 400 pH and
+       the peaking coils 550 pH. The attempts are in the design failures.
+     - s11 and s11_code_shift of the lna bench and core_s11, every corner and code on the extracted core with
+       these loads.
    * - B2
      - The follower and IF buffer tail resistors carry 1.5 to 1.9 mA per um of rppd width against 1.2 mA per um in
        the SG13G2 Process Specification, section 2.8.
@@ -208,8 +213,12 @@ that covers it. A case whose cover is not built yet says so.
    * - B4
      - mu is lowest at exactly 100 GHz, the top of the sweep, and still falling there.
      - moderate
-     - Not built yet. The sweep runs on until mu turns upward.
-     - To be the stability bench, printing the minimum with its frequency.
+     - None to the circuit. mu never turns upward, because above the band where the two-port has gain (to 85 GHz)
+       it is passive and mu tends to 1 as the follower port becomes a nearly lossless capacitance. The sweep runs
+       to 398 GHz.
+     - stability bench, rows stability and stability_common_mode over the whole run, with the lowest mu where the
+       two-port has gain printed with its frequency; measure.tcl refuses a run with gain in its top half decade,
+       and its tests in tests/run.tcl.
    * - B5
      - During the 10 ns power-on ramp the steering units see up to 2.61 V against a BVCEO of 1.4 V at its minimum
        (SG13G2 Process Specification, section 3.1), and their currents were never examined.

@@ -141,6 +141,33 @@ LO leakage from the RF pair's DC imbalance
    samples read -46.3 dBm at worst in the datasheet's run. The unequal quad still shows as LO at the quad emitters and adds a part
    that varies from sample to sample; the conversion bench prints both parts.
 
+LO leakage gate after the core was redrawn
+   Drawing Cin and the dump dummies into lna_core added devices ahead of the mixer in the netlist, so every
+   mismatch sample drew new values for the mixer, and the new project row lo_leakage_gate read -42.3 dBm in sample
+   4 (RF emitter offset 5.5 mV) against -45. The ten samples of the conversion bench at tt gave these worst figures:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Attempt
+        - Worst sample
+        - Gain at tt, 7 GHz
+      * - four units and 32 tail units a side, 0.1 pF across the loads (as it was)
+        - -42.27 dBm
+        - 21.65 dB
+      * - the same with 0.2 pF
+        - -45.42 dBm
+        - 20.60 dB
+      * - eight units and 64 tail units a side, 0.1 pF
+        - -44.96 dBm
+        - 22.99 dB
+      * - eight units and 64 tail units a side, 0.2 pF
+        - -48.13 dBm
+        - 21.94 dB
+
+   The design takes the last row. Eight units halve the variance of the pair's Vbe mismatch for the same current,
+   and the load pole near 1.2 GHz takes a further 3 dB off the LO at 8 GHz, at about 1 dB of IF gain.
+
 Bias cell
 ---------
 

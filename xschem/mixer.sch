@@ -110,15 +110,15 @@ N 380 900 380 940 {lab=rf_base_p}
 C {sg13g2_pr/cap_cpara.sym} 380 970 0 0 {name=C15 model=cparasitic C=10f spiceprefix=X}
 T {RF base wiring} 390 1045 0 0 0.2 0.2 {}
 N 380 1000 380 1200 {lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 650 900 0 0 {name=Q1[3:0] model=npn13G2 spiceprefix=X Nx=1}
-T {2.5 mA in four one-emitter units, each its own mismatch draw} 680 928 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 650 900 0 0 {name=Q1[7:0] model=npn13G2 spiceprefix=X Nx=1}
+T {2.5 mA in eight one-emitter units, each its own mismatch draw} 680 928 0 0 0.2 0.2 {}
 N 670 900 750 900 {lab=gnd}
 C {lab_pin.sym} 750 900 0 1 {name=l12 lab=gnd}
 N 670 930 670 960 {lab=rf_emitter_p}
 N 670 960 670 1000 {lab=rf_emitter_p}
 N 560 960 670 960 {lab=rf_emitter_p}
-C {sg13g2_pr/rppd.sym} 560 1030 0 1 {name=Rt_p[31:0] w=2e-6 l=25.9e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-T {106 ohm tail as 32 units, 2.5 mA; each unit draws its own sheet resistance} 525 1008 0 1 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 560 1030 0 1 {name=Rt_p[63:0] w=2e-6 l=51.8e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {106 ohm tail as 64 units, 2.5 mA; each unit draws its own sheet resistance} 525 1008 0 1 0.2 0.2 {}
 N 560 960 560 1000 {lab=rf_emitter_p}
 N 560 1060 560 1200 {lab=gnd}
 C {lab_wire.sym} 670 970 0 0 {name=l13 lab=rf_emitter_p}
@@ -132,8 +132,8 @@ T {5 pF, 16 ohm at 2 GHz} 1620 1100 0 0 0.2 0.2 {}
 N 1500 1140 2330 1140 {lab=deg_n}
 C {lab_wire.sym} 2000 1140 0 0 {name=l14b lab=deg_n}
 T {side n} 2500 -100 0 0 0.4 0.4 {}
-C {sg13g2_pr/cap_cmim.sym} 1500 160 0 0 {name=Cd model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
-T {0.1 pF across the loads; with C1 and C2 a pole near 2 GHz takes the LO down before the buffer} 1620 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1500 160 0 0 {name=Cd model=cap_cmim w=11.3e-6 l=11.3e-6 m=1 spiceprefix=X}
+T {0.2 pF across the loads; with C1 and C2 a pole near 1.2 GHz takes the LO down before the buffer} 1620 150 0 0 0.2 0.2 {}
 N 1500 100 1500 130 {lab=if_p}
 C {lab_pin.sym} 1500 100 0 0 {name=l70 lab=if_p}
 N 1500 190 1500 220 {lab=if_n}
@@ -201,15 +201,15 @@ N 2620 900 2620 940 {lab=rf_base_n}
 C {sg13g2_pr/cap_cpara.sym} 2620 970 0 1 {name=C16 model=cparasitic C=10f spiceprefix=X}
 T {RF base wiring} 2610 1045 0 1 0.2 0.2 {}
 N 2620 1000 2620 1200 {lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 2350 900 0 1 {name=Q2[3:0] model=npn13G2 spiceprefix=X Nx=1}
-T {2.5 mA in four one-emitter units, each its own mismatch draw} 2320 928 0 1 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 2350 900 0 1 {name=Q2[7:0] model=npn13G2 spiceprefix=X Nx=1}
+T {2.5 mA in eight one-emitter units, each its own mismatch draw} 2320 928 0 1 0.2 0.2 {}
 N 2330 900 2250 900 {lab=gnd}
 C {lab_pin.sym} 2250 900 0 0 {name=l33 lab=gnd}
 N 2330 930 2330 960 {lab=rf_emitter_n}
 N 2330 960 2330 1000 {lab=rf_emitter_n}
 N 2330 960 2440 960 {lab=rf_emitter_n}
-C {sg13g2_pr/rppd.sym} 2440 1030 0 0 {name=Rt_n[31:0] w=2e-6 l=25.9e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-T {106 ohm tail as 32 units, 2.5 mA; each unit draws its own sheet resistance} 2475 1008 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2440 1030 0 0 {name=Rt_n[63:0] w=2e-6 l=51.8e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {106 ohm tail as 64 units, 2.5 mA; each unit draws its own sheet resistance} 2475 1008 0 0 0.2 0.2 {}
 N 2440 960 2440 1000 {lab=rf_emitter_n}
 N 2440 1060 2440 1200 {lab=gnd}
 C {lab_wire.sym} 2330 970 0 1 {name=l34 lab=rf_emitter_n}

@@ -7,12 +7,12 @@ branch into the same LNA input. The channel runs from 2.375 to 2.625 V and -40 t
 a defined wake-up.
 
 ```
-            L1 (coil)              peaking coils on output and dump
- rf_p/n --Cin--+--[ lna_core ]--------+--[ follower ]--Cac--[ mixer ]--Cif--[ if_buffer ]-- if_p/n
-               C1  CE pair, 2 x 4      |   EF, C_L          Gilbert cell     EF into 100 ohm
-                   steering pairs      |                        ^
-                   FB1 out -> base     |                        |
-                   FB2 dump -> base    |        lo_p/n --[pd short]--Clo, 100 ohm termination
+              L1 (coil, in to base)    peaking coils on output and dump
+ rf_p/n --[ lna_core ]--------------+--[ follower ]--Cac--[ mixer ]--Cif--[ if_buffer ]-- if_p/n
+           Cin, CE pair, 2 x 4      |   EF, C_L          Gilbert cell     EF into 100 ohm
+           steering pairs           |                        ^
+           FB1 out -> base          |                        |
+           FB2 dump -> base         |        lo_p/n --[pd short]--Clo, 100 ohm termination
  code[3:0] --[ gain_switch ]--+-- steering base lines
                 [ lna_bypass ]+-- line bypass, collector bleed
  iref, pd  --[ bias ]-- vb_ce, v_on/v_off, vb_mix, vb_quad, vb_buf, vmid, pdx/pdb
@@ -67,12 +67,14 @@ feaf817 (the same circuit as 8e3ba50), against 0.466 dB in the extracted run. Bo
 ![lna_core](doc/lna_core_layout.png)
 
 The picture comes from `make pictures` (KLayout, the kit's layer colours) of the GDS that `make layout` draws from
-`layout/lna_core.py`. The cell is 259.6 x 107.3 um. The two sides mirror each other about the vertical axis. The CE
+`layout/lna_core.py`. The cell is 415.7 x 107.3 um. The two sides mirror each other about the vertical axis. The CE
 is eight Nx=4 devices in the middle, interleaved p n n p over n p p n. Each side's steering units sit in a main row and
 a dump row above it, in the slots D 3 2 3 1 3 2 3 0 3 2 3 1 3 2 3 D (the bit of each unit, D for a dummy), so every
 bit is centred on its row. The eight steering base lines run straight across both sides. The four 50 um C_f sit
-below, with their bottom plates on the output and dump buses, and the loads, R_f, Re, Rbias, C1 and the power-down
-switches of the base and collector sit between.
+below, with their bottom plates on the output and dump buses, and the loads, R_f, Re, Rbias and the power-down
+switches of the base and collector sit between. The 72 um input capacitors sit at the outer ends, with rf_p and rf_n
+on their top plates at the cell edge and in_p and in_n on a short TopMetal1 tab from their bottom plates. A 4 um
+dummy capacitor at the outer end of each dump bus stands for the follower input on the out bus.
 
 The steering line bypass, the collector bleeds and their enable are in lna_bypass, a schematic leaf placed beside the
 core, because 30 bypass capacitors and two 190 um bleed resistors would double the script for no change to S11. The
@@ -80,8 +82,8 @@ out and dump buses and the gnd return carry 6 mA at 105 C against the SG13G2 Pro
 "Maximum Current Densities". The level above must land on out and dump with at least 15 Via3 cuts each, and on gnd at
 the ground line.
 
-`signoff/lna_core.toml` holds the kit's DRC deck (no violation), LVS (98 devices and 27 ports match), the extraction
-(886 fF of wiring) and one row on the core in the lna bench's circuit, at codes 15 and 0 (core_s11).
+`signoff/lna_core.toml` holds the kit's DRC deck (no violation), LVS (102 devices and 29 ports match), the
+extraction (1,028 fF of wiring, 54 fF of it from each input capacitor's bottom plate to the substrate) and one row on the core in the lna bench's circuit, at codes 15 and 0 (core_s11).
 
 ## Running it
 
@@ -118,20 +120,22 @@ base therefore draws (2 + A) v / R_f whatever the code, where A is the full-code
 R_f / (2 + A) stays put while the gain scales with the code. Each feedback branch runs output, C_f, R_f, base, so the
 bottom plate of C_f and its substrate capacitance sit on the low-impedance output or dump node rather than on the
 base. The dump node carries the same peaking coil and a load equal to the follower input, so both branches see the
-same impedance. An L1-C1 section completes a pi network with the base capacitance, as in the receiver of Dietz et
-al., "A 1 to 32 GHz broadband multi-octave receiver for monolithic integrated vector network analyzers in SiGe
-technology", section "Broadband input matching".
+same impedance. L1 (400 pH) completes a pi network with the base capacitance, as in the receiver of Dietz et al.,
+"A 1 to 32 GHz broadband multi-octave receiver for monolithic integrated vector network analyzers in SiGe
+technology", section "Broadband input matching". Its pad-side shunt is the bottom plate of the 72 um input capacitor,
+which is drawn in the core with that plate on in, together with the coil terminal and its route. A separate
+capacitor there only cost match, so there is none.
 
 The steering bases are RF grounds. Each base line is bypassed in lna_bypass beside the core, and both its bypass and
 its switch in gain_switch scale with the bit weight, so every unit emitter sees the same base impedance and the gain
 stays monotonic. The CE collector is held at vcc - 1.3 V by the on rail, which a replica steering device in the bias
 cell sets. The follower drives the mixer through a coupling capacitor because the LNA output level moves with the
 code. Each follower collector sits behind 60 ohm with a 4 pF bypass, so that a full swing in deep compression keeps
-its Vce under 1.6 V. The Gilbert mixer's RF pair is four one-emitter units a side, each side on its own 106 ohm tail
-of 32 rppd units, with the RF degeneration coupled between the emitters through 5 pF. A DC imbalance of the RF pair
+its Vce under 1.6 V. The Gilbert mixer's RF pair is eight one-emitter units a side, each side on its own 106 ohm tail
+of 64 rppd units, with the RF degeneration coupled between the emitters through 5 pF. A DC imbalance of the RF pair
 would be commuted by the quad to the LO frequency at the IF, and the kit draws the area of every npn13G2 instance with
 a 10 % sigma, so the split units and tails are what keep the LO leakage down. The quad is four single-emitter
-devices, the loads are 225 ohm with 0.1 pF across them to put a pole under the LO, and the RF pair is biased from
+devices, the loads are 225 ohm with 0.2 pF across them to put a pole near 1.2 GHz, under the LO, and the RF pair is biased from
 vb_mix, a shunt-regulated line whose 2 pF carries 500 ohm in series to damp the loop. The mixer is AC-coupled to the
 IF buffer, a 6 mA emitter follower per side into the 100 ohm load.
 
@@ -142,7 +146,16 @@ and an sg13_hv NMOS shorts the LO port ahead of its coupling capacitors.
 
 Every leaf cell is a schematic drawn in xschem in `xschem/`. The coil model, the LNA with its coils and the channel
 top level are SPICE in `circuits/`. The coils are lumped models with a Q of 10 at 7 GHz, because the kit has no
-inductor model for ngspice. The kit's MOS subcircuits compute their junction areas from w and ng when none are
+inductor model for ngspice.
+
+Every coil carries the substrate capacitance of its winding, half at each end, and every route between the core and
+a coil carries 10 fF. Both are estimates from the kit's extraction rules for TopMetal2 (3.23 aF/um2 over the
+substrate and 31.2 aF/um of edge, from the Magic extraction deck of the kit), so a 5 um wide line costs 79 aF/um.
+The winding is taken as an octagonal spiral of 5 um TopMetal2 with 2.1 um spacing, sized for its inductance by the
+modified Wheeler formula. L1 (400 pH, two turns, 48 um inside) has a 400 um winding and 34 fF, and each peaking coil
+(550 pH, two turns, 64 um inside) a 504 um winding and 42 fF, each rounded up by about 2 fF for the underpass. A
+route is taken as 100 um of the same line, 8 fF, rounded to 10 fF. The wiring between the blocks in
+`circuits/pegrin.sp` stays at 10 fF a node, 100 um on Metal5. The kit's MOS subcircuits compute their junction areas from w and ng when none are
 given, so the schematics give none.
 
 ## Verification
@@ -162,7 +175,7 @@ them are tested by `make test`.
 | powerdown | whole channel with pd high: supply current from a settled transient, then the LO at 3 and 13 GHz | powerdown_current, powerdown_base_hold, vce_powerdown |
 | wakeup | whole channel from a settled power-down with the LO running, pd released at 2 ns, 250 ns of conversion at 2 GHz | function_typical, function_corners, vce_wakeup, wakeup_time |
 | startup | whole channel from power-on with pd low and code 15: supply and code pins rise from 0 to vdd in 10 ns and in 1 us with every capacitor empty, then 250 ns at full supply with the LO and 2 GHz at -40 dBm over the last 10 ns; a second run from the DC operating point gives each tail's settled value | startup_gain, startup_settling, startup_vce |
-| stability | the lna bench's circuit, AC from 0.1 to 100 GHz at every code, two runs a code, each driving one port differentially and the other in common mode; S-parameters and mu in measure.tcl | stability, stability_common_mode |
+| stability | the lna bench's circuit, AC from 0.1 to 398 GHz at every code, two runs a code, each driving one port differentially and the other in common mode; S-parameters and mu in measure.tcl | stability, stability_common_mode |
 | kick | the same circuit at code 15 from its operating point, 10 uA stepped in 20 ps into one of v_on, vb_ce, vb_mix and the bit 3 steering lines (kick_node 1 to 5, one run each), 200 ns with steps of up to 0.5 ns | kick_ring, kick_ringdown |
 | linearity | whole channel at code 15 and 7 GHz, input stepped from -40 dBm and then -26 to -12 dBm in 2 dB steps in one transient, one IF period read 1 ns after each step; 1 dB points by interpolation, Vce of every npn13G2 from the first step past the 1 dB point | op1db (stretch), vce_linearity |
 | model (command) | model/fit.py: block runs (LNA at codes 1 and 15, follower, mixer and buffer) give the model's parameters at the corner, then the model and the whole channel over codes 1 to 15 at 7 GHz, each code 1.5 ns from its own operating point and read over its last IF period | model_agreement |
@@ -184,8 +197,24 @@ the ramp were not examined.
 
 In the stability bench port 1 is rf_p, rf_n behind 50 ohm a side and port 2 is follower_p, follower_n with the mixer
 attached. Both ports are referred to 100 ohm in differential mode and 25 ohm in common mode. Port 2 is driven by AC
-current alone, so the follower's bias and load stay as they are. mu is lowest at 100 GHz, the top of the sweep, and
-falls slowly from code 0 to code 15.
+current alone, so the follower's bias and load stay as they are. mu never turns upward with frequency. Above the band
+where the two-port can deliver gain (the largest singular value of S above 1, up to about 85 GHz at ff_cold) it is
+passive, S21 and S12 vanish, and mu tends to 1 from above as the follower port becomes a nearly lossless
+capacitance. The bench therefore runs to 398 GHz, and measure.tcl refuses a run whose two-port still has gain in
+its top half decade. The rows hold the lowest mu over the whole run, which lies at its top, and the bench also
+prints the lowest mu where the two-port has gain, with its code and frequency. The locked row's text names 0.1 to
+100 GHz; its figure covers the whole run.
+
+Above about 30 GHz these figures rest on models made for 2 to 12 GHz. The coil model is an inductance with a fixed
+series resistance for a Q of 10 at 7 GHz, lossless capacitance to ground at its ends and none across its winding.
+Its Q grows with frequency (57 at 40 GHz), where a drawn spiral's falls to skin effect and substrate loss. The extraction of lna_core is capacitance only. It leaves out the resistance and inductance of the
+wires and vias, the CE pair's emitter and base leads among them, and the resistance of the substrate under the
+plates and buses. A few tens of pH of lead inductance is comparable with the device impedances between 35 and
+85 GHz, where mu has its lowest values with gain, and could add a resonance that these models can't show. The
+missing losses act the other way at the top of the sweep, where mu approaches 1 only because every capacitance at
+the follower port is lossless. The stability margin above about 30 GHz is therefore one of the model. A coil model
+with its own capacitance and loss, and an extraction with wire resistance and inductance, are needed before it can
+be quoted for silicon.
 
 The kick bench feeds each node from 1 V across 100 kohm, with the far end held at the node's own level so that nothing
 flows before the step. A regulated node returns close to where it was, so its overshoot against the final step can be
