@@ -260,6 +260,15 @@ Start-up reference under KLU
    it at once. The bench selects Sparse for that run alone, after its reset, because a reset restores the options
    of the deck.
 
+Model load shape after the LNA retune
+   With L1 at 400 pH, the peaking coils at 550 pH and capacitance on every coil terminal, the LNA output at code 15
+   stays within 2 dB from 2 to 20 GHz. A zero and an underdamped pole pair then fit it about equally well, and the
+   free least-squares fit of the model's load shape returned a negative zero or pole term at ss_cold, ss_hot and
+   ff_cold, so the model bench stopped. Widening the fit to 40 GHz and taking the zero from the output impedance did
+   not help. When the free fit is not physical, the zero and the pole frequency are now scanned together on log
+   grids from 2 to 200 GHz, with the gain and damping solved linearly at each pair, and the physical fit of least
+   residual is kept. The test that a falling response is refused now fails, and stays in as a listed miss.
+
 Stability minimum at the top of the sweep
    mu was lowest at 100 GHz, the top of the sweep, at every corner and code. Run on to 10 THz it never turns
    upward. Above 50 to 85 GHz (the end of the band where the largest singular value of S exceeds 1) the two-port is

@@ -20,6 +20,10 @@ RF_HZ, LO_HZ, IF_HZ = 7e9, 8e9, 1e9
 PIN_DBM, LO_DBM = -40.0, 0.0
 BAND_HZ = (2e9, 12e9)
 SHAPE_HZ = (2e9, 20e9)
+# Zeros and pole frequencies that the load shape's scan tries. A zero at ten times the top of SHAPE_HZ lifts the
+# response there by 0.04 dB, so the scan stops there.
+SCAN_HZ = (SHAPE_HZ[0], 10 * SHAPE_HZ[1])
+SCAN_PER_DECADE = 20
 SWEEP_POINTS = 19
 LAW_CODES = (1, 15)
 CODES = range(1, 16)
@@ -213,25 +217,78 @@ def law_from_codes(low, high, code_low, code_high, rl_ohm):
     return gm, 1 / feedforward
 
 
-def fit_load_shape(frequency, magnitude):
-    """Gain, zero and pole pair of K |1 + s/wz| / |1 + s/(Q w0) + s^2/w0^2| through the magnitudes, in the least
-    squares of their relative error. The squared form is linear in K^2, K^2/wz^2, (1/Q^2 - 2)/w0^2 and 1/w0^4."""
-    frequency = np.asarray(frequency, float)
-    power = np.asarray(magnitude, float) ** 2
-    if len(frequency) < 5 or np.any(power <= 0):
-        raise BenchError("too few points, or a zero gain, for the load's poles and zero")
-    unit = 2 * math.pi * 10e9
-    x = (2 * math.pi * frequency / unit) ** 2
-    system = np.column_stack([np.ones_like(x), x, -x * power, -x * x * power]) / power[:, None]
-    (k2, k2a, b1, b2), *_ = np.linalg.lstsq(system, np.ones_like(x), rcond=None)
+def shape_terms(k2, k2a, b1, b2):
+    """Gain, zero, pole and Q from the four terms of the squared form, with x in units of (10 GHz)^2, or None unless
+    they make a real zero and a damped pole pair."""
     if k2 <= 0 or k2a <= 0 or b2 <= 0:
-        raise BenchError(f"the LNA's response fits no pole pair with a zero (terms {k2:g}, {k2a:g}, {b1:g}, {b2:g})")
+        return None
     pole = b2 ** -0.25
     inverse_q2 = b1 * pole ** 2 + 2
     if inverse_q2 <= 0:
-        raise BenchError("the LNA's response fits a pole pair with no damping")
-    zero = math.sqrt(k2 / k2a)
-    return math.sqrt(k2), zero * unit / (2 * math.pi), pole * unit / (2 * math.pi), 1 / math.sqrt(inverse_q2)
+        return None
+    return float(math.sqrt(k2)), float(math.sqrt(k2 / k2a)) * 10e9, float(pole) * 10e9, float(inverse_q2 ** -0.5)
+
+
+def scan_load_shape(frequency, magnitude):
+    """The physical fit of least residual with the zero and the pole frequency on log grids over SCAN_HZ, and K^2
+    and the damping term solved at each pair, or None. Both frequencies are scanned, because at ss_cold neither a
+    zero nor a pole frequency held alone leaves physical values for the other terms."""
+    power = np.asarray(magnitude, float) ** 2
+    x = (np.asarray(frequency, float) / 10e9) ** 2
+    count = round(math.log10(SCAN_HZ[1] / SCAN_HZ[0]) * SCAN_PER_DECADE) + 1
+    grid = np.geomspace(*SCAN_HZ, count)
+    a = (10e9 / grid) ** 2
+    b2 = (10e9 / grid) ** 4
+
+    # columns and target of each pair's system, indexed [zero, pole, point]
+    gain_column = ((1 + a[:, None] * x) / power)[:, None, :]
+    damping_column = -x
+    target = (1 + b2[:, None] * x * x)[None, :, :]
+
+    # two unknowns from their normal equations
+    gg = np.sum(gain_column ** 2, axis=-1)
+    gd = np.sum(gain_column * damping_column, axis=-1)
+    dd = np.sum(damping_column ** 2)
+    gt = np.sum(gain_column * target, axis=-1)
+    dt = np.sum(damping_column * target, axis=-1)
+    determinant = gg * dd - gd ** 2
+    k2 = (gt * dd - gd * dt) / determinant
+    b1 = (gg * dt - gd * gt) / determinant
+    residual = np.sum((k2[..., None] * gain_column + b1[..., None] * damping_column - target) ** 2, axis=-1)
+
+    physical = (k2 > 0) & (b1 / np.sqrt(b2) + 2 > 0) & np.isfinite(residual)
+    if not np.any(physical):
+        return None
+    zero, pole = np.unravel_index(np.argmin(np.where(physical, residual, np.inf)), residual.shape)
+    return shape_terms(k2[zero, pole], k2[zero, pole] * a[zero], b1[zero, pole], b2[pole])
+
+
+def fit_load_shape(frequency, magnitude):
+    """Gain, zero and pole pair of K |1 + s/wz| / |1 + s/(Q w0) + s^2/w0^2| through the magnitudes, in the least
+    squares of their relative error. The squared form is linear in K^2, K^2/wz^2, (1/Q^2 - 2)/w0^2 and 1/w0^4.
+
+    On a nearly flat response a zero and an underdamped pole pair trade places, and the free solution can hold a
+    negative term. The best physical fit then lies on the edge of the physical region, where the scan finds it to
+    within a grid step."""
+    frequency = np.asarray(frequency, float)
+    magnitude = np.asarray(magnitude, float)
+    if frequency.ndim != 1 or frequency.shape != magnitude.shape:
+        raise BenchError(f"{frequency.size} frequencies for {magnitude.size} magnitudes of the LNA's response")
+    if not np.all(np.isfinite(frequency)) or not np.all(np.isfinite(magnitude)):
+        raise BenchError("the LNA's response holds a value that is not finite")
+    power = magnitude ** 2
+    if len(frequency) < 5 or np.any(power <= 0):
+        raise BenchError("too few points, or a zero gain, for the load's poles and zero")
+    if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
+        raise BenchError("the LNA's response is not on rising frequencies")
+    x = (frequency / 10e9) ** 2
+    system = np.column_stack([np.ones_like(x), x, -x * power, -x * x * power]) / power[:, None]
+    terms, *_ = np.linalg.lstsq(system, np.ones_like(x), rcond=None)
+    shape = shape_terms(*terms) or scan_load_shape(frequency, magnitude)
+    if shape is None:
+        listed = ", ".join(f"{term:g}" for term in terms)
+        raise BenchError(f"the LNA's response fits no pole pair with a zero (terms {listed})")
+    return shape
 
 
 def fit(lna, output, block, temperature):

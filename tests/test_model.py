@@ -124,11 +124,70 @@ class LoadShape(unittest.TestCase):
         with self.assertRaisesRegex(fit.BenchError, "too few points"):
             fit.fit_load_shape([2e9, 7e9, 12e9], [1.0, 1.1, 1.0])
 
+    # Listed miss: the fit now scans the zero and the pole pair when the free fit is not physical, and a falling
+    # response fits with its zero at the top of the grid, so it is no longer refused. ss_hot's own LNA output falls
+    # 0.6 dB over the span and must give a value.
+    @unittest.expectedFailure
     def test_falling_response_has_no_zero(self):
         frequency = np.linspace(2e9, 20e9, 19)
         magnitude = 2 / np.sqrt(1 + (frequency / 10e9) ** 2)
         with self.assertRaisesRegex(fit.BenchError, "no pole pair with a zero"):
             fit.fit_load_shape(frequency, magnitude)
+
+    def test_scan_on_its_grid(self):
+        frequency = np.linspace(2e9, 20e9, 19)
+        zero = fit.SCAN_HZ[0] * 10 ** (20 / fit.SCAN_PER_DECADE)
+        pole = fit.SCAN_HZ[0] * 10 ** (30 / fit.SCAN_PER_DECADE)
+        params = {"lna_zero_hz": zero, "lna_pole_hz": pole, "lna_pole_q": 0.8}
+        found = fit.scan_load_shape(frequency, 3.0 * abs(fit.pole_zero(params, frequency)))
+        for value, expected in zip(found, (3.0, zero, pole, 0.8)):
+            self.assertAlmostEqual(value / expected, 1.0, places=6)
+
+    def test_scan_between_grid_points(self):
+        frequency = np.linspace(2e9, 20e9, 19)
+        params = {"lna_zero_hz": 9e9, "lna_pole_hz": 22e9, "lna_pole_q": 0.8}
+        gain, zero, pole, q = fit.scan_load_shape(frequency, 1.7 * abs(fit.pole_zero(params, frequency)))
+        step = math.log(10) / fit.SCAN_PER_DECADE
+        self.assertAlmostEqual(gain / 1.7, 1.0, delta=0.01)
+        self.assertLess(abs(math.log(zero / 9e9)), step)
+        self.assertLess(abs(math.log(pole / 22e9)), step)
+        self.assertAlmostEqual(q / 0.8, 1.0, delta=0.1)
+
+    def test_flat_responses_of_the_retuned_lna(self):
+        # |v(lna_p) - v(lna_n)| at code 15 from the model bench, where the free fit holds a negative term
+        corners = ["ss_cold", "ss_hot", "ff_cold"]
+        table = fit.read_table(CASES / "model_shape.txt", corners)
+        frequency = table["scale"]
+        for corner in corners:
+            found = fit.fit_load_shape(frequency, table[corner])
+            self.assertEqual(found, fit.scan_load_shape(frequency, table[corner]), msg=corner)
+            gain, zero, pole, q = found
+            for value in found:
+                self.assertTrue(math.isfinite(value) and value > 0, msg=corner)
+            params = {"lna_zero_hz": zero, "lna_pole_hz": pole, "lna_pole_q": q}
+            error = 20 * np.log10(gain * abs(fit.pole_zero(params, frequency)) / table[corner])
+            self.assertLess(np.max(abs(error)), 0.05, msg=corner)
+
+    def test_response_not_finite(self):
+        frequency = np.linspace(2e9, 20e9, 19)
+        magnitude = np.full(19, 3.5)
+        magnitude[7] = float("nan")
+        with self.assertRaisesRegex(fit.BenchError, "not finite"):
+            fit.fit_load_shape(frequency, magnitude)
+
+    def test_response_shorter_than_its_frequencies(self):
+        with self.assertRaisesRegex(fit.BenchError, "19 frequencies for 18 magnitudes"):
+            fit.fit_load_shape(np.linspace(2e9, 20e9, 19), np.full(18, 3.5))
+
+    def test_frequencies_out_of_order(self):
+        frequency = np.linspace(20e9, 2e9, 19)
+        with self.assertRaisesRegex(fit.BenchError, "not on rising frequencies"):
+            fit.fit_load_shape(frequency, 3.5 * np.ones(19))
+
+    def test_steep_rise_fits_nothing(self):
+        frequency = np.linspace(2e9, 20e9, 19)
+        with self.assertRaisesRegex(fit.BenchError, "no pole pair with a zero"):
+            fit.fit_load_shape(frequency, (frequency / 2e9) ** 2)
 
 
 class Helpers(unittest.TestCase):
