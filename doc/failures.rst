@@ -167,6 +167,8 @@ LO leakage gate after the core was redrawn
 
    The design takes the last row. Eight units halve the variance of the pair's Vbe mismatch for the same current,
    and the load pole near 1.2 GHz takes a further 3 dB off the LO at 8 GHz, at about 1 dB of IF gain.
+   With the retuned input network as well, the whole channel's output 1 dB point (a stretch row) read 0.1 to 1.1 dB
+   lower than before, -3.50 dBm at ss_hot.
 
 Bias cell
 ---------
