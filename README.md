@@ -236,7 +236,7 @@ number of GHz, so one IF period (1 ns) holds a whole number of periods of each, 
 model benches read their tones over one period. The stability bench drives one port differentially and the other
 in common mode in each run, so each code needs two operating points instead of four. The benches of
 `signoff/pegrin.toml` run without the direct operating-point attempt (noopiter) and with trtol=20, and all but the
-noise bench with the KLU solver. The linearity and kick benches keep trtol=7, because the compressed waveforms and
+noise bench and the startup bench's run from the operating point with the KLU solver. The linearity and kick benches keep trtol=7, because the compressed waveforms and
 the sub-millivolt kicks need it. The reasons and figures for each choice are in the decks and in
 `signoff/pegrin.toml`.
 
