@@ -260,7 +260,8 @@ Start-up reference under KLU
    supply, lost that operating point at ss_hot at both ramps: dynamic and true gmin stepping and source stepping
    all failed under KLU, and the transient operating point stopped on "timestep too small". The Sparse solver finds
    it at once. The bench selects Sparse for that run alone, after its reset, because a reset restores the options
-   of the deck.
+   of the deck. On the same circuit at tt, the runs under KLU and under Sparse gave the same figures to the printed
+   digits (21.305 dB, and tail errors of 0.0184 and 0.0187 % after the 10 ns and 1 us ramps).
 
 Model load shape after the LNA retune
    With L1 at 400 pH, the peaking coils at 550 pH and capacitance on every coil terminal, the LNA output at code 15

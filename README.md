@@ -209,7 +209,9 @@ passive, S21 and S12 vanish, and mu tends to 1 from above as the follower port b
 capacitance. The bench therefore runs to 398 GHz, and measure.tcl refuses a run whose two-port still has gain in
 its top half decade. The rows hold the lowest mu over the whole run, which lies at its top, and the bench also
 prints the lowest mu where the two-port has gain, with its code and frequency. The locked row's text names 0.1 to
-100 GHz; its figure covers the whole run.
+100 GHz; its figure covers the whole run. On the circuit before the input network was retuned, the sweep to 100 GHz
+read a lowest mu of 1.127 at ss_hot and 1.171 at tt, both at 100 GHz, and a sweep to 316 GHz read 1.022 and 1.031,
+both at 316 GHz.
 
 Above about 30 GHz these figures rest on models made for 2 to 12 GHz. The coil model is an inductance with a fixed
 series resistance for a Q of 10 at 7 GHz, lossless capacitance to ground at its ends and none across its winding.
@@ -240,28 +242,42 @@ noise bench and the startup bench's run from the operating point with the KLU so
 the sub-millivolt kicks need it. The reasons and figures for each choice are in the decks and in
 `signoff/pegrin.toml`.
 
-In the clean-clone run named above, the CPU time of every process, sampled once a second, adds up to 63 of the
-65.8 minutes:
+In a second clean-clone run, of commit 64bd650 (the same circuits and benches as 37c08f7), the CPU time of every
+process, sampled once a second, adds up to 55.7 of the 57.8 minutes:
 
 | Bench | Runs | CPU minutes |
 |---|---|---|
-| wakeup | 5 | 12.8 |
-| conversion | 25 | 8.7 |
-| linearity | 5 | 6.2 |
-| bit0_on_main1 fault (model bench) | 5 | 5.9 |
-| startup | 10 | 5.7 |
-| model | 5 | 5.3 |
-| lna | 15 | 5.1 |
-| stability | 5 | 4.3 |
-| kick | 25 | 2.8 |
-| powerdown | 10 | 1.9 |
-| fb2_from_output fault (lna bench) | 5 | 1.7 |
-| builds, post commands and tests | | 1.6 |
+| wakeup | 5 | 10.7 |
+| conversion | 25 | 7.2 |
+| linearity | 5 | 6.8 |
+| model | 5 | 5.6 |
+| startup | 10 | 5.2 |
+| lna | 15 | 4.7 |
+| bit0_on_main1 fault (model bench) | 5 | 3.8 |
+| stability | 5 | 3.3 |
+| kick | 25 | 3.0 |
+| powerdown | 10 | 1.5 |
+| fb2_from_output fault (lna bench) | 5 | 1.3 |
+| post commands, builds and tests | | 1.5 |
+| lna_core DRC, LVS and extraction | | 0.5 |
 | core (lna_core.toml) | 5 | 0.5 |
-| noise | 5 | 0.4 |
+| noise | 5 | 0.3 |
 
 The wakeup bench is the largest, because it runs 250 ns with the LO at 3 GHz, which holds its steps to 17 ps or
-less. Before these changes CI took 147 CPU-minutes.
+less.
+
+Three clean-clone runs of `.ci/run` on the present circuits and benches, beside the project with an empty HOME on
+this 8-core machine, took:
+
+| Commit | Wall time | CPU minutes |
+|---|---|---|
+| 37c08f7 | 8 min 13 s | 54.0 |
+| 64bd650 (documents only) | 8 min 40 s | 57.8 |
+| c1d566a (comments only) | 7 min 34 s | 46.4 |
+
+The median, 54.0 CPU-minutes and 8 min 13 s, is the figure that CI is held to: at most 100 CPU-minutes and 20
+minutes of wall time, so that a 2-core machine still finishes in under an hour. Before the benches were cut to what
+their figures need, CI took 147 CPU-minutes.
 
 The specification's ranges also allow crossings that the locked corners leave out: slow devices at the high supply,
 fast ones at the low supply, and passives on the other side of the bipolars. `make crossed` runs every bench but
@@ -271,8 +287,8 @@ was not run again on the present circuit. The figures and the cases that they st
 `doc/crossed_corners.rst`.
 
 `signoff/pending` holds the bit 2 note above, a `tool:` item, the unmet stretch row op1db with its figures at every
-corner, the design review cases B1 to B7, whose covers are not built yet, and the plan's 70 CPU-minutes for CI,
-which one of three clean-clone runs missed. None of them gates the verdict.
+corner, and the design review cases B2, B3, B5, B6 and B7, whose covers are not built yet. None of them gates the
+verdict.
 
 ## Repository
 
