@@ -68,7 +68,7 @@ The code selects how many of the 15 steering units send the CE current to the ou
 each lower code steers more current to the dump load, which feeds the second feedback branch. The gain follows
 (k/15 g_m - 1/R_f) R_L', where the last term is the feedforward of the feedback resistor, so the low codes fall
 faster than the code. Every step from code 1 to 15 is positive at every corner and in every mismatch sample, by at
-least 0.47 dB, and the range from code 1 to 15 is more than 25 dB. At tt and 7 GHz the channel gives:
+least 0.47 dB, and the range from code 1 to 15 is at least 24.9 dB. At tt and 7 GHz the channel gives:
 
 ====  =====  ====  =====  ====  =====  ====  =====
 Code  dB     Code  dB     Code  dB     Code  dB
@@ -200,7 +200,7 @@ Layout
 
    lna_core as drawn by `layout/lna_core.py` (KLayout, the kit's layer colours).
 
-The core is 415.7 x 107.3 um (44,605 um2). It has no DRC violation, and LVS matches 102 devices and 29 ports. The two
+The core is 415.7 x 107.3 um (44,605 um2). It has no DRC violation, and LVS matches 100 devices and 29 ports. The two
 sides mirror each other, and the 72 um input capacitors sit at the outer ends with their bottom plates on the in
 pins. The CE is eight Nx=4 devices interleaved p n n p over n p p n, and each side's steering units
 sit in a common-centroid main row and dump row with dummies at both ends. The level above must land on the out and dump

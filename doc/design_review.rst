@@ -192,7 +192,7 @@ that covers it. A case whose cover is not built yet says so.
        and the coil terminals and their routes carry no capacitance. With 57 fF on each input and 20 fF on each
        base, s11 reads -6.29 dB at ss_hot.
      - serious
-     - Cin and the dump dummies are drawn in lna_core, with Cin's bottom plate (54 fF to the substrate) on in, where
+     - Cin and the dump dummies are drawn in lna_core, with Cin's bottom plate (48 fF to the substrate) on in, where
        it is the pad-side shunt of the pi network, so C1 is gone. Every coil carries the substrate capacitance of
        its winding and every route between the core and a coil 10 fF (estimates in the README). L1 is 400 pH and
        the peaking coils 550 pH. The attempts are in the design failures.
@@ -213,7 +213,7 @@ that covers it. A case whose cover is not built yet says so.
    * - B4
      - mu is lowest at exactly 100 GHz, the top of the sweep, and still falling there.
      - moderate
-     - None to the circuit. mu never turns upward, because above the band where the two-port has gain (to 85 GHz)
+     - None to the circuit. mu never turns upward, because above the band where the two-port has gain (to about 85 GHz)
        it is passive and mu tends to 1 as the follower port becomes a nearly lossless capacitance. The sweep runs
        to 398 GHz.
      - stability bench, rows stability and stability_common_mode over the whole run, with the lowest mu where the

@@ -191,7 +191,7 @@ T {C_f equal to FB1} -260 -480 0 0 0.25 0.25 {}
 N -300 -340 -300 -250 {}
 N -1200 -110 -1130 -110 {}
 C {sg13g2_pr/cap_cmim.sym} -1100 -110 3 0 {name=Cin_p model=cap_cmim w=72e-6 l=72e-6 m=1 spiceprefix=X}
-T {7.8 pF, 10 ohm at 2 GHz; bottom plate on in_p, where its 54 fF to the substrate is the pad-side shunt of the pi with L1} -1300 -180 0 0 0.25 0.25 {}
+T {7.8 pF, 10 ohm at 2 GHz; bottom plate on in_p, where its 48 fF to the substrate is the pad-side shunt of the pi with L1} -1300 -180 0 0 0.25 0.25 {}
 N -1070 -110 -900 -110 {}
 T {L1 (lna) from in_p to base_p} -860 -150 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1480 -300 0 0 {name=Mmid_p l=0.45e-6 w=2e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -360,7 +360,7 @@ T {C_f equal to FB1} 3340 -480 0 0 0.25 0.25 {}
 N 3300 -340 3300 -250 {}
 N 2400 -110 2470 -110 {}
 C {sg13g2_pr/cap_cmim.sym} 2500 -110 3 0 {name=Cin_n model=cap_cmim w=72e-6 l=72e-6 m=1 spiceprefix=X}
-T {7.8 pF, 10 ohm at 2 GHz; bottom plate on in_n, where its 54 fF to the substrate is the pad-side shunt of the pi with L1} 2300 -180 0 0 0.25 0.25 {}
+T {7.8 pF, 10 ohm at 2 GHz; bottom plate on in_n, where its 48 fF to the substrate is the pad-side shunt of the pi with L1} 2300 -180 0 0 0.25 0.25 {}
 N 2530 -110 2700 -110 {}
 T {L1 (lna) from in_n to base_n} 2740 -150 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 5080 -300 0 0 {name=Mmid_n l=0.45e-6 w=2e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}

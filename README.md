@@ -85,8 +85,8 @@ out and dump buses and the gnd return carry 6 mA at 105 C against the SG13G2 Pro
 "Maximum Current Densities". The level above must land on out and dump with at least 15 Via3 cuts each, and on gnd at
 the ground line.
 
-`signoff/lna_core.toml` holds the kit's DRC deck (no violation), LVS (102 devices and 29 ports match), the
-extraction (1,028 fF of wiring, 54 fF of it from each input capacitor's bottom plate to the substrate) and one row on the core in the lna bench's circuit, at codes 15 and 0 (core_s11).
+`signoff/lna_core.toml` holds the kit's DRC deck (no violation), LVS (100 devices and 29 ports match), the
+extraction (1,013 fF of wiring, 48 fF of it from each input capacitor's bottom plate and tab to the substrate) and one row on the core in the lna bench's circuit, at codes 15 and 0 (core_s11).
 
 ## Running it
 
