@@ -4,7 +4,7 @@ Pegrin stability bench
 * needs two runs, one driven from each port. The port voltages and currents go to stability_codeN_MODE_driveP.txt,
 * from which measure.tcl forms the waves and mu.
 *
-* Above the band where the two-port can deliver gain (to about 85 GHz) it is passive, and mu falls slowly towards 1
+* Above the band where the two-port can deliver gain (up to 83 GHz at ff_cold) it is passive, and mu falls slowly towards 1
 * as the follower port becomes a nearly lossless capacitance. The sweep therefore ends at 398 GHz, and measure.tcl
 * refuses a run with gain in its top half decade.
 

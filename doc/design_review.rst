@@ -213,7 +213,7 @@ that covers it. A case whose cover is not built yet says so.
    * - B4
      - mu is lowest at exactly 100 GHz, the top of the sweep, and still falling there.
      - moderate
-     - None to the circuit. mu never turns upward, because above the band where the two-port has gain (to about 85 GHz)
+     - None to the circuit. mu does not turn upward, because above the band where the two-port has gain (to 83 GHz)
        it is passive and mu tends to 1 as the follower port becomes a nearly lossless capacitance. The sweep runs
        to 398 GHz.
      - stability bench, rows stability and stability_common_mode over the whole run, with the lowest mu where the

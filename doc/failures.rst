@@ -49,8 +49,8 @@ Input network with every parasitic
    of C1, and core_s11 read -6.42 dB at ss_hot against -7. With the coil windings and the routes loaded as well
    (a 57 fF plate estimate on in and 24 fF on each coil terminal at the time) the lna bench at ss_hot read s11
    -4.87 dB and a flatness of 2.51 dB. The retune was worked on the lna deck at codes 15 and 0 on the extracted
-   core, each row the worst of the five corners unless it names one. The s11 shift between codes stays near 0.01, so the two
-   codes stand for all sixteen.
+   core, each row the worst of the five corners unless it names one. The s11 shift between codes stays near 0.01, so the
+   two codes stand for all sixteen.
 
    .. list-table::
       :header-rows: 1
@@ -129,17 +129,17 @@ Fast common-mode steps at the mixer input
    bypass, and the conversion bench, which switches the code with 50 ps edges, stays under 1.47 V.
 
 LO leakage from the RF pair's DC imbalance
-   In the ten-sample mismatch run at tt and 7 GHz the LO at the IF output read -40.7 to -25.8 dBm. The kit draws
-   the area of every npn13G2 instance with a 10 % sigma whatever its size, so the single Nx=4 RF devices differed
-   in Vbe by several mV. Over the 24 ohm degeneration that set up to 0.35 mA of DC imbalance between the two quad
-   pairs, and the quad commutes it to the LO frequency. The emitter offset tracked the leakage sample by sample
-   (about 3.8 mV of LO at the mixer per mV), and a 3 mV offset put in by hand gave -38.9 dBm. A Vbe offset put
-   into one quad device gave almost nothing. Each RF device is now four one-emitter units, each emitter has its
-   own 106 ohm tail of 32 rppd units (the sheet resistance is drawn per instance too), and the RF degeneration
-   meets across a 5 pF capacitor. A 0.1 pF capacitor across the loads puts a pole near 2 GHz under the LO, and
-   the loads and degeneration were retuned so that gain and output 1 dB point stay where they were. The ten
-   samples read -46.3 dBm at worst in the datasheet's run. The unequal quad still shows as LO at the quad emitters and adds a part
-   that varies from sample to sample; the conversion bench prints both parts.
+   In the ten-sample mismatch run at tt and 7 GHz the LO at the IF output read -40.7 to -25.8 dBm. The kit draws the
+   area of every npn13G2 instance with a 10 % sigma whatever its size, so the single Nx=4 RF devices differed in Vbe by
+   several mV. Over the 24 ohm degeneration that set up to 0.35 mA of DC imbalance between the two quad pairs, and the
+   quad commutes it to the LO frequency. The emitter offset tracked the leakage sample by sample (about 3.8 mV of LO at
+   the mixer per mV), and a 3 mV offset put in by hand gave -38.9 dBm. A Vbe offset put into one quad device gave almost
+   nothing. Each RF device is now four one-emitter units, each emitter has its own 106 ohm tail of 32 rppd units (the
+   sheet resistance is drawn per instance too), and the RF degeneration meets across a 5 pF capacitor. A 0.1 pF
+   capacitor across the loads puts a pole near 2 GHz under the LO, and the loads and degeneration were retuned so that
+   gain and output 1 dB point stay where they were. The ten samples read -46.3 dBm at worst in the datasheet's run. The
+   unequal quad still shows as LO at the quad emitters and adds a part that varies from sample to sample; the conversion
+   bench prints both parts.
 
 LO leakage gate after the core was redrawn
    Drawing Cin and the dump dummies into lna_core added devices ahead of the mixer in the netlist, so every
@@ -206,14 +206,14 @@ Benches
 -------
 
 Operating point of the lna and noise benches
-   Once the bias cell had its second revision, the operating point failed at some codes, corners and mismatch
-   samples: ff_hot at code 1 and tt sample 6 with the project's options, and ss_hot once reltol was loosened. The solver's first iterations reached a NaN in the npn13G2
-   self-heating network, after which gmin and source stepping and the transient operating point all failed. A
-   looser reltol, a 10 Gohm shunt on every node or a transient operating point from power-on each fixed some cases
-   and not others; the last also ended with some codes tens of dB low at ff_cold and ff_hot (see the next entry).
-   Starting guesses (.nodeset) for the bias lines,
-   the bias cell's loop nodes and the LNA's nodes make every run converge, to the same figures as a plain operating
-   point where that converged (ff_hot to five digits).
+   Once the bias cell had its second revision, the operating point failed at some codes, corners and mismatch samples:
+   ff_hot at code 1 and tt sample 6 with the project's options, and ss_hot once reltol was loosened. The solver's first
+   iterations reached a NaN in the npn13G2 self-heating network, after which gmin and source stepping and the transient
+   operating point all failed. A looser reltol, a 10 Gohm shunt on every node or a transient operating point from
+   power-on each fixed some cases and not others; the last also ended with some codes tens of dB low at ff_cold and
+   ff_hot (see the next entry). Starting guesses (.nodeset) for the bias lines, the bias cell's loop nodes and the LNA's
+   nodes make every run converge, to the same figures as a plain operating point where that converged (ff_hot to five
+   digits).
 
 Low codes after a transient operating point
    The codes that a transient operating point left tens of dB low in the lna bench came from the bench, not from a
@@ -273,12 +273,12 @@ Model load shape after the LNA retune
    residual is kept. The test that a falling response is refused now fails, and stays in as a listed miss.
 
 Stability minimum at the top of the sweep
-   mu was lowest at 100 GHz, the top of the sweep, at every corner and code. Run on to 10 THz it never turns
-   upward. Above 50 to 85 GHz (the end of the band where the largest singular value of S exceeds 1) the two-port is
-   passive, S21 and S12 vanish, and mu approaches 1/|S22|, which tends to 1 as the follower port becomes a nearly
-   lossless capacitance. A rule that refused a lowest mu at the top of the run therefore failed every corner. The
-   bench now runs to 398 GHz, prints the lowest mu over the whole run and over the frequencies with gain, and
-   refuses a run whose two-port still has gain in its top half decade, since a passive two-port can't fall under 1.
+   mu was lowest at 100 GHz, the top of the sweep, at every corner and code. Run on to 10 THz at codes 0 and 15 it never
+   turned upward. Above 50 to 84 GHz (the end of the band where the largest singular value of S exceeds 1) the two-port
+   is passive, S21 and S12 vanish, and mu approaches 1/|S22|, which tends to 1 as the follower port becomes a nearly
+   lossless capacitance. A rule that refused a lowest mu at the top of the run therefore failed every corner. The bench
+   now runs to 398 GHz, prints the lowest mu over the whole run and over the frequencies with gain, and refuses a run
+   whose two-port still has gain in its top half decade, since a passive two-port can't fall under 1.
 
 Compression steps
    A first linearity deck with 3 dB steps read the input 1 dB point 0.3 dB low at tt, because the gain curve bends
@@ -301,8 +301,8 @@ Longer power-on steps
    rising. The steps stay at 0.25 ns.
 
 Truncation tolerance in compression
-   With trtol=20, which the other transient benches but kick use, the linearity bench read the output 1 dB point
-   about 0.3 dB lower at ss_cold and 0.25 dB lower at ss_hot than runs with trtol=7. The compressed waveforms carry strong
+   With trtol=20, which the other transient benches but kick use, the linearity bench read the output 1 dB point about
+   0.3 dB lower at ss_cold and 0.25 dB lower at ss_hot than runs with trtol=7. The compressed waveforms carry strong
    harmonics, so the bench keeps trtol=7.
 
 Layout

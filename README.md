@@ -85,8 +85,9 @@ out and dump buses and the gnd return carry 6 mA at 105 C against the SG13G2 Pro
 "Maximum Current Densities". The level above must land on out and dump with at least 15 Via3 cuts each, and on gnd at
 the ground line.
 
-`signoff/lna_core.toml` holds the kit's DRC deck (no violation), LVS (100 devices and 29 ports match), the
-extraction (1,013 fF of wiring, 48 fF of it from each input capacitor's bottom plate and tab to the substrate) and one row on the core in the lna bench's circuit, at codes 15 and 0 (core_s11).
+`signoff/lna_core.toml` holds the kit's DRC deck (no violation), LVS (100 devices and 29 ports match), the extraction
+(1,013 fF of wiring, 48 fF of it from each input capacitor's bottom plate and tab to the substrate) and one row on the
+core in the lna bench's circuit, at codes 15 and 0 (core_s11).
 
 ## Running it
 
@@ -129,18 +130,18 @@ technology", section "Broadband input matching". Its pad-side shunt is the botto
 which is drawn in the core with that plate on in, together with the coil terminal and its route. A separate
 capacitor there only cost match, so there is none.
 
-The steering bases are RF grounds. Each base line is bypassed in lna_bypass beside the core, and both its bypass and
-its switch in gain_switch scale with the bit weight, so every unit emitter sees the same base impedance and the gain
-stays monotonic. The CE collector is held at vcc - 1.3 V by the on rail, which a replica steering device in the bias
-cell sets. The follower drives the mixer through a coupling capacitor because the LNA output level moves with the
-code. Each follower collector sits behind 60 ohm with a 4 pF bypass, so that a full swing in deep compression keeps
-its Vce under 1.6 V. The Gilbert mixer's RF pair is eight one-emitter units a side, each side on its own 106 ohm tail
-of 64 rppd units, with the RF degeneration coupled between the emitters through 5 pF. A DC imbalance of the RF pair
-would be commuted by the quad to the LO frequency at the IF, and the kit draws the area of every npn13G2 instance with
-a 10 % sigma, so the split units and tails are what keep the LO leakage down. The quad is four single-emitter
-devices, the loads are 225 ohm with 0.2 pF across them to put a pole near 1.2 GHz, under the LO, and the RF pair is biased from
-vb_mix, a shunt-regulated line whose 2 pF carries 500 ohm in series to damp the loop. The mixer is AC-coupled to the
-IF buffer, a 6 mA emitter follower per side into the 100 ohm load.
+The steering bases are RF grounds. Each base line is bypassed in lna_bypass beside the core, and both its bypass and its
+switch in gain_switch scale with the bit weight, so every unit emitter sees the same base impedance and the gain stays
+monotonic. The CE collector is held at vcc - 1.3 V by the on rail, which a replica steering device in the bias cell
+sets. The follower drives the mixer through a coupling capacitor because the LNA output level moves with the code. Each
+follower collector sits behind 60 ohm with a 4 pF bypass, so that a full swing in deep compression keeps its Vce under
+1.6 V. The Gilbert mixer's RF pair is eight one-emitter units a side, each side on its own 106 ohm tail of 64 rppd
+units, with the RF degeneration coupled between the emitters through 5 pF. A DC imbalance of the RF pair would be
+commuted by the quad to the LO frequency at the IF, and the kit draws the area of every npn13G2 instance with a 10 %
+sigma, so the split units and tails are what keep the LO leakage down. The quad is four single-emitter devices, the
+loads are 225 ohm with 0.2 pF across them to put a pole near 1.2 GHz, under the LO, and the RF pair is biased from
+vb_mix, a shunt-regulated line whose 2 pF carries 500 ohm in series to damp the loop. The mixer is AC-coupled to the IF
+buffer, a 6 mA emitter follower per side into the 100 ohm load.
 
 In power-down every npn base is switched to its own emitter. The CE collectors, the steering rails and the quad
 emitters are held at vmid, about vcc/2 from a 5 Mohm divider, so no npn sits across the whole supply when
@@ -151,15 +152,15 @@ Every leaf cell is a schematic drawn in xschem in `xschem/`. The coil model, the
 top level are SPICE in `circuits/`. The coils are lumped models with a Q of 10 at 7 GHz, because the kit has no
 inductor model for ngspice.
 
-Every coil carries the substrate capacitance of its winding, half at each end, and every route between the core and
-a coil carries 10 fF. Both are estimates from the kit's extraction rules for TopMetal2 (3.23 aF/um2 over the
-substrate and 31.2 aF/um of edge, from the Magic extraction deck of the kit), so a 5 um wide line costs 79 aF/um.
-The winding is taken as an octagonal spiral of 5 um TopMetal2 with 2.1 um spacing, sized for its inductance by the
-modified Wheeler formula. L1 (400 pH, two turns, 48 um inside) has a 400 um winding and 34 fF, and each peaking coil
-(550 pH, two turns, 64 um inside) a 504 um winding and 42 fF, each rounded up by about 2 fF for the underpass. A
-route is taken as 100 um of the same line, 8 fF, rounded to 10 fF. The wiring between the blocks in
-`circuits/pegrin.sp` stays at 10 fF a node, 100 um on Metal5. The kit's MOS subcircuits compute their junction areas from w and ng when none are
-given, so the schematics give none.
+Every coil carries the substrate capacitance of its winding, half at each end, and every route between the core and a
+coil carries 10 fF. Both are estimates from the kit's extraction rules for TopMetal2 (3.23 aF/um2 over the substrate and
+31.2 aF/um of edge, from the Magic extraction deck of the kit), so a 5 um wide line costs 79 aF/um. The winding is taken
+as an octagonal spiral of 5 um TopMetal2 with 2.1 um spacing, sized for its inductance by the modified Wheeler formula.
+L1 (400 pH, two turns, 48 um inside) has a 400 um winding and 34 fF, and each peaking coil (550 pH, two turns, 64 um
+inside) a 504 um winding and 42 fF, each rounded up by about 2 fF for the underpass. A route is taken as 100 um of the
+same line, 8 fF, rounded to 10 fF. The wiring between the blocks in `circuits/pegrin.sp` stays at 10 fF a node, 100 um
+on Metal5. The kit's MOS subcircuits compute their junction areas from w and ng when none are given, so the schematics
+give none.
 
 ## Verification
 
@@ -203,26 +204,27 @@ the ramp were not examined.
 
 In the stability bench port 1 is rf_p, rf_n behind 50 ohm a side and port 2 is follower_p, follower_n with the mixer
 attached. Both ports are referred to 100 ohm in differential mode and 25 ohm in common mode. Port 2 is driven by AC
-current alone, so the follower's bias and load stay as they are. mu never turns upward with frequency. Above the band
-where the two-port can deliver gain (the largest singular value of S above 1, up to about 85 GHz at ff_cold) it is
-passive, S21 and S12 vanish, and mu tends to 1 from above as the follower port becomes a nearly lossless
-capacitance. The bench therefore runs to 398 GHz, and measure.tcl refuses a run whose two-port still has gain in
-its top half decade. The rows hold the lowest mu over the whole run, which lies at its top, and the bench also
-prints the lowest mu where the two-port has gain, with its code and frequency. The locked row's text names 0.1 to
-100 GHz; its figure covers the whole run. On the circuit before the input network was retuned, the sweep to 100 GHz
-read a lowest mu of 1.127 at ss_hot and 1.171 at tt, both at 100 GHz, and a sweep to 316 GHz read 1.022 and 1.031,
-both at 316 GHz.
+current alone, so the follower's bias and load stay as they are. mu does not turn upward within the sweep (nor up to 10
+THz, in runs of the circuit before the input network was retuned, at codes 0 and 15). Above the band where the two-port
+can deliver gain (the largest singular value of S above 1, up to 83 GHz at ff_cold and 47 to 66 GHz at the other
+corners, at codes 0 and 15 in a run of the present circuit) it is passive, S21 and S12 vanish, and mu tends to 1 from
+above as the follower port becomes a nearly lossless capacitance. The bench therefore runs to 398 GHz, and measure.tcl
+refuses a run whose two-port still has gain in its top half decade. The rows hold the lowest mu over the whole run,
+which lies at its top, and the bench also prints the lowest mu where the two-port has gain, with its code and frequency.
+The locked row's text names 0.1 to 100 GHz; its figure covers the whole run. On the circuit before the input network was
+retuned, the sweep to 100 GHz read a lowest mu of 1.127 at ss_hot and 1.171 at tt, both at 100 GHz, and a sweep to 316
+GHz read 1.022 and 1.031, both at 316 GHz.
 
 Above about 30 GHz these figures rest on models made for 2 to 12 GHz. The coil model is an inductance with a fixed
-series resistance for a Q of 10 at 7 GHz, lossless capacitance to ground at its ends and none across its winding.
-Its Q grows with frequency (57 at 40 GHz), where a drawn spiral's falls to skin effect and substrate loss. The extraction of lna_core is capacitance only. It leaves out the resistance and inductance of the
-wires and vias, the CE pair's emitter and base leads among them, and the resistance of the substrate under the
-plates and buses. A few tens of pH of lead inductance is comparable with the device impedances between 35 and
-85 GHz, where mu has its lowest values with gain, and could add a resonance that these models can't show. The
-missing losses act the other way at the top of the sweep, where mu approaches 1 only because every capacitance at
-the follower port is lossless. The stability margin above about 30 GHz is therefore one of the model. A coil model
-with its own capacitance and loss, and an extraction with wire resistance and inductance, are needed before it can
-be quoted for silicon.
+series resistance for a Q of 10 at 7 GHz, lossless capacitance to ground at its ends and none across its winding. Its Q
+grows with frequency (57 at 40 GHz), where a drawn spiral's falls to skin effect and substrate loss. The extraction of
+lna_core is capacitance only. It leaves out the resistance and inductance of the wires and vias, the CE pair's emitter
+and base leads among them, and the resistance of the substrate under the plates and buses. A few tens of pH of lead
+inductance is comparable with the device impedances between 35 and 83 GHz, where mu has its lowest values with gain, and
+could add a resonance that these models can't show. The missing losses act the other way at the top of the sweep, where
+mu approaches 1 only because every capacitance at the follower port is lossless. The stability margin above about 30 GHz
+is therefore one of the model. A coil model with its own capacitance and loss, and an extraction with wire resistance
+and inductance, are needed before it can be quoted for silicon.
 
 The kick bench feeds each node from 1 V across 100 kohm, with the far end held at the node's own level so that nothing
 flows before the step. A regulated node returns close to where it was, so its overshoot against the final step can be
@@ -232,14 +234,14 @@ second-order loop 30 % is a damping ratio of about 0.36.
 
 ### CPU time
 
-CI has to fit a 2-core machine once the other blocks are drawn and every channel bench simulates their extractions,
-so each bench runs no finer and no longer than its figures need. Every tone of the channel benches is a whole
-number of GHz, so one IF period (1 ns) holds a whole number of periods of each, and the conversion, linearity and
-model benches read their tones over one period. The stability bench drives one port differentially and the other
-in common mode in each run, so each code needs two operating points instead of four. The benches of
-`signoff/pegrin.toml` run without the direct operating-point attempt (noopiter) and with trtol=20, and all but the
-noise bench and the startup bench's run from the operating point with the KLU solver. The linearity and kick benches keep trtol=7, because the compressed waveforms and
-the sub-millivolt kicks need it. The reasons and figures for each choice are in the decks and in
+CI has to fit a 2-core machine once the other blocks are drawn and every channel bench simulates their extractions, so
+each bench runs no finer and no longer than its figures need. Every tone of the channel benches is a whole number of
+GHz, so one IF period (1 ns) holds a whole number of periods of each, and the conversion, linearity and model benches
+read their tones over one period. The stability bench drives one port differentially and the other in common mode in
+each run, so each code needs two operating points instead of four. The benches of `signoff/pegrin.toml` run without the
+direct operating-point attempt (noopiter) and with trtol=20, and all but the noise bench and the startup bench's run
+from the operating point with the KLU solver. The linearity and kick benches keep trtol=7, because the compressed
+waveforms and the sub-millivolt kicks need it. The reasons and figures for each choice are in the decks and in
 `signoff/pegrin.toml`.
 
 In a second clean-clone run, of commit 64bd650 (the same circuits and benches as 37c08f7), the CPU time of every
