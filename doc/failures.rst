@@ -137,9 +137,10 @@ LO leakage from the RF pair's DC imbalance
    nothing. Each RF device is now four one-emitter units, each emitter has its own 106 ohm tail of 32 rppd units (the
    sheet resistance is drawn per instance too), and the RF degeneration meets across a 5 pF capacitor. A 0.1 pF
    capacitor across the loads puts a pole near 2 GHz under the LO, and the loads and degeneration were retuned so that
-   gain and output 1 dB point stay where they were. The ten samples read -46.3 dBm at worst in the datasheet's run. The
-   unequal quad still shows as LO at the quad emitters and adds a part that varies from sample to sample; the conversion
-   bench prints both parts.
+   gain and output 1 dB point stay where they were. The ten samples then read -46.3 dBm at worst (the
+   datasheet's run of e5aff0d). The unequal quad still shows as LO at the quad emitters and adds a part that varies
+   from sample to sample; the conversion bench prints both parts. The present mixer is in the note on the LO leakage
+   gate.
 
 LO leakage gate after the core was redrawn
    Drawing Cin and the dump dummies into lna_core added devices ahead of the mixer in the netlist, so every
