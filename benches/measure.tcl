@@ -519,6 +519,65 @@ proc measure::worst_npn {raw devices from terminal {absolute 0}} {
     return [list $best $worst]
 }
 
+# Lowest voltage on any terminal (collector, base or emitter) of any npn13G2 after a time:
+# {value device terminal time}. A terminal below ground forward-biases the junctions to the substrate of the
+# collector and of any NMOS drain on that node.
+proc measure::lowest_npn {raw devices from} {
+    if {![llength $devices]} {
+        fail "no npn13G2 to judge"
+    }
+    set times [dict get $raw time]
+    set best 1e99
+    set found {}
+    set seen {}
+    foreach device $devices {
+        lassign $device name collector base emitter
+        foreach terminal {collector base emitter} node [list $collector $base $emitter] {
+            if {$node in $seen} {
+                continue
+            }
+            lappend seen $node
+            foreach t $times value [vector $raw $node] {
+                if {$t >= $from && $value < $best} {
+                    set best $value
+                    set found [list $name $terminal $t]
+                }
+            }
+        }
+    }
+    if {![llength $found]} {
+        fail "no sample after $from s"
+    }
+    return [list $best {*}$found]
+}
+
+# Largest collector-emitter voltage of each npn13G2 between two times, with the time of the largest:
+# {value device time}
+proc measure::worst_vce_between {raw devices from to} {
+    if {![llength $devices]} {
+        fail "no npn13G2 to judge"
+    }
+    set times [dict get $raw time]
+    set best -1e99
+    set found {}
+    foreach device $devices {
+        lassign $device name collector base emitter
+        foreach t $times high [vector $raw $collector] low [vector $raw $emitter] {
+            if {$t < $from || $t > $to} {
+                continue
+            }
+            if {$high - $low > $best} {
+                set best [expr {$high - $low}]
+                set found [list $name $t]
+            }
+        }
+    }
+    if {![llength $found]} {
+        fail "no sample between $from and $to s"
+    }
+    return [list $best {*}$found]
+}
+
 # Gain tables over codes
 
 # The lines of a text table, header first
@@ -1147,6 +1206,9 @@ proc measure::run_wakeup {folder tails_file} {
     lassign [worst_npn $raw $devices $release collector] vce device
     print vce_max_v $vce
     puts "largest Vce after release: $device"
+    lassign [lowest_npn $raw $devices $release] value device terminal when
+    print terminal_min_v $value
+    puts [format "lowest terminal after release: %s of %s at %.2f ns" $terminal $device [expr {$when * 1e9}]]
 
     set t1 [lindex $times end]
     set t0 [expr {$t1 - 2.0 / $intermediate}]
@@ -1168,6 +1230,74 @@ proc measure::run_wakeup {folder tails_file} {
     }
     print settle_ns [expr {$slowest * 1e9}]
     puts "slowest tail: $slowest_tail"
+}
+
+# The transition bench: pd rises and falls three times from conversion (see benches/transition.sp). Each stretch
+# between pd edges prints its own largest Vce; the rows take the whole run.
+proc measure::run_transition {folder} {
+    set deck [file join $folder run.sp]
+    set params [deck_params $deck]
+    set intermediate [param $params if_hz]
+    set load [param $params rload]
+    set pin [param $params pin_dbm]
+    set devices [npn_list $deck]
+    set raw [read_raw [file join $folder transition.raw]]
+    set times [dict get $raw time]
+
+    set pd [vector $raw pd]
+    if {[lindex $pd 0] > 0.1} {
+        fail "the run does not start converting: pd is at [lindex $pd 0] V at t = 0"
+    }
+    # the pd edges, from the pin itself
+    set edges {}
+    set high [expr {0.5 * [tcl::mathfunc::max {*}$pd]}]
+    if {$high < 0.5} {
+        fail "pd never rises"
+    }
+    set was 0
+    foreach t $times value $pd {
+        set now [expr {$value > $high}]
+        if {$now != $was} {
+            lappend edges $t
+            set was $now
+        }
+    }
+    if {[llength $edges] < 2 || [llength $edges] % 2} {
+        fail "pd must rise and fall again before the end, its edges are at {$edges}"
+    }
+    set t1 [lindex $times end]
+    set bounds [list 0.0 {*}$edges $t1]
+    set state {converting "power-down"}
+    for {set index 0} {$index < [llength $bounds] - 1} {incr index} {
+        set from [lindex $bounds $index]
+        set to [lindex $bounds $index+1]
+        lassign [worst_vce_between $raw $devices $from $to] value device when
+        puts [format "%.1f to %.1f ns, %s: largest Vce %.4f V, %s at %.2f ns" [expr {$from * 1e9}] [expr {$to * 1e9}] \
+            [lindex $state [expr {$index % 2}]] $value $device [expr {$when * 1e9}]]
+    }
+    if {$t1 - [lindex $edges end] < 50.0 / $intermediate} {
+        fail "the run ends [expr {($t1 - [lindex $edges end]) * 1e9}] ns after the last release, too soon to judge its gain"
+    }
+
+    lassign [worst_vce_between $raw $devices 0 $t1] vce device when
+    print vce_max_v $vce
+    puts [format "largest Vce: %s at %.2f ns" $device [expr {$when * 1e9}]]
+    lassign [lowest_npn $raw $devices 0] value device terminal when
+    print terminal_min_v $value
+    puts [format "lowest terminal: %s of %s at %.2f ns" $terminal $device [expr {$when * 1e9}]]
+
+    set output [difference $raw if_p if_n]
+    set start [param $params win_start]
+    set stop [param $params win_stop]
+    if {$stop > [lindex $edges 0]} {
+        fail "the first gain window ends at $stop s, after pd rises at [lindex $edges 0] s"
+    }
+    set before [expr {[dbm [magnitude [tone $times $output $intermediate $start $stop]] $load] - $pin}]
+    set after [expr {[dbm [magnitude [tone $times $output $intermediate [expr {$t1 - 2.0 / $intermediate}] $t1]] \
+        $load] - $pin}]
+    print cg_before_db $before
+    print cg_db $after
+    print cg_change_db [expr {abs($after - $before)}]
 }
 
 # Each tail against the same tail in a reference run, by the average voltage across its resistor over the last
@@ -1317,7 +1447,7 @@ proc measure::tails {path} {
 }
 
 proc measure::main {arguments} {
-    set usage "usage: measure.tcl lna|conversion|powerdown|wakeup TAILS|startup TAILS|kick|stability|saves NETLIST ?-dir FOLDER?"
+    set usage "usage: measure.tcl lna|conversion|powerdown|transition|wakeup TAILS|startup TAILS|kick|stability|saves NETLIST ?-dir FOLDER?"
     set position [lsearch -exact $arguments -dir]
     if {$position >= 0} {
         set folder [lindex $arguments [expr {$position + 1}]]
@@ -1337,6 +1467,7 @@ proc measure::main {arguments} {
         powerdown { run_powerdown $folder }
         kick { run_kick $folder }
         stability { run_stability $folder }
+        transition { run_transition $folder }
         wakeup {
             if {[llength $arguments] != 2} {
                 fail $usage

@@ -250,6 +250,63 @@ check worst_npn_missing_node {
     refuses {measure::worst_npn $raw $devices 0 collector} "*no vector v(nowhere)*"
 }
 
+# Lowest terminal, and the largest Vce between two times, over the two_npn devices:
+# xq1 top1 base 0, xq2 top2 base xdut.xinner.mid
+proc terminal_run {top1 top2 base mid} {
+    return [dict create time {0 1e-9 2e-9 3e-9} v(top1) $top1 v(top2) $top2 v(base) $base v(xdut.xinner.mid) $mid]
+}
+
+check lowest_terminal_emitter_of_the_second {
+    set devices [measure::npn_list [file join $cases two_npn.sp]]
+    set raw [terminal_run {1 1 1 1} {1 1 1 1} {0.8 0.8 0.7 0.8} {0.1 -0.05 -0.32 0.1}]
+    lassign [measure::lowest_npn $raw $devices 0] value device terminal when
+    near $value -0.32 1e-12 "lowest terminal"
+    same [list $device $terminal] {xdut.xinner.xq2 emitter} "where"
+    near $when 2e-9 1e-18 "time"
+}
+
+check lowest_terminal_collector_of_the_first {
+    set devices [measure::npn_list [file join $cases two_npn.sp]]
+    set raw [terminal_run {1 -0.41 1 1} {1 1 1 1} {0.8 0.8 0.7 0.8} {0.1 -0.05 -0.32 0.1}]
+    lassign [measure::lowest_npn $raw $devices 0] value device terminal when
+    near $value -0.41 1e-12 "lowest terminal"
+    same [list $device $terminal] {xdut.xq1 collector} "where"
+    near $when 1e-9 1e-18 "time"
+}
+
+check lowest_terminal_counts_from_the_time_given {
+    set devices [measure::npn_list [file join $cases two_npn.sp]]
+    set raw [terminal_run {1 -0.41 1 1} {1 1 1 1} {0.8 0.8 0.7 0.8} {0.1 -0.05 -0.32 0.1}]
+    lassign [measure::lowest_npn $raw $devices 1.5e-9] value device terminal
+    near $value -0.32 1e-12 "lowest terminal after 1.5 ns"
+    same $device xdut.xinner.xq2 "device"
+}
+
+check lowest_terminal_missing_node {
+    set devices [measure::npn_list [file join $cases two_npn.sp]]
+    set raw [dict create time {0 1e-9} v(top1) {1 1} v(base) {0.8 0.8} v(xdut.xinner.mid) {0 0}]
+    refuses {measure::lowest_npn $raw $devices 0} "*no vector v(top2)*"
+}
+
+check vce_between_known_in_both_orders {
+    set devices [measure::npn_list [file join $cases two_npn.sp]]
+    # xq1: Vce = top1; xq2: Vce = top2 - mid
+    set raw [terminal_run {1.0 1.2 2.0 1.0} {1.5 1.9 1.4 1.4} {0.8 0.8 0.8 0.8} {0.1 0.2 0.2 0.2}]
+    lassign [measure::worst_vce_between $raw $devices 0 1.5e-9] value device when
+    near $value 1.7 1e-12 "largest Vce to 1.5 ns"
+    same $device xdut.xinner.xq2 "device to 1.5 ns"
+    near $when 1e-9 1e-18 "time"
+    lassign [measure::worst_vce_between $raw $devices 1.5e-9 3e-9] value device when
+    near $value 2.0 1e-12 "largest Vce from 1.5 ns"
+    same $device xdut.xq1 "device from 1.5 ns"
+}
+
+check vce_between_empty_window {
+    set devices [measure::npn_list [file join $cases two_npn.sp]]
+    set raw [terminal_run {1 1 1 1} {1 1 1 1} {0.8 0.8 0.8 0.8} {0 0 0 0}]
+    refuses {measure::worst_vce_between $raw $devices 4e-9 5e-9} "*no sample between*"
+}
+
 # Gain steps and the lna tables
 
 check steps_smallest_first {
