@@ -371,8 +371,8 @@ proc measure::read_lines {path {seen {}}} {
 }
 
 # Every kit device of a netlist, flattened through its subcircuits: {path model nodes}, each node under its
-# hierarchical name and ground as 0
-proc measure::devices {path} {
+# hierarchical name and ground as 0, and with parameters set the instance parameters as a fourth item
+proc measure::devices {path {parameters 0}} {
     set subcircuits [dict create]
     set top {}
     set current ""
@@ -414,6 +414,9 @@ proc measure::devices {path} {
     foreach words $top {
         lappend found {*}[expand $subcircuits $words {} [dict create]]
     }
+    if {!$parameters} {
+        set found [lmap device $found {lrange $device 0 2}]
+    }
     return $found
 }
 
@@ -422,11 +425,13 @@ proc measure::expand {subcircuits words prefix map} {
     variable kit_cells
     set name [lindex $words 0]
     set rest {}
+    set parameters {}
     foreach word [lrange $words 1 end] {
-        if {[string first = $word] >= 0 || $word eq "params:"} {
-            break
+        if {[string first = $word] >= 0} {
+            lappend parameters $word
+        } elseif {$word ne "params:" && ![llength $parameters]} {
+            lappend rest $word
         }
-        lappend rest $word
     }
     set model [lindex $rest end]
     set mapped [lmap node [lrange $rest 0 end-1] {
@@ -435,7 +440,7 @@ proc measure::expand {subcircuits words prefix map} {
     }]
     set path [expr {$prefix eq "" ? $name : "$prefix.$name"}]
     if {$model in $kit_cells} {
-        return [list [list $path $model $mapped]]
+        return [list [list $path $model $mapped $parameters]]
     }
     if {![dict exists $subcircuits $model]} {
         fail "$path: no .subckt $model"
@@ -455,16 +460,20 @@ proc measure::expand {subcircuits words prefix map} {
     return $found
 }
 
-# Every npn13G2: {path collector base emitter}
-proc measure::npn_list {path} {
+# Every npn13G2: {path collector base emitter}, and with parameters set its instance parameters as a fifth item
+proc measure::npn_list {path {parameters 0}} {
     set found {}
-    foreach device [devices $path] {
-        lassign $device name model nodes
+    foreach device [devices $path 1] {
+        lassign $device name model nodes values
         if {$model eq "npn13g2"} {
             if {[llength $nodes] != 4} {
                 fail "$name: an npn13G2 takes 4 nodes, not [llength $nodes]"
             }
-            lappend found [list $name {*}[lrange $nodes 0 2]]
+            set entry [list $name {*}[lrange $nodes 0 2]]
+            if {$parameters} {
+                lappend entry $values
+            }
+            lappend found $entry
         }
     }
     return $found
@@ -576,6 +585,138 @@ proc measure::worst_vce_between {raw devices from to} {
         fail "no sample between $from and $to s"
     }
     return [list $best {*}$found]
+}
+
+# The sample of the largest collector-emitter voltage of any npn13G2, and the samples where a device is above a Vce
+# limit with the largest Vbe, one for each set of instance parameters. Each sample is {device time collector base
+# emitter}, with the terminal voltages at that time. Devices of another size carry another current at the same Vbe
+# (the extraction merges each steering row's bit 2 units into one Nx=4 device), so the largest Vbe is only
+# compared between like devices. Returns {largest samples}, with no samples when no device is above the limit.
+proc measure::vce_samples {raw devices limit} {
+    if {![llength $devices]} {
+        fail "no npn13G2 to judge"
+    }
+    set times [dict get $raw time]
+    set largest_vce -1e99
+    set largest {}
+    set largest_vbe [dict create]
+    set stressed [dict create]
+    foreach device $devices {
+        lassign $device name collector base emitter parameters
+        if {![dict exists $largest_vbe $parameters]} {
+            dict set largest_vbe $parameters -1e99
+        }
+        foreach t $times high [vector $raw $collector] middle [vector $raw $base] low [vector $raw $emitter] {
+            set vce [expr {$high - $low}]
+            set vbe [expr {$middle - $low}]
+            if {$vce > $largest_vce} {
+                set largest_vce $vce
+                set largest [list $name $t $high $middle $low]
+            }
+            if {$vce > $limit && $vbe > [dict get $largest_vbe $parameters]} {
+                dict set largest_vbe $parameters $vbe
+                dict set stressed $parameters [list $name $t $high $middle $low]
+            }
+        }
+    }
+    if {![llength $largest]} {
+        fail "the run has no samples"
+    }
+    return [list $largest [dict values $stressed]]
+}
+
+# One npn13G2 alone
+
+# The lines of a deck that set the kit's models and the temperature
+proc measure::model_lines {path} {
+    if {![file readable $path]} {
+        fail "no deck $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set lines {}
+    set temperatures 0
+    set libraries 0
+    foreach line [split $text "\n"] {
+        set line [string trim $line]
+        if {[regexp -nocase {^\.lib\s} $line]} {
+            incr libraries
+        } elseif {[regexp -nocase {^\.temp\s} $line]} {
+            incr temperatures
+        } elseif {![regexp -nocase {^\.inc(lude)?\s+\S*/libs\.tech/} $line]} {
+            continue
+        }
+        lappend lines $line
+    }
+    if {!$libraries} {
+        fail "$path has no .lib line"
+    }
+    if {$temperatures != 1} {
+        fail "$path has $temperatures .temp lines, not one"
+    }
+    return $lines
+}
+
+# Collector current of one npn13G2 held at the given terminal voltages, with its substrate at ground, under the
+# models and temperature of a deck, from an ngspice operating point. This is the DC current at that bias. It leaves
+# out the charging currents of the device's capacitances during a ramp. Its self-heating is that of the steady
+# state, so a device that has just turned on reads high (998 uA against 761 uA in the transient itself, ff_hot with
+# the 10 ns ramp). Under a mismatch library the lone device draws a sample of its own.
+proc measure::npn_current {deck parameters collector base emitter} {
+    foreach word $parameters {
+        if {![regexp -nocase {^[a-z_]\w*=[-+.0-9a-z]+$} $word]} {
+            fail "npn13G2 parameter '$word' is not a plain value"
+        }
+    }
+    foreach value [list $collector $base $emitter] {
+        finite $value "a terminal voltage"
+    }
+    set lines [list "one npn13G2 at a fixed bias" {*}[model_lines $deck] \
+        "vcollector collector 0 $collector" "vbase base 0 $base" "vemitter emitter 0 $emitter" \
+        "xq collector base emitter 0 npn13g2 $parameters" \
+        .control op "let collector_current = -i(vcollector)" "print collector_current" .endc .end]
+    set channel [file tempfile path pegrin_npn.sp]
+    puts $channel [join $lines "\n"]
+    close $channel
+    set status [catch {exec ngspice -b $path 2>@1} output]
+    file delete $path
+    if {$status} {
+        fail "ngspice failed on one npn13G2 at $collector, $base, $emitter V: $output"
+    }
+    return [collector_current $output]
+}
+
+# The collector current from ngspice's printout of npn_current
+proc measure::collector_current {output} {
+    if {[regexp -nocase -line {^.*error.*$} $output line]} {
+        fail "ngspice reported '[string trim $line]'"
+    }
+    if {![regexp -line {^collector_current = (\S+)\s*$} $output -> value]} {
+        fail "no collector current in ngspice's output: $output"
+    }
+    return [finite $value "the collector current"]
+}
+
+# The instance parameters of one device of an npn_list with parameters
+proc measure::npn_parameters {devices name} {
+    foreach device $devices {
+        if {[lindex $device 0] eq $name} {
+            return [lindex $device 4]
+        }
+    }
+    fail "no npn13G2 $name"
+}
+
+# The collector current of each sample of vce_samples from a lone device, as {current device time collector base
+# emitter}, the largest current first
+proc measure::sample_currents {deck devices samples} {
+    set result {}
+    foreach sample $samples {
+        lassign $sample device when collector base emitter
+        lappend result [list [npn_current $deck [npn_parameters $devices $device] $collector $base $emitter] {*}$sample]
+    }
+    return [lsort -real -decreasing -index 0 $result]
 }
 
 # Gain tables over codes
@@ -1335,7 +1476,7 @@ proc measure::run_startup {folder tails_file} {
     set params [deck_params $deck]
     set intermediate [param $params if_hz]
     set load [param $params rload]
-    set devices [npn_list $deck]
+    set devices [npn_list $deck 1]
     set raw [read_raw [file join $folder startup.raw]]
     set reference [read_raw [file join $folder settled.raw]]
     set times [dict get $raw time]
@@ -1360,10 +1501,35 @@ proc measure::run_startup {folder tails_file} {
     print tail_error_pct $worst
     puts "worst tail: $tail"
 
-    lassign [worst_npn $raw $devices 0 collector] vce device
-    print vce_max_v $vce
-    puts "largest Vce: $device"
+    # worst samples against the card's Vce limit, each with its current from a lone device
+    set limit 1.6
+    lassign [vce_samples $raw $devices $limit] largest samples
+    lassign [lindex [sample_currents $deck $devices [list $largest]] 0] current device when collector base emitter
+    print vce_max_v [expr {$collector - $emitter}]
+    puts [format "largest Vce: %s at %.2f ns, Vbe %.4f V, collector current %.4g uA" $device [expr {$when * 1e9}] \
+        [expr {$base - $emitter}] [expr {$current * 1e6}]]
+    set currents [sample_currents $deck $devices $samples]
+    foreach entry $currents {
+        lassign $entry current device when collector base emitter
+        puts [format "largest Vbe of the %s devices above %g V: %s at %.2f ns, Vce %.4f V, Vbe %.4f V, %.4g uA" \
+            [npn_parameters $devices $device] $limit $device [expr {$when * 1e9}] [expr {$collector - $emitter}] \
+            [expr {$base - $emitter}] [expr {$current * 1e6}]]
+    }
+    if {[llength $currents]} {
+        lassign [lindex $currents 0] current device when collector base emitter
+        print stress_current_ua [expr {$current * 1e6}]
+        puts [format "most current above %g V: %s at %.2f ns, Vce %.4f V, Vbe %.4f V" $limit $device \
+            [expr {$when * 1e9}] [expr {$collector - $emitter}] [expr {$base - $emitter}]]
+    } else {
+        print stress_current_ua 0
+        puts "no npn13G2 has Vce above $limit V"
+    }
+
+    lassign [lowest_npn $raw $devices 0] value device terminal when
+    print terminal_min_v $value
+    puts [format "lowest terminal: %s of %s at %.2f ns" $terminal $device [expr {$when * 1e9}]]
 }
+
 
 proc measure::run_kick {folder} {
     set params [deck_params [file join $folder run.sp]]

@@ -307,6 +307,123 @@ check vce_between_empty_window {
     refuses {measure::worst_vce_between $raw $devices 4e-9 5e-9} "*no sample between*"
 }
 
+check npn_list_keeps_parameters {
+    set devices [lsort -index 0 [measure::npn_list [file join $cases two_npn.sp] 1]]
+    same $devices {{xdut.xinner.xq2 top2 base xdut.xinner.mid nx=2} {xdut.xq1 top1 base 0 nx=1}} "devices"
+}
+
+# The largest Vce, and the largest Vbe among the samples above 1.6 V, each from the other device in the second
+# case. Both devices are given Nx=1 here, so that their Vbe compare.
+check vce_samples_in_both_orders {
+    set devices {{xdut.xq1 top1 base 0 nx=1} {xdut.xinner.xq2 top2 base xdut.xinner.mid nx=1}}
+    # xq1 has the largest Vce at 1 ns; xq2 is above 1.6 V at 1 and 2 ns, with more Vbe at 2 ns; xq1 has the most
+    # Vbe at 3 ns, where its Vce is 1 V
+    set raw [terminal_run {1.0 2.5 1.2 1.0} {1.0 1.9 1.9 1.0} {0.0 0.3 0.6 0.8} {0.0 0.1 0.1 0.0}]
+    lassign [measure::vce_samples $raw $devices 1.6] largest samples
+    same $largest {xdut.xq1 1e-9 2.5 0.3 0.0} "largest Vce"
+    same $samples {{xdut.xinner.xq2 2e-9 1.9 0.6 0.1}} "largest Vbe above 1.6 V"
+    set raw [terminal_run {1.0 1.9 1.9 1.0} {1.0 2.6 1.3 1.1} {0.0 0.3 0.6 0.8} {0.0 0.1 0.1 0.0}]
+    lassign [measure::vce_samples $raw $devices 1.6] largest samples
+    same $largest {xdut.xinner.xq2 1e-9 2.6 0.3 0.1} "largest Vce, second case"
+    same $samples {{xdut.xq1 2e-9 1.9 0.6 0.0}} "largest Vbe above 1.6 V, second case"
+}
+
+check vce_samples_one_for_each_size {
+    set devices [measure::npn_list [file join $cases two_npn.sp] 1]
+    set raw [terminal_run {1.0 2.5 1.2 1.0} {1.0 1.9 1.9 1.0} {0.0 0.3 0.6 0.8} {0.0 0.1 0.1 0.0}]
+    lassign [measure::vce_samples $raw $devices 1.6] largest samples
+    same [lsort -index 0 $samples] {{xdut.xinner.xq2 2e-9 1.9 0.6 0.1} {xdut.xq1 1e-9 2.5 0.3 0.0}} "samples"
+}
+
+check vce_samples_none_above_the_limit {
+    set devices [measure::npn_list [file join $cases two_npn.sp] 1]
+    set raw [terminal_run {1.0 1.6 1.2 1.0} {1.0 1.5 1.4 1.0} {0.0 0.3 0.6 0.8} {0.0 0.1 0.1 0.0}]
+    lassign [measure::vce_samples $raw $devices 1.6] largest samples
+    same [lrange $largest 0 1] {xdut.xq1 1e-9} "largest Vce"
+    same $samples {} "samples above 1.6 V"
+}
+
+check vce_samples_missing_node {
+    set devices [measure::npn_list [file join $cases two_npn.sp]]
+    set raw [dict create time {0 1e-9} v(top1) {1 1} v(base) {0.8 0.8} v(xdut.xinner.mid) {0 0}]
+    refuses {measure::vce_samples $raw $devices 1.6} "*no vector v(top2)*"
+}
+
+# One npn13G2 in ngspice. The case decks name the kit under /opt/pdk, as signoff writes them.
+proc kit_deck {name} {
+    global cases
+    set channel [open [file join $cases $name] r]
+    set text [read $channel]
+    close $channel
+    if {[info exists ::env(PDK_ROOT)]} {
+        set text [string map [list /opt/pdk/ $::env(PDK_ROOT)/] $text]
+    }
+    set path [file join [scratch] $name]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+check model_lines_of_a_run {
+    set lines [measure::model_lines [kit_deck npn_bias_run.sp]]
+    same [llength $lines] 8 "number of lines"
+    same [lindex $lines end] ".temp 105" "temperature"
+    same [lrange [lindex $lines 4] 2 end] hbt_bcs "bipolar corner"
+}
+
+# Known answers from tests/cases/npn_bias_hand.sp, run by hand with ngspice -b: 347.4894 uA at Vbe 0.72 V and
+# 31.11 pA at Vbe 0 and Vce 2.6 V, both at 105 C in the ff_hot models with Nx=2
+check npn_current_known {
+    set deck [kit_deck npn_bias_run.sp]
+    near [expr {[measure::npn_current $deck nx=2 2.1 1.02 0.3] * 1e6}] 347.4894 1.0 "forward current in uA"
+    near [expr {[measure::npn_current $deck nx=2 2.6 0 0] * 1e12}] 31.11 0.3 "leakage in pA"
+}
+
+# xq1 (Nx=1) at Vbe 0.72 V carries 172.52 uA, the third answer of tests/cases/npn_bias_hand.sp. xdut.xq (Nx=2)
+# carries less with 40 mV less Vbe and more with 10 mV less (110.5 and 262.2 uA).
+check sample_currents_largest_first {
+    set deck [kit_deck npn_bias_run.sp]
+    set devices [measure::npn_list $deck 1]
+    foreach vbe {0.68 0.71} order {{xq1 xdut.xq} {xdut.xq xq1}} {
+        set samples [list [list xdut.xq 1e-9 2.1 [expr {0.3 + $vbe}] 0.3] {xq1 2e-9 2.1 1.02 0.3}]
+        set currents [measure::sample_currents $deck $devices $samples]
+        same [lmap entry $currents {lindex $entry 1}] $order "order at $vbe V"
+        near [expr {[lindex [lsearch -index 1 -inline $currents xq1] 0] * 1e6}] 172.5 1.0 "current of xq1 in uA"
+    }
+    refuses {measure::sample_currents $deck $devices {{xq9 1e-9 2.1 1.02 0.3}}} "*no npn13G2 xq9*"
+}
+
+check npn_current_without_ngspice {
+    set deck [kit_deck npn_bias_run.sp]
+    set path $::env(PATH)
+    set ::env(PATH) [scratch]
+    set status [catch {measure::npn_current $deck nx=2 2.1 1.02 0.3} message]
+    set ::env(PATH) $path
+    if {!$status || ![string match "*ngspice failed*" $message]} {
+        error "ran without ngspice: $message"
+    }
+}
+
+check npn_current_ngspice_error {
+    refuses {measure::npn_current [kit_deck npn_bias_no_section.sp] nx=2 2.1 1.02 0.3} "*ngspice failed*hbt_nonesuch*"
+}
+
+check npn_current_garbled_input {
+    set deck [kit_deck npn_bias_run.sp]
+    refuses {measure::npn_current [kit_deck npn_bias_no_temp.sp] nx=2 2.1 1.02 0.3} "*0 .temp lines*"
+    refuses {measure::npn_current $deck nx={n} 2.1 1.02 0.3} "*'nx={n}' is not a plain value*"
+    refuses {measure::npn_current $deck nx=2 2.1 1.02x 0.3} "*not a finite number*"
+    refuses {measure::npn_current [file join $cases none.sp] nx=2 2.1 1.02 0.3} "*no deck*"
+}
+
+check collector_current_printout {
+    near [measure::collector_current "Note: done\ncollector_current = 3.474894e-04\n"] 3.474894e-04 1e-12 "current"
+    refuses {measure::collector_current "No. of Data Rows : 1\n"} "*no collector current*"
+    refuses {measure::collector_current "collector_current = nan\n"} "*not a finite number*"
+    refuses {measure::collector_current "Error: no such vector\ncollector_current = 1e-4\n"} "*ngspice reported*"
+}
+
 # Gain steps and the lna tables
 
 check steps_smallest_first {

@@ -197,10 +197,34 @@ extraction renames the core's devices. Each group is printed as its share of the
 The startup bench judges each tail by the average voltage across its resistor over the last two IF periods, against
 the same average at the end of an 8 ns run from the DC operating point at full supply with the same signals. The
 signals start late because a running LO sets steps of a few picoseconds, which over a 1 us ramp would take minutes.
-Its Vce figure covers the ramp and is reported only. With the 10 ns ramp, steering devices of the LNA core see up to
-2.6 V (above 1.6 V until 31 ns at tt), while the CE collector is still near ground and the output and dump nodes
-follow vcc. The specification's 1.6 V limit covers operation and wake-up, not power-on, and the device currents during
-the ramp were not examined.
+Its Vce figure covers the ramp and is reported only, because the specification's 1.6 V limit covers operation and
+wake-up, not power-on. With the 10 ns ramp, steering devices of the LNA core see up to 2.61 V (above 1.6 V until 31 ns
+at tt), while the CE collector is still near ground and the output and dump nodes follow vcc. With the 1 us ramp no
+npn13G2 goes above 1.39 V.
+
+The bench also prints the collector current of the device with the largest Vce and, as stress_current_ua, the largest
+current of any npn13G2 while its Vce is above 1.6 V. Each current comes from a separate ngspice operating point of one
+npn13G2 at the terminal voltages of that sample, with the run's models, temperature and instance parameters. It
+therefore leaves out charging currents and carries the self-heating of the steady state. The sample with the largest
+Vbe is taken for each device size and the largest of their currents is the figure, because the extraction merges each
+row's bit 2 units into one Nx=4 device, which carries more at a lower Vbe. The lowest voltage on any npn13G2 terminal
+is printed as terminal_min_v.
+
+In a run of the present circuit, the device with the largest Vce is an idle dump unit (Vbe under 0.06 V, at most
+22 pA). The main units that code 15 turns on, however, conduct while still above 1.6 V, before the CE collector has
+risen. With the 1 us ramp every stress_current_ua is 0, and terminal_min_v stays within 1.8 mV of ground on
+both ramps. The 10 ns ramp gives:
+
+| Corner | stress_current_ua | Device | Time | Vce | Vbe |
+|---|---|---|---|---|---|
+| tt | 41.5 uA | bit 2 main, Nx=4 | 30.29 ns | 1.614 V | 0.727 V |
+| ss_cold | 5.2 uA | bit 2 main, Nx=4 | 33.44 ns | 1.643 V | 0.768 V |
+| ss_hot | 499.9 uA | bit 2 main, Nx=4 | 37.99 ns | 1.601 V | 0.729 V |
+| ff_cold | 120.3 uA | bit 2 main, Nx=4 | 15.44 ns | 2.547 V | 0.821 V |
+| ff_hot | 997.5 uA | bit 1 main, Nx=1 | 19.58 ns | 2.019 V | 0.788 V |
+
+At ff_hot the steady self-heating of the lone device reads high. A run that saved the device currents gave 761 uA for
+that unit at that moment, and 250 to 770 uA above 1.6 V from about 17 to 24.6 ns.
 
 In the stability bench port 1 is rf_p, rf_n behind 50 ohm a side and port 2 is follower_p, follower_n with the mixer
 attached. Both ports are referred to 100 ohm in differential mode and 25 ohm in common mode. Port 2 is driven by AC
