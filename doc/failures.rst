@@ -43,6 +43,17 @@ Follower Vce in deep compression
    1.71 V at ss_cold and ff_cold, with the collector on vcc and the emitter swinging low. Each collector now sits
    behind 60 ohm with a 4 pF bypass, which takes 0.2 V off the quiescent Vce, and the sweep stays under 1.56 V.
 
+Follower edge on the mixer's RF bases at release
+   With the footers on pdb, the follower outputs fell about 0.8 V in 0.5 ns at release, while vb_mix was still near
+   ground. C13 and C14 passed the edge to the mixer's RF bases, which reached -0.57 to -0.72 V in the wakeup bench
+   (ff_hot, ss_hot, tt and ff_cold), so the drains of the hold switches on those nodes conducted to the substrate.
+   The footer gates now ramp through 60 kohm and 1 pF (about 75 ns). The outputs fall 18 to 35 ns after release,
+   over a few ns, and the lowest npn13G2 terminal after release is -0.02 to -0.04 V, in the bias cell. A 40 kohm
+   ramp (about 50 ns) also held the RF bases above ground, but the wake-up run at ss_hot lost its operating point
+   (gmin and source stepping failed), while the same run with 60 kohm converged. The slower ramp costs some margin.
+   The follower tails at ss_hot settle in 143 ns instead of 125 ns, and the mixer's RF pair reaches 1.546 V at
+   ff_hot instead of 1.526 V, because the RF bases rise later.
+
 Input network with every parasitic
    Cin was a cap_cmim outside the drawn core, with no bottom plate in the kit's model, and the coils and their
    routes carried no capacitance. Drawn into the core, Cin put 54 fF from in to the substrate on top of the 150 fF

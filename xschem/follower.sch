@@ -11,7 +11,7 @@ C {iopin.sym} 2200 200 0 0 {name=p2 lab=in_n}
 C {iopin.sym} 860 300 0 0 {name=p3 lab=out_p}
 C {iopin.sym} 1440 300 0 1 {name=p4 lab=out_n}
 C {iopin.sym} 0 850 0 1 {name=p5 lab=pdx}
-C {iopin.sym} 240 590 0 1 {name=p6 lab=pdb}
+C {iopin.sym} 1000 440 0 1 {name=p6 lab=pdb}
 C {iopin.sym} 0 0 0 1 {name=p7 lab=vcc}
 C {iopin.sym} 0 700 0 1 {name=p8 lab=gnd}
 N 0 0 1980 0 {lab=vcc}
@@ -50,7 +50,8 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 300 590 0 0 {name=Mfoot_p l=0.45e-6 w=60e-6 ng=4 
 T {footer, wide so its drop stays small at ss_hot} 330 628 0 0 0.2 0.2 {}
 N 320 590 320 620 {lab=gnd}
 N 320 620 320 700 {lab=gnd}
-N 240 590 280 590 {lab=pdb}
+N 240 590 280 590 {lab=foot_gate}
+C {lab_pin.sym} 240 590 0 0 {name=l7 lab=foot_gate}
 N 320 300 860 300 {lab=out_p}
 N 500 300 500 340 {lab=out_p}
 C {sg13g2_pr/cap_cmim.sym} 500 370 0 0 {name=Cl_p model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
@@ -60,6 +61,18 @@ N 760 300 760 340 {lab=out_p}
 C {sg13g2_pr/cap_cpara.sym} 760 370 0 0 {name=Cw_out_p model=cparasitic C=20f spiceprefix=X}
 T {line to the mixer} 770 420 0 0 0.2 0.2 {}
 N 760 400 760 700 {lab=gnd}
+T {footer ramp} 1000 360 0 0 0.4 0.4 {}
+T {Switched at once, the outputs fall 0.8 V in 0.5 ns and pull the mixer's RF bases below ground
+through its coupling capacitors while vb_mix is still low. The footers also turn off through
+this RC, some 100 ns after pd rises.} 1000 750 0 0 0.2 0.2 {}
+N 1000 440 1150 440 {lab=pdb}
+C {sg13g2_pr/rppd.sym} 1150 470 0 0 {name=Rramp w=0.5e-6 l=116.5e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {60 k, 75 ns ramp with Cramp and the footer gates} 1180 448 0 0 0.2 0.2 {}
+N 1150 500 1150 590 {lab=foot_gate}
+C {lab_wire.sym} 1150 545 0 0 {name=l8 lab=foot_gate}
+C {sg13g2_pr/cap_cmim.sym} 1150 620 0 0 {name=Cramp model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
+T {1 pF, three times the footer gates} 1180 610 0 0 0.2 0.2 {}
+N 1150 650 1150 700 {lab=gnd}
 T {side n} 2000 -80 0 0 0.4 0.4 {}
 N 1980 0 1980 40 {lab=vcc}
 C {sg13g2_pr/rppd.sym} 1980 70 0 1 {name=Rc_n w=8e-6 l=1.6e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
@@ -94,8 +107,8 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 2000 590 0 1 {name=Mfoot_n l=0.45e-6 w=60e-6 ng=4
 T {footer, wide so its drop stays small at ss_hot} 1970 628 0 1 0.2 0.2 {}
 N 1980 590 1980 620 {lab=gnd}
 N 1980 620 1980 700 {lab=gnd}
-N 2020 590 2060 590 {lab=pdb}
-C {lab_pin.sym} 2060 590 0 1 {name=l15 lab=pdb}
+N 2020 590 2060 590 {lab=foot_gate}
+C {lab_pin.sym} 2060 590 0 1 {name=l15 lab=foot_gate}
 N 1440 300 1980 300 {lab=out_n}
 N 1800 300 1800 340 {lab=out_n}
 C {sg13g2_pr/cap_cmim.sym} 1800 370 0 1 {name=Cl_n model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}

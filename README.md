@@ -146,7 +146,10 @@ buffer, a 6 mA emitter follower per side into the 100 ohm load.
 In power-down every npn base is switched to its own emitter. The CE collectors, the steering rails and the quad
 emitters are held at vmid, about vcc/2 from a 5 Mohm divider, so no npn sits across the whole supply when
 pd is released. The follower and buffer tails are rppd resistors with sg13_hv footers, iref is diverted into a dummy,
-and an sg13_hv NMOS shorts the LO port ahead of its coupling capacitors.
+and an sg13_hv NMOS shorts the LO port ahead of its coupling capacitors. The follower footers take pdb through
+60 kohm and 1 pF, a ramp of about 75 ns. The follower outputs then fall slowly and only once vb_mix is rising,
+because their edge reaches the mixer's RF bases through the RF coupling capacitors. The same RC keeps the follower
+current on for about 100 ns after pd rises.
 
 Every leaf cell is a schematic drawn in xschem in `xschem/`. The coil model, the LNA with its coils and the channel
 top level are SPICE in `circuits/`. The coils are lumped models with a Q of 10 at 7 GHz, because the kit has no
