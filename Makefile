@@ -37,7 +37,7 @@ build/model/pegrin.osdi: model/pegrin.va
 	@mkdir -p $(@D)
 	openvaf $< -o $@
 
-probes: build/probes/pegrin.save build/probes/wakeup_tails.save build/probes/channel_guesses.sp
+probes: build/probes/pegrin.save build/probes/wakeup_tails.save build/probes/channel_guesses.sp build/probes/startup_guesses.sp
 
 # xschem exits 0 even when it writes nothing, so the netlist is checked for its .subckt line
 build/netlist/%.spice: xschem/%.sch
@@ -63,6 +63,19 @@ build/probes/channel_guesses.sp: benches/lna_load.sp
 	{ echo '* made by make from benches/lna_load.sp'; \
 	  awk '/^\.nodeset/ { on = 1 } on && !/^(\.nodeset|\+)/ { on = 0 } on { gsub(/v\(/, "v(xdut."); print }' $<; } > $@
 	@grep -q '^\.nodeset v(xdut\.' $@ || { echo "no starting guesses in $<"; rm -f $@; exit 1; }
+
+# The same guesses for the start-up bench, scaled by 1 - power_on: zero for its power-on run, which starts from them
+# under uic and must start from an empty circuit, and whole for its run from the operating point, which Sparse
+# found at ff_hot only with them once the power-on hold was in.
+build/probes/startup_guesses.sp: benches/lna_load.sp
+	@mkdir -p $(@D)
+	{ echo '* made by make from benches/lna_load.sp'; \
+	  awk '/^\.nodeset/ { on = 1 } on && !/^(\.nodeset|\+)/ { on = 0 } on { gsub(/v\(/, "v(xdut."); line = $$0; out = ""; \
+	    while (match(line, /=(\{[^}]*\}|[-+0-9.eE]+)/)) { value = substr(line, RSTART + 1, RLENGTH - 1); \
+	      if (value ~ /^\{/) value = substr(value, 2, length(value) - 2); \
+	      out = out substr(line, 1, RSTART - 1) "={(" value ")*(1-power_on)}"; line = substr(line, RSTART + RLENGTH) } \
+	    print out line }' $<; } > $@
+	@grep -q '^\.nodeset v(xdut\..*power_on' $@ || { echo "no starting guesses in $<"; rm -f $@; exit 1; }
 
 build/probes/wakeup_tails.save: benches/wakeup_tails.txt
 	@mkdir -p $(@D)

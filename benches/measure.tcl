@@ -672,7 +672,8 @@ proc measure::npn_current {deck parameters collector base emitter} {
     foreach value [list $collector $base $emitter] {
         finite $value "a terminal voltage"
     }
-    set lines [list "one npn13G2 at a fixed bias" {*}[model_lines $deck] \
+    # the channel's own shunt on every node, which keeps the self-heating network out of a NaN
+    set lines [list "one npn13G2 at a fixed bias" {*}[model_lines $deck] ".option rshunt=1e12" \
         "vcollector collector 0 $collector" "vbase base 0 $base" "vemitter emitter 0 $emitter" \
         "xq collector base emitter 0 npn13g2 $parameters" \
         .control op "let collector_current = -i(vcollector)" "print collector_current" .endc .end]

@@ -18,6 +18,7 @@ Pegrin start-up bench
 * supply ramp; power_on=0 holds it at vdd for the reference run
 .param ramp_time={ramp_ns}
 .param power_on=1
+.include $ROOT/build/probes/startup_guesses.sp
 .param t_ramp={ramp_time*1e-9}
 .param v_start={vdd*(1-power_on)}
 .param t_on={power_on*(ramp_time*1e-9+t_settle-t_signal)}
@@ -53,8 +54,8 @@ blo_n 0 lo_n i = {-sqrt(800*1e-3)/100}*sin(6.283185307*{f_lo}*time)*min(1, max(0
 tran 10p $&t_stop 0 0.25n uic
 write startup.raw
 
-* The same channel from its operating point at full supply. Under KLU every stepping method failed to find that
-* operating point at ss_hot, and the Sparse solver finds it.
+* The same channel from its operating point at full supply, from the scaled guesses. Under KLU every stepping method
+* failed to find that operating point at ss_hot, and the Sparse solver finds it.
 alterparam power_on=0
 reset
 option sparse

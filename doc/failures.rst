@@ -214,6 +214,65 @@ vb_mix loop overshoot
    resistor in series with the capacitor adds a zero near 160 MHz, and the second swing falls to 0.2 to 5.5% in the
    README's run. The kick bench now reports that decay ratio as the ring.
 
+Cascodes at power-down entry
+   With the channel converting, pd rising pulled the cascode base line vcas and vref to ground at once, while the
+   fast rail vswf, on which the cascodes' collectors sit, took some 5 ns to collapse through its gate RC. QCA and
+   QCB reached 1.93 to 2.33 V for about 4 ns. A PMOS on pdn now pulls the fast header's gate up at once, and the
+   holds of vcas and vref wait for the rail through a NOR of pdn and vswf. Holding them on a plain inverter of vswf
+   kept the entry right but reversed the release, because the bases then stayed down while the rail came up, and QCA
+   reached 1.67 V at ff_cold. The cascodes' emitters, which float once both devices are off, sat at -0.3 V for the
+   whole power-down, and now have holds of their own on the same NOR.
+
+Slow rail off at once on entry
+   The slow rail's gate was pulled up by a PMOS on pdn as well, to collapse vsw with vswf. CBSH, the 1.4 pF from bsh
+   to vsw, then pulled bsh, the shunt's base and QC's collector, to -0.44 V. The slow rail keeps its RC on entry,
+   where no device it feeds passes 1.2 V. Even so, a power-down asserted 50 ns into a wake-up pulled bsh to -0.34
+   to -0.38 V as vsw fell, in the first circuit as well, past the 1 um hold. That hold is now 20 um wide.
+
+vmid lifted at entry
+   In power-down the steering lines (6.5 pF of bypass at up to 2.2 V), v_on, v_off and the quad bases (2 pF at 2 V)
+   are parked on vmid, which is a 2.5 Mohm divider with 2 pF. With pd high for 40 ns at ff_cold their charge lifted
+   vmid from 1.16 to 1.65 V, which then decayed over microseconds, and the CE pair and the mixer's RF pair, whose
+   collectors sit on vmid, reached 1.65 to 1.67 V. A divider of 400 ohm a side now holds vmid at vcc/2 for about
+   100 ns after pd rises, timed by 145 kohm and 1 pF. Attempts on the way, in shortened transition runs at ff_cold:
+   600 ohm with equal PMOS and NMOS switches set vmid at 1.15 V, because the PMOS pair had twice the resistance of
+   the NMOS pair. Switches on pdb and pdx, whose edges take 1.5 ns to drive 1.5 pF of gates, opened one side before
+   the other and moved vmid by 0.3 V at both edges; the divider's own switches now take a fast local copy of pd.
+   1 kohm a side left vmid at 1.45 V. In the first full run the bottom switch sat on the slow first inverter after
+   the RC, so at the end of the window it opened before the top one, and vmid jumped to about 2 V 90 ns into power-
+   down, taking the RF pair to 2.07 V. Both switches now take sharp edges from a chain of three inverters.
+
+Quad emitters lifted at entry
+   As the RF pair turned off, the quad emitters rose toward vb_quad less a small Vbe, to 1.6 V at ff_cold, before
+   vb_quad had come down. MQK is now 20 um, and the quad emitters reach vmid through 15 kohm instead of 1 Mohm.
+   At 20 uA a quad's Vbe is about 0.75 V, so the keepers hold the emitters near vb_quad - 0.75 V, and the RF pair
+   now stays at or under 1.50 V at entry. Wider quad base holds (2 um in place of 0.5 um) tied the emitters to the
+   bases, which come down through R5 and C7 a nanosecond behind vb_quad, and made it worse. Switching the quad header
+   and MQK from a fast local copy of pd closed MQK while the header still conducted, which tied vcc to vmid through
+   6 kohm and lifted vmid to 1.96 V.
+
+vb_quad held low after release
+   To make vb_quad rise behind the RF pair's current, a 20 ns pulse from the pdb edge (66 kohm and 0.3 pF) pulled
+   the divider tap qtap down through 1.6 kohm, and held vb_quad 0.2 V low until the RF pair started. The RF pair's
+   peak on wake-up fell by 0.03 to 0.09 V, but the quad's at ff_cold did not move, and the pulse node swings nearly
+   a whole supply below ground when pd rises, which puts up to 3.9 V across the switch's gate. A clamp on that node
+   cost the wake-up bench its operating point at ss_hot, and a capacitor on vb_quad large enough to follow vb_mix
+   (5 to 10 pF) would dump several pC into vmid at entry. Neither went in. The stronger quad keepers above do the
+   same job from vmid.
+
+Power-on with pd low
+   With a 10 ns supply ramp the main steering units switched on while the CE collectors were still near ground, at
+   Vce of 1.6 to 2.55 V, and carried 5 uA (ss_cold) to about 1 mA (ff_hot) by the lone-device figure of the startup
+   bench. The input inverter is now a NOR with a power-on hold, an inverter on 60 kohm and 1 pF from vcc, which holds
+   the channel in power-down for about 40 ns after a fast ramp. Its first pull-down was 1 um, which left pdn at 0.4 to
+   0.7 V while vcc passed 1 V, so the slow rail's header came on with the supply and vb_ce rose to 0.7 V. The
+   pull-down is now 4 um and the slow rail's gate capacitor goes to vcc, so the header stays off through a fast
+   ramp. Every npn13G2 above 1.6 V then carries leakage only (58 pA at most), but idle steering units still see up to
+   2.59 V, because the ramp itself drives about 1 mA into each CE base through the feedback capacitors, the CE pair
+   pulls its collectors to ground, and vmid, which carries the steering lines, lags the ramp. Holding that under
+   1.6 V needs a stronger base hold in the drawn core or vmid and the lines split capacitively between vcc and
+   ground. The 1 us ramp stays under 1.39 V.
+
 Benches
 -------
 
@@ -306,6 +365,18 @@ Whole-channel operating point under KLU
    model bench now accepts; it still fails on a failed source stepping or a transient operating point. The guesses
    first sat inside the channel subcircuit, where they broke every power-on run, because a run with uic starts
    from the nodeset levels. They stay at the top of the decks that need them.
+
+Start-up operating point with the power-on hold
+   Once the hold was in, the Sparse solver lost the start-up bench's operating point at ff_hot in every stepping
+   method, and KLU found it. Repeating a failed KLU run under Sparse inside the deck does not serve, because signoff
+   fails any run whose log holds an ngspice error. The run from the operating point now starts from the lna
+   benches' guesses, scaled by 1 - power_on so that the power-on run still starts from zero, and Sparse finds the
+   point at every corner.
+
+Lone-device current at ff_hot
+   The startup bench's post command computes a device current from a one-point operating point of a lone npn13G2.
+   At Vce 2.59 V and 105 C the self-heating network of that lone device went to NaN and every stepping method failed.
+   The lone deck now carries the same 1 Tohm node shunts as the benches, which add about 10 pA to a leakage figure.
 
 Longer power-on steps
    To save CI time the power-on runs were tried with steps of up to 0.5 ns instead of 0.25 ns. The 10 ns ramp at

@@ -373,11 +373,11 @@ check model_lines_of_a_run {
 }
 
 # Known answers from tests/cases/npn_bias_hand.sp, run by hand with ngspice -b: 347.4894 uA at Vbe 0.72 V and
-# 31.11 pA at Vbe 0 and Vce 2.6 V, both at 105 C in the ff_hot models with Nx=2
+# 41.51 pA (with the 1 Tohm node shunts) at Vbe 0 and Vce 2.6 V, both at 105 C in the ff_hot models with Nx=2
 check npn_current_known {
     set deck [kit_deck npn_bias_run.sp]
     near [expr {[measure::npn_current $deck nx=2 2.1 1.02 0.3] * 1e6}] 347.4894 1.0 "forward current in uA"
-    near [expr {[measure::npn_current $deck nx=2 2.6 0 0] * 1e12}] 31.11 0.3 "leakage in pA"
+    near [expr {[measure::npn_current $deck nx=2 2.6 0 0] * 1e12}] 41.51 0.3 "leakage in pA"
 }
 
 # xq1 (Nx=1) at Vbe 0.72 V carries 172.52 uA, the third answer of tests/cases/npn_bias_hand.sp. xdut.xq (Nx=2)

@@ -22,13 +22,23 @@ T {power-down logic and rail switches} 0 -120 0 0 0.4 0.4 {}
 N 60 0 3270 0 {lab=vcc}
 N 60 400 3270 400 {lab=gnd}
 N 60 200 180 200 {lab=pd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 100 0 0 {name=MPD1 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {input inverter} 230 138 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 100 0 0 {name=MPD1 l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {input NOR with the power-on hold} 230 68 0 0 0.2 0.2 {}
 N 220 0 220 70 {lab=vcc}
 N 220 70 220 100 {lab=vcc}
-N 220 130 220 270 {lab=pdn}
+N 220 130 220 140 {lab=pdh}
+C {sg13g2_pr/sg13_hv_pmos.sym} 240 170 0 1 {name=MPDH l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 220 140 220 170 {lab=pdh}
+N 220 200 220 270 {lab=pdn}
+N 260 170 300 170 {lab=power_hold}
+C {lab_pin.sym} 300 170 0 1 {name=l123 lab=power_hold}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 300 0 0 {name=MNDH l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 320 200 320 270 {lab=pdn}
+N 320 300 320 330 {lab=gnd}
+N 320 330 320 400 {lab=gnd}
+N 260 300 280 300 {lab=power_hold}
+C {lab_pin.sym} 260 300 0 0 {name=l124 lab=power_hold}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 300 0 0 {name=MND1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {input inverter} 230 338 0 0 0.2 0.2 {}
 N 220 300 220 330 {lab=gnd}
 N 220 330 220 400 {lab=gnd}
 N 180 100 180 300 {lab=pd}
@@ -63,8 +73,9 @@ C {sg13g2_pr/rppd.sym} 1400 150 0 0 {name=RGSW w=1e-6 l=96.46e-6 model=rppd body
 T {25 k, slow rail delay} 1365 128 0 1 0.2 0.2 {}
 N 1400 180 1400 240 {lab=gsw}
 C {sg13g2_pr/cap_cmim.sym} 1400 270 0 0 {name=CGSW model=cap_cmim w=14.14e-6 l=14.14e-6 m=1 spiceprefix=X}
-T {0.3 pF, with RGSW} 1365 248 0 1 0.2 0.2 {}
-N 1400 300 1400 400 {lab=gnd}
+T {0.3 pF to vcc, header stays off through a fast supply ramp} 1365 248 0 1 0.2 0.2 {}
+N 1400 300 1400 330 {lab=vcc}
+C {lab_pin.sym} 1400 330 0 1 {name=l153 lab=vcc}
 N 1400 210 2130 210 {lab=gsw}
 C {lab_wire.sym} 1800 210 0 0 {name=l3 lab=gsw}
 N 2130 100 2130 300 {lab=gsw}
@@ -86,6 +97,13 @@ T {10 k, fast rail first} 2465 128 0 1 0.2 0.2 {}
 N 2500 180 2500 210 {lab=gswf}
 N 2500 210 3230 210 {lab=gswf}
 C {lab_wire.sym} 2700 210 0 0 {name=l6 lab=gswf}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2800 100 0 0 {name=MGSWFU l=0.45u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {rail off at once on entry} 2830 48 0 0 0.2 0.2 {}
+N 2820 0 2820 70 {lab=vcc}
+N 2820 70 2820 100 {lab=vcc}
+N 2820 130 2820 210 {lab=gswf}
+N 2760 100 2780 100 {lab=pdn}
+C {lab_pin.sym} 2760 100 0 0 {name=l126 lab=pdn}
 N 3230 100 3230 300 {lab=gswf}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3250 100 0 0 {name=MSWF l=0.45u w=160u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {fast rail header} 3280 138 0 0 0.2 0.2 {}
@@ -221,8 +239,8 @@ T {base hold} 410 1785 0 0 0.2 0.2 {}
 N 320 1790 320 1820 {lab=gnd}
 N 320 1820 320 1850 {lab=gnd}
 C {lab_pin.sym} 320 1850 0 1 {name=l29 lab=gnd}
-N 260 1790 280 1790 {lab=pdx}
-C {lab_pin.sym} 260 1790 0 0 {name=l30 lab=pdx}
+N 260 1790 280 1790 {lab=rail_down}
+C {lab_pin.sym} 260 1790 0 0 {name=l30 lab=rail_down}
 N 150 1940 320 1940 {lab=vref}
 C {lab_wire.sym} 240 1940 0 0 {name=l31 lab=vref}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 1970 0 0 {name=MVREFH l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -230,8 +248,8 @@ T {base hold} 410 1965 0 0 0.2 0.2 {}
 N 320 1970 320 2000 {lab=gnd}
 N 320 2000 320 2030 {lab=gnd}
 C {lab_pin.sym} 320 2030 0 1 {name=l32 lab=gnd}
-N 260 1970 280 1970 {lab=pdx}
-C {lab_pin.sym} 260 1970 0 0 {name=l33 lab=pdx}
+N 260 1970 280 1970 {lab=rail_down}
+C {lab_pin.sym} 260 1970 0 0 {name=l33 lab=rail_down}
 N 800 1810 800 1840 {lab=vb_ce}
 C {lab_pin.sym} 800 1810 0 0 {name=l44 lab=vb_ce}
 C {sg13g2_pr/rppd.sym} 800 1870 0 1 {name=RRB w=1e-6 l=24.492e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
@@ -315,6 +333,15 @@ N 2600 1950 2660 1950 {lab=gnd}
 C {lab_pin.sym} 2660 1950 0 1 {name=l54 lab=gnd}
 N 2600 1980 2600 2070 {lab=ca}
 C {lab_wire.sym} 2600 2040 0 0 {name=l55 lab=ca}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2740 2040 0 1 {name=MCAH l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {emitter hold} 2650 2075 0 0 0.2 0.2 {}
+N 2600 2000 2720 2000 {lab=ca}
+N 2720 2000 2720 2010 {lab=ca}
+N 2720 2040 2720 2070 {lab=gnd}
+N 2720 2070 2720 2080 {lab=gnd}
+C {lab_pin.sym} 2720 2080 0 1 {name=l127 lab=gnd}
+N 2760 2040 2780 2040 {lab=rail_down}
+C {lab_pin.sym} 2780 2040 0 1 {name=l128 lab=rail_down}
 C {sg13g2_pr/npn13G2.sym} 2580 2100 0 0 {name=QA model=npn13G2 spiceprefix=X Nx=1}
 T {on-rail error pair} 2610 2128 0 0 0.2 0.2 {}
 N 2540 2100 2560 2100 {lab=vref}
@@ -343,6 +370,15 @@ N 3100 1950 3040 1950 {lab=gnd}
 C {lab_pin.sym} 3040 1950 0 0 {name=l62 lab=gnd}
 N 3100 1980 3100 2070 {lab=cb}
 C {lab_wire.sym} 3100 2040 0 0 {name=l63 lab=cb}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2960 2040 0 0 {name=MCBH l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {emitter hold} 2900 2075 0 0 0.2 0.2 {}
+N 2980 2000 3100 2000 {lab=cb}
+N 2980 2000 2980 2010 {lab=cb}
+N 2980 2040 2980 2070 {lab=gnd}
+N 2980 2070 2980 2080 {lab=gnd}
+C {lab_pin.sym} 2980 2080 0 0 {name=l129 lab=gnd}
+N 2920 2040 2940 2040 {lab=rail_down}
+C {lab_pin.sym} 2920 2040 0 0 {name=l130 lab=rail_down}
 N 3100 1600 3100 1760 {lab=vswf}
 C {sg13g2_pr/rppd.sym} 3100 1790 0 0 {name=RON w=1e-6 l=3.598e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 T {1 k, on-rail pull-up} 3065 1768 0 1 0.2 0.2 {}
@@ -454,8 +490,8 @@ N 960 3100 960 3140 {lab=bsh}
 C {sg13g2_pr/cap_cmim.sym} 960 3170 0 0 {name=CBSH2 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 T {0.6 pF loop pole} 970 3215 0 0 0.2 0.2 {}
 N 960 3200 960 3700 {lab=gnd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 3170 0 0 {name=MBSHH l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {base hold} 1230 3208 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 3170 0 0 {name=MBSHH l=0.45u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {base hold, wide against CBSH as vsw falls} 1230 3208 0 0 0.2 0.2 {}
 N 1220 3100 1220 3140 {lab=bsh}
 N 1220 3170 1220 3200 {lab=gnd}
 N 1220 3200 1220 3700 {lab=gnd}
@@ -641,8 +677,8 @@ N 4410 4330 4430 4330 {lab=pdx}
 C {lab_pin.sym} 4410 4330 0 0 {name=l118 lab=pdx}
 N 4470 4330 4580 4330 {lab=gnd}
 C {lab_pin.sym} 4580 4330 0 1 {name=l119 lab=gnd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4680 4250 0 0 {name=MQK l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {keeper to vmid} 4710 4335 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4680 4250 0 0 {name=MQK l=0.45u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {keeper to vmid, wide so vb_quad falls with vb_mix} 4710 4335 0 0 0.2 0.2 {}
 N 4700 4190 4700 4220 {lab=vb_quad}
 N 4700 4280 4700 4310 {lab=vmid}
 C {lab_pin.sym} 4700 4310 0 1 {name=l120 lab=vmid}
@@ -654,3 +690,148 @@ N 4950 4190 4950 4220 {lab=vb_quad}
 C {sg13g2_pr/cap_cpara.sym} 4950 4250 0 0 {name=CW5 model=cparasitic C=20f spiceprefix=X}
 T {line to the mixer} 4960 4300 0 0 0.2 0.2 {}
 N 4950 4280 4950 4700 {lab=gnd}
+T {power-on hold, entry hold of vmid and the cascode hold} 3900 560 0 0 0.4 0.4 {}
+N 3900 700 5800 700 {lab=vcc}
+C {lab_pin.sym} 3900 700 0 0 {name=l131 lab=vcc}
+N 3900 1400 5800 1400 {lab=gnd}
+C {lab_pin.sym} 3900 1400 0 0 {name=l132 lab=gnd}
+T {power-on hold} 3960 640 0 0 0.3 0.3 {}
+N 4000 700 4000 770 {lab=vcc}
+C {sg13g2_pr/rppd.sym} 4000 800 0 1 {name=RPOR w=0.5e-6 l=116e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {60 k} 4025 778 0 0 0.2 0.2 {}
+N 4000 830 4000 970 {lab=supply_delay}
+C {lab_wire.sym} 4000 880 0 0 {name=l133 lab=supply_delay}
+C {sg13g2_pr/cap_cmim.sym} 4000 1000 0 0 {name=CPOR model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
+T {1 pF, pd held about 40 ns past a fast ramp} 3965 1050 0 1 0.2 0.2 {}
+N 4000 1030 4000 1400 {lab=gnd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4130 820 0 0 {name=MPPOR l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 4150 700 4150 790 {lab=vcc}
+N 4150 790 4150 820 {lab=vcc}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4130 1000 0 0 {name=MNPOR l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 4150 1000 4150 1030 {lab=gnd}
+N 4150 1030 4150 1400 {lab=gnd}
+N 4110 820 4110 1000 {lab=supply_delay}
+N 4000 910 4110 910 {lab=supply_delay}
+N 4150 850 4150 970 {lab=power_hold}
+N 4150 940 4220 940 {lab=power_hold}
+C {lab_pin.sym} 4220 940 0 1 {name=l134 lab=power_hold}
+T {entry delay} 4310 640 0 0 0.3 0.3 {}
+N 4300 770 4350 770 {lab=pdx}
+C {lab_pin.sym} 4300 770 0 0 {name=l135 lab=pdx}
+C {sg13g2_pr/rppd.sym} 4350 800 0 0 {name=RDLY w=0.5e-6 l=280e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {145 k} 4370 810 0 0 0.2 0.2 {}
+N 4350 830 4350 970 {lab=entry_ramp}
+C {sg13g2_pr/cap_cmim.sym} 4350 1000 0 0 {name=CDLY model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
+T {1 pF, 100 ns window} 4370 1050 0 0 0.2 0.2 {}
+N 4350 1030 4350 1400 {lab=gnd}
+N 4350 900 4610 900 {lab=entry_ramp}
+C {lab_wire.sym} 4400 900 0 0 {name=l136 lab=entry_ramp}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4470 1000 0 1 {name=MDLYR l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {reset on release} 4420 1100 0 0 0.2 0.2 {}
+N 4450 900 4450 970 {lab=entry_ramp}
+N 4450 1000 4450 1030 {lab=gnd}
+N 4450 1030 4450 1400 {lab=gnd}
+N 4490 1000 4510 1000 {lab=pdb}
+C {lab_pin.sym} 4510 1000 0 1 {name=l137 lab=pdb}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4630 820 0 0 {name=MPDD1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 4650 700 4650 790 {lab=vcc}
+N 4650 790 4650 820 {lab=vcc}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4630 1000 0 0 {name=MNDD1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 4650 1000 4650 1030 {lab=gnd}
+N 4650 1030 4650 1400 {lab=gnd}
+N 4610 820 4610 1000 {lab=entry_ramp}
+N 4650 850 4650 970 {lab=entry_edge}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4830 820 0 0 {name=MPDD2 l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 4850 700 4850 790 {lab=vcc}
+N 4850 790 4850 820 {lab=vcc}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4830 1000 0 0 {name=MNDD2 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 4850 1000 4850 1030 {lab=gnd}
+N 4850 1030 4850 1400 {lab=gnd}
+N 4810 820 4810 1000 {lab=entry_edge}
+N 4650 900 4810 900 {lab=entry_edge}
+C {lab_wire.sym} 4740 900 0 0 {name=l138 lab=entry_edge}
+N 4850 850 4850 970 {lab=entry_shut}
+C {lab_wire.sym} 4850 920 0 0 {name=l139 lab=entry_shut}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4730 1150 0 0 {name=MPDD3 l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {both window switches on sharp edges} 4770 1110 0 0 0.2 0.2 {}
+N 4750 1100 4750 1120 {lab=vcc}
+C {lab_pin.sym} 4750 1100 0 1 {name=l125 lab=vcc}
+N 4750 1120 4750 1150 {lab=vcc}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4730 1300 0 0 {name=MNDD3 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 4750 1300 4750 1330 {lab=gnd}
+N 4750 1330 4750 1400 {lab=gnd}
+N 4710 1150 4710 1300 {lab=entry_shut}
+N 4690 1225 4710 1225 {lab=entry_shut}
+C {lab_pin.sym} 4690 1225 0 0 {name=l154 lab=entry_shut}
+N 4750 1180 4750 1270 {lab=entry_open}
+C {lab_wire.sym} 4750 1240 0 0 {name=l155 lab=entry_open}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5030 820 0 0 {name=MPDL l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {local pd, fast edges} 5060 780 0 0 0.2 0.2 {}
+N 5050 700 5050 790 {lab=vcc}
+N 5050 790 5050 820 {lab=vcc}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5030 1000 0 0 {name=MNDL l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 5050 1000 5050 1030 {lab=gnd}
+N 5050 1030 5050 1400 {lab=gnd}
+N 5010 820 5010 1000 {lab=pdn}
+N 4970 900 5010 900 {lab=pdn}
+C {lab_pin.sym} 4970 900 0 0 {name=l140 lab=pdn}
+N 5050 850 5050 970 {lab=pd_fast}
+C {lab_wire.sym} 5050 920 0 0 {name=l141 lab=pd_fast}
+T {vmid at half supply through the window} 5200 640 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5230 760 0 0 {name=MMIDP1 l=0.45u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 5250 700 5250 730 {lab=vcc}
+N 5250 730 5250 760 {lab=vcc}
+N 5190 760 5210 760 {lab=pdn}
+C {lab_pin.sym} 5190 760 0 0 {name=l142 lab=pdn}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5230 850 0 0 {name=MMIDP2 l=0.45u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {wide, so the divider sets vmid} 5280 800 0 0 0.2 0.2 {}
+N 5250 790 5250 820 {}
+N 5250 820 5250 850 {}
+N 5190 850 5210 850 {lab=entry_shut}
+C {lab_pin.sym} 5190 850 0 0 {name=l143 lab=entry_shut}
+N 5250 880 5250 910 {}
+C {sg13g2_pr/rppd.sym} 5250 940 0 0 {name=RMIDT w=4e-6 l=6.4e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {400 ohm, 3 mA while the lines and vb_quad discharge} 5280 925 0 0 0.2 0.2 {}
+N 5250 970 5250 1010 {lab=vmid}
+N 5250 990 5330 990 {lab=vmid}
+C {lab_pin.sym} 5330 990 0 1 {name=l144 lab=vmid}
+C {sg13g2_pr/rppd.sym} 5250 1040 0 0 {name=RMIDB w=4e-6 l=6.4e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {400 ohm} 5280 1030 0 0 0.2 0.2 {}
+N 5250 1070 5250 1100 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5230 1130 0 0 {name=MMIDN2 l=0.45u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 5250 1130 5310 1130 {lab=gnd}
+C {lab_pin.sym} 5310 1130 0 1 {name=l152 lab=gnd}
+N 5190 1130 5210 1130 {lab=entry_open}
+C {lab_pin.sym} 5190 1130 0 0 {name=l145 lab=entry_open}
+N 5250 1160 5250 1190 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5230 1220 0 0 {name=MMIDN1 l=0.45u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 5250 1220 5250 1250 {lab=gnd}
+N 5250 1250 5250 1400 {lab=gnd}
+N 5190 1220 5210 1220 {lab=pd_fast}
+C {lab_pin.sym} 5190 1220 0 0 {name=l146 lab=pd_fast}
+T {cascode holds wait for the fast rail} 5480 640 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5530 760 0 0 {name=MSFP1 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 5550 700 5550 730 {lab=vcc}
+N 5550 730 5550 760 {lab=vcc}
+N 5490 760 5510 760 {lab=pdn}
+C {lab_pin.sym} 5490 760 0 0 {name=l147 lab=pdn}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5530 850 0 0 {name=MSFP2 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 5550 790 5550 820 {}
+N 5550 820 5550 850 {}
+N 5490 850 5510 850 {lab=vswf}
+C {lab_pin.sym} 5490 850 0 0 {name=l148 lab=vswf}
+N 5550 880 5550 970 {lab=rail_down}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5530 1000 0 0 {name=MSFN1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 5550 1000 5550 1030 {lab=gnd}
+N 5550 1030 5550 1400 {lab=gnd}
+N 5490 1000 5510 1000 {lab=pdn}
+C {lab_pin.sym} 5490 1000 0 0 {name=l149 lab=pdn}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5720 1000 0 1 {name=MSFN2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 5700 1000 5700 1030 {lab=gnd}
+N 5700 1030 5700 1400 {lab=gnd}
+N 5740 1000 5760 1000 {lab=vswf}
+C {lab_pin.sym} 5760 1000 0 1 {name=l150 lab=vswf}
+N 5550 940 5700 940 {lab=rail_down}
+N 5700 940 5700 970 {lab=rail_down}
+N 5700 940 5780 940 {lab=rail_down}
+C {lab_pin.sym} 5780 940 0 1 {name=l151 lab=rail_down}

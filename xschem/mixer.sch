@@ -87,12 +87,12 @@ T {quad emitter wiring} 390 680 0 0 0.2 0.2 {}
 N 380 620 380 640 {lab=gnd}
 C {lab_pin.sym} 380 640 0 1 {name=l9 lab=gnd}
 N 1100 520 1100 560 {lab=quad_emitter_p}
-C {sg13g2_pr/rppd.sym} 1100 590 0 1 {name=R12 w=0.5e-6 l=94.5e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-T {50 k, hides the capacitance of R14} 1125 568 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1100 590 0 1 {name=R12 w=0.5e-6 l=10e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {5 k} 1125 568 0 0 0.2 0.2 {}
 N 1100 620 1100 680 {lab=keeper_p}
 C {lab_wire.sym} 1100 655 0 0 {name=l10 lab=keeper_p}
-C {sg13g2_pr/rppd.sym} 1100 710 0 1 {name=R14 w=0.5e-6 l=1800e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-T {950 k to vmid} 1125 688 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1100 710 0 1 {name=R14 w=0.5e-6 l=19e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {10 k to vmid, holds the quad emitter near vmid while the RF pair is off} 1125 688 0 0 0.2 0.2 {}
 N 1100 740 1100 770 {lab=vmid}
 N 670 520 670 870 {lab=quad_emitter_p}
 N 200 740 300 740 {lab=rf_p}
@@ -176,12 +176,12 @@ T {quad emitter wiring} 2610 680 0 1 0.2 0.2 {}
 N 2620 620 2620 640 {lab=gnd}
 C {lab_pin.sym} 2620 640 0 0 {name=l28 lab=gnd}
 N 1900 520 1900 560 {lab=quad_emitter_n}
-C {sg13g2_pr/rppd.sym} 1900 590 0 0 {name=R13 w=0.5e-6 l=94.5e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-T {50 k, hides the capacitance of R15} 1875 568 0 1 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1900 590 0 0 {name=R13 w=0.5e-6 l=10e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {5 k} 1875 568 0 1 0.2 0.2 {}
 N 1900 620 1900 680 {lab=keeper_n}
 C {lab_wire.sym} 1900 655 0 1 {name=l29 lab=keeper_n}
-C {sg13g2_pr/rppd.sym} 1900 710 0 0 {name=R15 w=0.5e-6 l=1800e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-T {950 k to vmid} 1875 688 0 1 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1900 710 0 0 {name=R15 w=0.5e-6 l=19e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {10 k to vmid} 1875 688 0 1 0.2 0.2 {}
 N 1900 740 1900 770 {lab=vmid}
 C {lab_pin.sym} 1900 770 0 0 {name=l30 lab=vmid}
 N 2330 520 2330 870 {lab=quad_emitter_n}
