@@ -6,6 +6,7 @@ Pegrin linearity bench
 .include $ROOT/build/probes/pegrin.save
 .include $ROOT/benches/host.sp
 .include $ROOT/benches/channel.sp
+.include $ROOT/build/probes/channel_guesses.sp
 
 .param if_hz=1e9 rload=100
 

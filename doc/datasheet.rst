@@ -168,18 +168,47 @@ Power-down and wake-up
 ~~~~~~~~~~~~~~~~~~~~~~
 
 In power-down every npn base is switched to its own emitter, the CE collectors, steering rails and quad emitters are
-held near vcc/2, iref is diverted into a dummy and the LO port is shorted. The supply current is then 0.61 uA at
-most (105 C, 2.625 V).
+held near vcc/2, iref is diverted into a dummy and the LO port is shorted. The supply current is then POWERDOWN_UA
+at most (105 C, 2.625 V). For about 100 ns after pd rises the bias cell holds vcc/2 through a 400 ohm divider, which
+draws about 3 mA, and the follower keeps part of its current for about as long.
 
 .. figure:: datasheet/wakeup.png
 
    Every tail current after pd is released at tt, normalised to its final value (transistors). The channel converts
    at 2 GHz from the release.
 
-The last tail settles within 2 % 98 to 169 ns after release over the corners. From power-on with pd low (supply
-rising in 10 ns or 1 us with every capacitor empty), the channel converts with every tail within 0.1 % of its DC
-operating point. During a 10 ns supply ramp the steering devices see up to 2.61 V (startup_vce); the specification's
-1.6 V covers operation and wake-up, and this figure is reported only.
+The last tail settles within 2 % WAKEUP_RANGE ns after release over the corners.
+
+Host sequences
+~~~~~~~~~~~~~~
+
+The channel takes the sequences below without stress: every npn13G2 stays under 1.6 V, no npn13G2 terminal goes
+below -0.2 V, and the channel converts at the end. Each comes from transistor runs at every corner, with code 15
+and the LO running, and the table names the bench.
+
+==========================================================  ==============================================================
+Sequence                                                    Run
+==========================================================  ==============================================================
+pd released after a settled power-down                      wakeup: Vce at most VCE_WAKEUP V, lowest terminal
+                                                            TERM_WAKEUP V, converting within 200 ns
+pd asserted while converting, released after 10 ns          transition: Vce at most VCE_TRANSITION V over the whole run,
+(shorter than power-down takes to settle)                   lowest terminal TERM_TRANSITION V
+pd asserted again 50 ns into a wake-up, released after      transition
+40 ns
+pd asserted after 150 ns of conversion, released after      transition; the gain at the end is within GAIN_TRANSITION dB
+150 ns, a settled power-down                                of the gain before the first power-down
+Power-on with pd low, supply ramp of 1 us                   startup: Vce at most VCE_STARTUP V, converting at the end
+Power-on with pd low, supply ramp of 10 ns                  startup: the channel converts at the end and every
+                                                            npn13G2 above 1.6 V carries leakage only (at most
+                                                            STRESS_PA pA), but idle steering units see up to
+                                                            VCE_FAST V for a few ns
+==========================================================  ==============================================================
+
+Power-on with pd low is the only power-on that was run. The bias cell holds the channel in power-down for about
+40 ns after a fast ramp, so a host that holds pd high while the supply rises and releases it later gets a release
+from power-down, but no run shows that sequence. pd asserted 10 ns after a release, in a shortened run at ff_hot,
+took the mixer's RF pair to RELEASE10_V V. A host should leave at least 50 ns between releasing pd and asserting
+it again, which is the shortest interval that was run.
 
 Model
 ~~~~~

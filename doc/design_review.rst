@@ -183,10 +183,9 @@ that covers it. A case whose cover is not built yet says so.
        (above 1.6 V until 31 ns at tt), while the CE collector is still near ground and the output and dump nodes
        follow vcc.
      - moderate
-     - None in this revision. The specification's 1.6 V limit covers operation and wake-up, so the power-on figure
-       is reported and not held. The device currents during the ramp were not examined. With a 1 us ramp the
-       largest Vce is 1.40 V at the locked corners and 1.47 V at the crossings.
-     - startup bench, row startup_vce (reported).
+     - Taken up as B5 below: the power-on hold, with the currents now examined. With a 1 us ramp the largest Vce was
+       1.40 V at the locked corners and 1.47 V at the crossings, before the hold; the crossings were not run again.
+     - startup bench, rows startup_vce, startup_stress_current and startup_vce_fast_ramp.
    * - B1
      - The input capacitors sit outside the drawn core as cap_cmim, which has no bottom plate in the kit's model,
        and the coil terminals and their routes carry no capacitance. With 57 fF on each input and 20 fF on each
@@ -208,8 +207,13 @@ that covers it. A case whose cover is not built yet says so.
      - About 2 ns after release the follower outputs fall 0.8 V in 0.5 ns, which drives the mixer's RF bases to
        -0.68 V at tt, and a quad device reaches 1.522 V at ff_hot while the RF pair is still off.
      - serious
-     - Not built yet. The wake-up order of the plan made true in the circuit.
-     - To be a project row on the lowest voltage of any npn13G2 terminal after release, beside vce_wakeup.
+     - The follower footers ramp on through 60 kohm and 1 pF (about 75 ns), so the follower outputs fall 18 to 35 ns
+       after release, over a few ns, with vb_mix already rising. The quad emitters reach vmid through 15 kohm
+       instead of 1 Mohm, which keeps them near vmid while the RF pair is still off, so a quad that comes up
+       first no longer lifts them. Holding vb_quad low for 20 ns after release was tried and left out (see the
+       design failures).
+     - wakeup bench, project row terminal_wakeup (lowest npn13G2 terminal after release, at least -0.2 V) beside
+       vce_wakeup; the transition bench below.
    * - B4
      - mu is lowest at exactly 100 GHz, the top of the sweep, and still falling there.
      - moderate
@@ -223,16 +227,27 @@ that covers it. A case whose cover is not built yet says so.
      - During the 10 ns power-on ramp the steering units see up to 2.61 V against a BVCEO of 1.4 V at its minimum
        (SG13G2 Process Specification, section 3.1), and their currents were never examined.
      - serious
-     - Not built yet. If any npn13G2 above 1.6 V carries more than leakage, the channel is held in power-down while
-       the supply rises.
-     - To be the startup bench, printing the worst Vce with the current of that device.
+     - The main units carried 5 uA to 1 mA above 1.6 V with the 10 ns ramp. A power-on hold (an inverter on 60 kohm
+       and 1 pF from vcc, into the pd input NOR) now keeps the channel in power-down for about 40 ns after a fast
+       ramp, and the slow rail's header stays off through the ramp. Every npn13G2 above 1.6 V then carries leakage
+       only. Idle steering units still see up to 2.59 V during the 10 ns ramp, because the ramp drives the CE pair
+       on through the feedback capacitors. That figure stays open in signoff/pending.
+     - startup bench at both ramps and every corner, which prints the worst Vce with its device's current from a
+       lone-device operating point: project rows startup_stress_current (at most 1 uA above 1.6 V), startup_vce
+       (1 us ramp, at most 1.6 V), terminal_startup, and startup_vce_fast_ramp (10 ns ramp, reported).
    * - B6
      - Entering power-down takes the bias cell's cascodes to 1.93 to 2.33 V for about 4 ns, and a release 40 ns
        after entry leaves the mixer's RF units at up to 1.666 V at ff_cold.
      - serious
-     - Not built yet. The power-down entry is ordered, and every node that a short power-down leaves high is held.
-     - To be a bench from conversion into power-down and back, with the largest Vce under 1.6 V and the gain back
-       within 0.1 dB.
+     - The fast rail's header is switched off at once by a PMOS on pdn, and the cascode and reference holds wait
+       for the rail to collapse (a NOR of pdn and vswf), so each cascode's collector falls with its base; the
+       cascodes' emitters have holds of their own. The steering lines and the quad bases, which are parked on vmid,
+       lifted it to 1.65 V; a 400 ohm divider now holds vmid at vcc/2 for about 100 ns after pd rises. MQK is
+       20 um, the quad keepers 15 kohm, and the shunt's base hold 20 um.
+     - transition bench at every corner: from conversion, pd high for 10 ns, released, asserted again 50 ns into
+       the wake-up for 40 ns, released, 150 ns of conversion, 150 ns of settled power-down, released, 250 ns of
+       conversion; project rows vce_transition (at most 1.6 V), terminal_transition (at least -0.2 V) and
+       gain_transition (at most 0.1 dB from the gain before the first power-down).
    * - B7
      - 0 dBm at 7 GHz takes the follower devices to 1.889 V at tt and steering units to about 1.66 V.
      - serious

@@ -144,11 +144,20 @@ vb_mix, a shunt-regulated line whose 2 pF carries 500 ohm in series to damp the 
 buffer, a 6 mA emitter follower per side into the 100 ohm load.
 
 In power-down every npn base is switched to its own emitter. The CE collectors, the steering rails and the quad
-emitters are held at vmid, about vcc/2 from a 5 Mohm divider, so no npn sits across the whole supply when
-pd is released. The follower and buffer tails are rppd resistors with sg13_hv footers, iref is diverted into a dummy,
-and an sg13_hv NMOS shorts the LO port ahead of its coupling capacitors. The follower footers take pdb through
-60 kohm and 1 pF, a ramp of about 75 ns. The follower outputs then fall slowly and only once vb_mix is rising,
-because their edge reaches the mixer's RF bases through the RF coupling capacitors. The same RC keeps the follower
+emitters are held at vmid, about vcc/2 from a 5 Mohm divider, so no npn sits across the whole supply. The follower
+and buffer tails are rppd resistors with sg13_hv footers, iref is diverted into a dummy, and an sg13_hv NMOS shorts
+the LO port ahead of its coupling capacitors.
+
+The bias cell orders every transition of pd and of the supply, because a stack whose bases are switched before its
+supply has gone, or whose parked nodes move, puts more than 1.6 V across some device:
+
+| Transition | What happens, in order |
+|---|---|
+| pd rises | A PMOS on pdn switches the fast rail's header off at once. The holds of the cascode bases and of their emitters wait for the rail to collapse, through a NOR of pdn and vswf. For about 100 ns (145 kohm and 1 pF) a 400 ohm divider holds vmid at vcc/2 while the steering lines, v_on, v_off and the quad bases discharge onto it. The quad emitters follow through 15 kohm keepers. |
+| pd falls | The fast rail rises through its gate RC, the slow rail about 5 ns later, and the tails ramp through their RC networks. The follower footers ramp on through 60 kohm and 1 pF (about 75 ns), so the follower outputs fall only once vb_mix is rising, because their edge reaches the mixer's RF bases through the RF coupling capacitors. |
+| Power-on | An inverter on 60 kohm and 1 pF from vcc feeds the pd input NOR and holds the channel in power-down for about 40 ns after a fast ramp, so power-on ends as a wake-up. The slow rail's gate capacitor goes to vcc, so its header stays off while the supply rises. |
+
+The entry window's divider draws about 3 mA while it is on, and nothing once it has closed. The follower's RC keeps its
 current on for about 100 ns after pd rises.
 
 Every leaf cell is a schematic drawn in xschem in `xschem/`. The coil model, the LNA with its coils and the channel
@@ -183,8 +192,9 @@ response fits with its zero at the top of the scan, and the test fails.
 | lna | LNA, follower and the real mixer input as its load, with gain_switch and bias as transistors; AC over all 16 codes | flatness, s11, gain_range, gain_monotonic, gain_monotonic_mismatch, s11_code_shift |
 | noise | the same circuit, .noise at 6 GHz and code 15 | noise_figure |
 | powerdown | whole channel with pd high: supply current from a settled transient, then the LO at 3 and 13 GHz | powerdown_current, powerdown_base_hold, vce_powerdown |
-| wakeup | whole channel from a settled power-down with the LO running, pd released at 2 ns, 250 ns of conversion at 2 GHz | function_typical, function_corners, vce_wakeup, wakeup_time |
-| startup | whole channel from power-on with pd low and code 15: supply and code pins rise from 0 to vdd in 10 ns and in 1 us with every capacitor empty, then 250 ns at full supply with the LO and 2 GHz at -40 dBm over the last 10 ns; a second run from the DC operating point gives each tail's settled value | startup_gain, startup_settling, startup_vce |
+| wakeup | whole channel from a settled power-down with the LO running, pd released at 2 ns, 250 ns of conversion at 2 GHz | function_typical, function_corners, vce_wakeup, wakeup_time, terminal_wakeup |
+| transition | whole channel converting 2 GHz at code 15 from its operating point; pd high for 10 ns, released, asserted again 50 ns into the wake-up for 40 ns, released, 150 ns of conversion, 150 ns of power-down (past the 100 ns entry window), released, 250 ns of conversion; Vce and the lowest terminal of every npn13G2 over the whole run, the gain over 1 to 2 ns against the last two IF periods | vce_transition, terminal_transition, gain_transition |
+| startup | whole channel from power-on with pd low and code 15: supply and code pins rise from 0 to vdd in 10 ns and in 1 us with every capacitor empty, then 250 ns at full supply with the LO and 2 GHz at -40 dBm over the last 10 ns; a second run from the DC operating point gives each tail's settled value | startup_gain, startup_settling, startup_vce, startup_vce_fast_ramp, startup_stress_current, terminal_startup |
 | stability | the lna bench's circuit, AC from 0.1 to 398 GHz at every code, two runs a code, each driving one port differentially and the other in common mode; S-parameters and mu in measure.tcl | stability, stability_common_mode |
 | kick | the same circuit at code 15 from its operating point, 10 uA stepped in 20 ps into one of v_on, vb_ce, vb_mix and the bit 3 steering lines (kick_node 1 to 5, one run each), 200 ns with steps of up to 0.5 ns | kick_ring, kick_ringdown |
 | linearity | whole channel at code 15 and 7 GHz, input stepped from -40 dBm and then -26 to -12 dBm in 2 dB steps in one transient, one IF period read 1 ns after each step; 1 dB points by interpolation, Vce of every npn13G2 from the first step past the 1 dB point | op1db (stretch), vce_linearity |
@@ -198,36 +208,29 @@ groups them by what each device connects to (the CE base, the feedback nets, the
 extraction renames the core's devices. Each group is printed as its share of the noise factor.
 
 The startup bench judges each tail by the average voltage across its resistor over the last two IF periods, against
-the same average at the end of an 8 ns run from the DC operating point at full supply with the same signals. The
-signals start late because a running LO sets steps of a few picoseconds, which over a 1 us ramp would take minutes.
-Its Vce figure covers the ramp and is reported only, because the specification's 1.6 V limit covers operation and
-wake-up, not power-on. With the 10 ns ramp, steering devices of the LNA core see up to 2.61 V (above 1.6 V until 31 ns
-at tt), while the CE collector is still near ground and the output and dump nodes follow vcc. With the 1 us ramp no
-npn13G2 goes above 1.39 V.
+the same average at the end of an 8 ns run from the DC operating point at full supply with the same signals. That
+run starts from the lna benches' guesses scaled by 1 - power_on, which leaves the power-on run starting from zero.
+The signals start late because a running LO sets steps of a few picoseconds, which over a 1 us ramp would take
+minutes.
 
-The bench also prints the collector current of the device with the largest Vce and, as stress_current_ua, the largest
+The bench prints the collector current of the device with the largest Vce and, as stress_current_ua, the largest
 current of any npn13G2 while its Vce is above 1.6 V. Each current comes from a separate ngspice operating point of one
-npn13G2 at the terminal voltages of that sample, with the run's models, temperature and instance parameters. It
-therefore leaves out charging currents and carries the self-heating of the steady state. The sample with the largest
-Vbe is taken for each device size and the largest of their currents is the figure, because the extraction merges each
-row's bit 2 units into one Nx=4 device, which carries more at a lower Vbe. The lowest voltage on any npn13G2 terminal
-is printed as terminal_min_v.
+npn13G2 at the terminal voltages of that sample, with the run's models, temperature, instance parameters and node
+shunts. It therefore leaves out charging currents and carries the self-heating of the steady state. The sample with
+the largest Vbe is taken for each device size and the largest of their currents is the figure, because the
+extraction merges each row's bit 2 units into one Nx=4 device, which carries more at a lower Vbe. The lowest voltage
+on any npn13G2 terminal is printed as terminal_min_v. Before the power-on hold, the main units that code 15 turns on
+conducted above 1.6 V during the 10 ns ramp, at 5 uA (ss_cold) to about 1 mA (ff_hot; a run that saved the device
+currents gave 761 uA). With the hold every current above 1.6 V is leakage, 58 pA at most. Idle steering units still
+see up to 2.59 V during the 10 ns ramp, because the ramp drives the CE pair on through the feedback capacitors and
+vmid lags it, so startup_vce holds the 1 us ramp at 1.6 V and the 10 ns ramp's figure is reported and listed in
+signoff/pending.
 
-In a run of the present circuit, the device with the largest Vce is an idle dump unit (Vbe under 0.06 V, at most
-22 pA). The main units that code 15 turns on, however, conduct while still above 1.6 V, before the CE collector has
-risen. With the 1 us ramp every stress_current_ua is 0, and terminal_min_v stays within 1.8 mV of ground on
-both ramps. The 10 ns ramp gives:
-
-| Corner | stress_current_ua | Device | Time | Vce | Vbe |
-|---|---|---|---|---|---|
-| tt | 41.5 uA | bit 2 main, Nx=4 | 30.29 ns | 1.614 V | 0.727 V |
-| ss_cold | 5.2 uA | bit 2 main, Nx=4 | 33.44 ns | 1.643 V | 0.768 V |
-| ss_hot | 499.9 uA | bit 2 main, Nx=4 | 37.99 ns | 1.601 V | 0.729 V |
-| ff_cold | 120.3 uA | bit 2 main, Nx=4 | 15.44 ns | 2.547 V | 0.821 V |
-| ff_hot | 997.5 uA | bit 1 main, Nx=1 | 19.58 ns | 2.019 V | 0.788 V |
-
-At ff_hot the steady self-heating of the lone device reads high. A run that saved the device currents gave 761 uA for
-that unit at that moment, and 250 to 770 uA above 1.6 V from about 17 to 24.6 ns.
+The transition bench covers what a host can do with pd while the channel runs. Its post command prints the largest
+Vce of each stretch between pd edges, with its device and time, and the rows take the whole run. Runs outside the
+bench found one timing that it does not cover and that stresses the channel: pd asserted again 10 ns after a
+release, in a shortened run at ff_hot, took the mixer's RF pair to 1.63 V, because the wake-up's quad bias was up and
+the RF pair was not.
 
 In the stability bench port 1 is rf_p, rf_n behind 50 ohm a side and port 2 is follower_p, follower_n with the mixer
 attached. Both ports are referred to 100 ohm in differential mode and 25 ohm in common mode. Port 2 is driven by AC
@@ -316,8 +319,8 @@ was not run again on the present circuit. The figures and the cases that they st
 `doc/crossed_corners.rst`.
 
 `signoff/pending` holds the bit 2 note above, a `tool:` item, the unmet stretch row op1db with its figures at every
-corner, and the design review cases B2, B3, B5, B6 and B7, whose covers are not built yet. None of them gates the
-verdict.
+corner, the design review cases B2 and B7, whose covers are not built yet, and the Vce of idle steering units during
+a 10 ns supply ramp, which the reported row startup_vce_fast_ramp prints. None of them gates the verdict.
 
 ## Repository
 
