@@ -1374,6 +1374,31 @@ proc measure::run_wakeup {folder tails_file} {
     puts "slowest tail: $slowest_tail"
 }
 
+# The times at which pd crosses half its highest level, rising and falling in turn. The run must start with pd low
+# and end with it low again.
+proc measure::pd_edges {times pd} {
+    if {[lindex $pd 0] > 0.1} {
+        fail "the run does not start converting: pd is at [lindex $pd 0] V at t = 0"
+    }
+    set high [expr {0.5 * [tcl::mathfunc::max {*}$pd]}]
+    if {$high < 0.5} {
+        fail "pd never rises"
+    }
+    set edges {}
+    set was 0
+    foreach t $times value $pd {
+        set now [expr {$value > $high}]
+        if {$now != $was} {
+            lappend edges $t
+            set was $now
+        }
+    }
+    if {[llength $edges] % 2} {
+        fail "pd must fall again before the end, its edges are at {$edges}"
+    }
+    return $edges
+}
+
 # The transition bench: pd rises and falls three times from conversion (see benches/transition.sp). Each stretch
 # between pd edges prints its own largest Vce; the rows take the whole run.
 proc measure::run_transition {folder} {
@@ -1386,27 +1411,7 @@ proc measure::run_transition {folder} {
     set raw [read_raw [file join $folder transition.raw]]
     set times [dict get $raw time]
 
-    set pd [vector $raw pd]
-    if {[lindex $pd 0] > 0.1} {
-        fail "the run does not start converting: pd is at [lindex $pd 0] V at t = 0"
-    }
-    # the pd edges, from the pin itself
-    set edges {}
-    set high [expr {0.5 * [tcl::mathfunc::max {*}$pd]}]
-    if {$high < 0.5} {
-        fail "pd never rises"
-    }
-    set was 0
-    foreach t $times value $pd {
-        set now [expr {$value > $high}]
-        if {$now != $was} {
-            lappend edges $t
-            set was $now
-        }
-    }
-    if {[llength $edges] < 2 || [llength $edges] % 2} {
-        fail "pd must rise and fall again before the end, its edges are at {$edges}"
-    }
+    set edges [pd_edges $times [vector $raw pd]]
     set t1 [lindex $times end]
     set bounds [list 0.0 {*}$edges $t1]
     set state {converting "power-down"}

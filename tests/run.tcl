@@ -424,6 +424,53 @@ check collector_current_printout {
     refuses {measure::collector_current "Error: no such vector\ncollector_current = 1e-4\n"} "*ngspice reported*"
 }
 
+# pd edges of the transition bench
+
+proc pd_wave {levels} {
+    set times {}
+    set values {}
+    set t 0.0
+    foreach level $levels {
+        lappend times $t
+        lappend values $level
+        set t [expr {$t + 1e-9}]
+    }
+    return [list $times $values]
+}
+
+check pd_edges_known {
+    lassign [pd_wave {0 0 2.5 2.5 2.5 0 0 2.5 0 0}] times values
+    set edges [measure::pd_edges $times $values]
+    same [llength $edges] 4 "edge count"
+    foreach edge $edges expected {2e-9 5e-9 7e-9 8e-9} {
+        near $edge $expected 1e-18 "edge"
+    }
+}
+
+check pd_edges_half_level {
+    # a pin that only reaches 1.2 V still has its edges at half of that
+    lassign [pd_wave {0 0.5 1.2 1.2 0.5 0}] times values
+    set edges [measure::pd_edges $times $values]
+    foreach edge $edges expected {2e-9 4e-9} {
+        near $edge $expected 1e-18 "edge"
+    }
+}
+
+check pd_edges_starts_high {
+    lassign [pd_wave {2.5 2.5 0 0}] times values
+    refuses {measure::pd_edges $times $values} "*does not start converting*"
+}
+
+check pd_edges_ends_high {
+    lassign [pd_wave {0 2.5 0 2.5}] times values
+    refuses {measure::pd_edges $times $values} "*must fall again*"
+}
+
+check pd_edges_never_rises {
+    lassign [pd_wave {0 0.1 0.2 0}] times values
+    refuses {measure::pd_edges $times $values} "*never rises*"
+}
+
 # Gain steps and the lna tables
 
 check steps_smallest_first {
