@@ -312,15 +312,21 @@ proc measure::settle {times values start period share} {
     return [expr {$last - $start}]
 }
 
-# Netlists: every npn13G2 in the circuit that a deck runs
-
-proc measure::read_lines {path {seen {}}} {
+# The whole text of a file, or a failure naming what it should have been
+proc measure::read_text {path what} {
     if {![file readable $path]} {
-        fail "no netlist $path"
+        fail "no $what $path"
     }
     set channel [open $path r]
     set text [read $channel]
     close $channel
+    return $text
+}
+
+# Netlists: every npn13G2 in the circuit that a deck runs
+
+proc measure::read_lines {path {seen {}}} {
+    set text [read_text $path "netlist"]
     set lines {}
     foreach line [split $text "\n"] {
         set line [string trim $line]
@@ -629,12 +635,7 @@ proc measure::vce_samples {raw devices limit} {
 
 # The lines of a deck that set the kit's models and the temperature
 proc measure::model_lines {path} {
-    if {![file readable $path]} {
-        fail "no deck $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [read_text $path "deck"]
     set lines {}
     set temperatures 0
     set libraries 0
@@ -724,13 +725,7 @@ proc measure::sample_currents {deck devices samples} {
 
 # The lines of a text table, header first
 proc measure::table_lines {path} {
-    if {![file readable $path]} {
-        fail "no table $path"
-    }
-    set channel [open $path r]
-    set lines [split [string trim [read $channel]] "\n"]
-    close $channel
-    return $lines
+    return [split [string trim [read_text $path table]] "\n"]
 }
 
 proc measure::read_table {path} {
@@ -1594,12 +1589,7 @@ proc measure::run_stability {folder} {
 
 # The tails of a wakeup deck: one 'name node node' a line, the two nodes across the tail's resistor
 proc measure::tails {path} {
-    if {![file readable $path]} {
-        fail "no tail list $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [read_text $path "tail list"]
     set result {}
     foreach line [split $text "\n"] {
         set line [string trim $line]

@@ -138,9 +138,9 @@ that covers it. A case whose cover is not built yet says so.
      - serious
      - No circuit change. The low codes came from the bench's transient operating point, which ends before vmid
        settles (doc/failures.rst). From a supply ramp with every capacitor empty the channel converts at every
-       corner with each tail within 0.1% of its DC operating point.
-     - startup bench, 10 ns and 1 us ramps at every corner, rows startup_gain and startup_settling; startup_vce is
-       reported (see X2).
+       corner with each tail within 2% of its DC operating point, since the power-on hold (B5) within 1.3%.
+     - startup bench, 10 ns and 1 us ramps at every corner, rows startup_gain and startup_settling; the power-on
+       Vce rows are under B5.
    * - L3
      - The bias cell's on-rail, CE line and vb_mix loops and the steering base lines are feedback paths that no
        S-parameter at the ports can show.
