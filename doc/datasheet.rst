@@ -195,7 +195,7 @@ pd asserted while converting, released after 10 ns          transition: Vce at m
 (shorter than power-down takes to settle)                   lowest terminal TERM_TRANSITION V
 pd asserted again 50 ns into a wake-up, released after      transition
 40 ns
-pd asserted after 150 ns of conversion, released after      transition; the gain at the end is within GAIN_TRANSITION dB
+pd asserted after 100 ns of conversion, released after      transition; the gain at the end is within GAIN_TRANSITION dB
 150 ns, a settled power-down                                of the gain before the first power-down
 Power-on with pd low, supply ramp of 1 us                   startup: Vce at most VCE_STARTUP V, converting at the end
 Power-on with pd low, supply ramp of 10 ns                  startup: the channel converts at the end and every

@@ -245,7 +245,7 @@ that covers it. A case whose cover is not built yet says so.
        lifted it to 1.65 V; a 400 ohm divider now holds vmid at vcc/2 for about 100 ns after pd rises. MQK is
        20 um, the quad keepers 15 kohm, and the shunt's base hold 20 um.
      - transition bench at every corner: from conversion, pd high for 10 ns, released, asserted again 50 ns into
-       the wake-up for 40 ns, released, 150 ns of conversion, 150 ns of settled power-down, released, 250 ns of
+       the wake-up for 40 ns, released, 100 ns of conversion, 150 ns of settled power-down, released, 200 ns of
        conversion; project rows vce_transition (at most 1.6 V), terminal_transition (at least -0.2 V) and
        gain_transition (at most 0.1 dB from the gain before the first power-down).
    * - B7

@@ -193,7 +193,7 @@ response fits with its zero at the top of the scan, and the test fails.
 | noise | the same circuit, .noise at 6 GHz and code 15 | noise_figure |
 | powerdown | whole channel with pd high: supply current from a settled transient, then the LO at 3 and 13 GHz | powerdown_current, powerdown_base_hold, vce_powerdown |
 | wakeup | whole channel from a settled power-down with the LO running, pd released at 2 ns, 250 ns of conversion at 2 GHz | function_typical, function_corners, vce_wakeup, wakeup_time, terminal_wakeup |
-| transition | whole channel converting 2 GHz at code 15 from its operating point; pd high for 10 ns, released, asserted again 50 ns into the wake-up for 40 ns, released, 150 ns of conversion, 150 ns of power-down (past the 100 ns entry window), released, 250 ns of conversion; Vce and the lowest terminal of every npn13G2 over the whole run, the gain over 1 to 2 ns against the last two IF periods | vce_transition, terminal_transition, gain_transition |
+| transition | whole channel converting 2 GHz at code 15 from its operating point; pd high for 10 ns, released, asserted again 50 ns into the wake-up for 40 ns, released, 100 ns of conversion, 150 ns of power-down (past the 100 ns entry window), released, 200 ns of conversion; Vce and the lowest terminal of every npn13G2 over the whole run, the gain over 1 to 2 ns against the last two IF periods | vce_transition, terminal_transition, gain_transition |
 | startup | whole channel from power-on with pd low and code 15: supply and code pins rise from 0 to vdd in 10 ns and in 1 us with every capacitor empty, then 250 ns at full supply with the LO and 2 GHz at -40 dBm over the last 10 ns; a second run from the DC operating point gives each tail's settled value | startup_gain, startup_settling, startup_vce, startup_vce_fast_ramp, startup_stress_current, terminal_startup |
 | stability | the lna bench's circuit, AC from 0.1 to 398 GHz at every code, two runs a code, each driving one port differentially and the other in common mode; S-parameters and mu in measure.tcl | stability, stability_common_mode |
 | kick | the same circuit at code 15 from its operating point, 10 uA stepped in 20 ps into one of v_on, vb_ce, vb_mix and the bit 3 steering lines (kick_node 1 to 5, one run each), 200 ns with steps of up to 0.5 ns | kick_ring, kick_ringdown |
