@@ -29,6 +29,6 @@ xmixer follower_p follower_n lo_p lo_n mixer_p mixer_n vb_mix vb_quad vmid pdx p
 + v(xlna.xcore.emit_p)=0.02 v(xlna.xcore.emit_n)=0.02 v(lna_p)={vdd-0.2} v(lna_n)={vdd-0.2}
 + v(follower_p)={vdd-1.05} v(follower_n)={vdd-1.05} v(xfollower.coll_p)={vdd-0.2} v(xfollower.coll_n)={vdd-0.2}
 + v(xmixer.rf_emitter_p)=0.27 v(xmixer.rf_emitter_n)=0.27 v(xmixer.deg_p)=0.27 v(xmixer.deg_n)=0.27
-+ v(xbias.pdn)={vdd} v(xbias.power_hold)=0 v(xbias.supply_delay)={vdd} v(xbias.pd_fast)=0 v(xbias.rail_down)=0
++ v(xbias.pdn)={vdd} v(xbias.power_hold)=0 v(xbias.pd_fast)=0 v(xbias.rail_down)=0
 + v(xbias.entry_ramp)=0 v(xbias.entry_edge)={vdd} v(xbias.entry_shut)=0 v(xbias.entry_open)={vdd}
 + v(xfollower.foot_gate)={vdd}

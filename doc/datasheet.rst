@@ -182,32 +182,35 @@ The last tail settles within 2 % WAKEUP_RANGE ns after release over the corners.
 Host sequences
 ~~~~~~~~~~~~~~
 
-The channel takes the sequences below without stress: every npn13G2 stays under 1.6 V, no npn13G2 terminal goes
-below -0.2 V, and the channel converts at the end. Each comes from transistor runs at every corner, with code 15
-and the LO running, and the table names the bench.
+In each sequence below the channel converts at the end, no npn13G2 terminal goes below -0.2 V, and every npn13G2
+stays under 1.6 V, except idle units during a 10 ns supply ramp, which carry leakage only. Each sequence comes from
+transistor runs at every corner, with code 15 and the LO running, and the table names the bench.
 
-==========================================================  ==============================================================
-Sequence                                                    Run
-==========================================================  ==============================================================
-pd released after a settled power-down                      wakeup: Vce at most VCE_WAKEUP V, lowest terminal
-                                                            TERM_WAKEUP V, converting within 200 ns
-pd asserted while converting, released after 10 ns          transition: Vce at most VCE_TRANSITION V over the whole run,
-(shorter than power-down takes to settle)                   lowest terminal TERM_TRANSITION V
-pd asserted again 50 ns into a wake-up, released after      transition
-40 ns
-pd asserted after 100 ns of conversion, released after      transition; the gain at the end is within GAIN_TRANSITION dB
-150 ns, a settled power-down                                of the gain before the first power-down
-Power-on with pd low, supply ramp of 1 us                   startup: Vce at most VCE_STARTUP V, converting at the end
-Power-on with pd low, supply ramp of 10 ns                  startup: the channel converts at the end and every
-                                                            npn13G2 above 1.6 V carries leakage only (at most
-                                                            STRESS_PA pA), but idle steering units see up to
-                                                            VCE_FAST V for a few ns
-==========================================================  ==============================================================
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - Sequence
+     - Run
+   * - pd released after a settled power-down
+     - wakeup: Vce at most VCE_WAKEUP V, lowest terminal TERM_WAKEUP V, every tail within 2 % in WAKEUP_MAX ns
+   * - pd asserted while converting and released after 10 ns, shorter than power-down takes to settle
+     - transition: Vce at most VCE_TRANSITION V over the whole run, lowest terminal TERM_TRANSITION V
+   * - pd asserted again 50 ns into that wake-up and released after 40 ns
+     - transition
+   * - pd asserted after 100 ns of conversion and released after 150 ns, a settled power-down
+     - transition: the gain 200 ns after the release is within GAIN_TRANSITION dB of the gain before the first
+       power-down
+   * - Power-on with pd low, supply ramp of 1 us
+     - startup: Vce at most VCE_STARTUP V, every tail within 2 % of its operating point at the end
+   * - Power-on with pd low, supply ramp of 10 ns
+     - startup: every tail within 2 % at the end, and every npn13G2 above 1.6 V carries leakage only (at most
+       STRESS_PA pA), but idle steering units see up to VCE_FAST V for a few ns
 
 Power-on with pd low is the only power-on that was run. The bias cell holds the channel in power-down for about
-40 ns after a fast ramp, so a host that holds pd high while the supply rises and releases it later gets a release
+30 ns after a 10 ns ramp, so a host that holds pd high while the supply rises and releases it later gets a release
 from power-down, but no run shows that sequence. pd asserted 10 ns after a release, in a shortened run at ff_hot,
-took the mixer's RF pair to RELEASE10_V V. A host should leave at least 50 ns between releasing pd and asserting
+took the mixer's RF pair to 1.63 V. A host should leave at least 50 ns between releasing pd and asserting
 it again, which is the shortest interval that was run.
 
 Model

@@ -263,8 +263,7 @@ vb_quad held low after release
 Power-on with pd low
    With a 10 ns supply ramp the main steering units switched on while the CE collectors were still near ground, at
    Vce of 1.6 to 2.55 V, and carried 5 uA (ss_cold) to about 1 mA (ff_hot) by the lone-device figure of the startup
-   bench. The input inverter is now a NOR with a power-on hold, an inverter on 60 kohm and 1 pF from vcc, which holds
-   the channel in power-down for about 40 ns after a fast ramp. Its first pull-down was 1 um, which left pdn at 0.4 to
+   bench. The input inverter is now a NOR with a power-on hold. Its first pull-down was 1 um, which left pdn at 0.4 to
    0.7 V while vcc passed 1 V, so the slow rail's header came on with the supply and vb_ce rose to 0.7 V. The
    pull-down is now 4 um and the slow rail's gate capacitor goes to vcc, so the header stays off through a fast
    ramp. Every npn13G2 above 1.6 V then carries leakage only (58 pA at most), but idle steering units still see up to
@@ -272,6 +271,19 @@ Power-on with pd low
    pulls its collectors to ground, and vmid, which carries the steering lines, lags the ramp. Holding that under
    1.6 V needs a stronger base hold in the drawn core or vmid and the lines split capacitively between vcc and
    ground. The 1 us ramp stays under 1.39 V.
+
+Power-on hold in the operating point
+   The first power-on hold was an inverter on 60 kohm and 1 pF from vcc, which held pd for about 40 ns after a fast
+   ramp. In the operating point its input sits at vcc through 60 kohm, and the solver's gmin steps, which put 10 mS
+   on every node at first, pulled it to ground, so the early steps solved a channel held in power-down that later
+   flipped to converting. Dynamic gmin stepping then failed on a NaN in the self-heating network and the slower true
+   gmin stepping took over, which made each operating point of the lna bench about seven times slower and took CI
+   to 92 CPU-minutes. The hold is now 1 pF from vcc with 30 kohm to ground, a node that sits at ground in the
+   operating point and at every gmin step. With 60 kohm the release came at about 75 ns, and the wake-up from that
+   half-settled power-down took the mixer's RF pair to 1.615 V at 3 uA at ff_hot; 30 kohm releases at about 40 ns.
+   The operating points also needed guesses for the new logic nodes: without them the lna and stability benches
+   lost their operating points at ss_hot and ff_cold, the model bench at the same corners and the linearity bench
+   at tt and ff_hot.
 
 Benches
 -------

@@ -697,24 +697,16 @@ N 3900 1400 5800 1400 {lab=gnd}
 C {lab_pin.sym} 3900 1400 0 0 {name=l132 lab=gnd}
 T {power-on hold} 3960 640 0 0 0.3 0.3 {}
 N 4000 700 4000 770 {lab=vcc}
-C {sg13g2_pr/rppd.sym} 4000 800 0 1 {name=RPOR w=0.5e-6 l=116e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-T {60 k} 4025 778 0 0 0.2 0.2 {}
-N 4000 830 4000 970 {lab=supply_delay}
-C {lab_wire.sym} 4000 880 0 0 {name=l133 lab=supply_delay}
-C {sg13g2_pr/cap_cmim.sym} 4000 1000 0 0 {name=CPOR model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
-T {1 pF, pd held about 40 ns past a fast ramp} 3965 1050 0 1 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 4000 800 0 0 {name=CPOR model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
+T {1 pF from vcc, follows a fast ramp} 4025 778 0 0 0.2 0.2 {}
+N 4000 830 4000 970 {lab=power_hold}
+C {lab_wire.sym} 4000 880 0 0 {name=l133 lab=power_hold}
+C {sg13g2_pr/rppd.sym} 4000 1000 0 1 {name=RPOR w=0.5e-6 l=58e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {30 k, pd held about 30 ns past a 10 ns ramp} 4025 990 0 0 0.2 0.2 {}
 N 4000 1030 4000 1400 {lab=gnd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4130 820 0 0 {name=MPPOR l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-N 4150 700 4150 790 {lab=vcc}
-N 4150 790 4150 820 {lab=vcc}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4130 1000 0 0 {name=MNPOR l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 4150 1000 4150 1030 {lab=gnd}
-N 4150 1030 4150 1400 {lab=gnd}
-N 4110 820 4110 1000 {lab=supply_delay}
-N 4000 910 4110 910 {lab=supply_delay}
-N 4150 850 4150 970 {lab=power_hold}
-N 4150 940 4220 940 {lab=power_hold}
-C {lab_pin.sym} 4220 940 0 1 {name=l134 lab=power_hold}
+T {Ground in the operating point, so the solver's gmin steps never see a held channel} 4025 1150 0 0 0.2 0.2 {}
+N 4000 920 4100 920 {lab=power_hold}
+C {lab_pin.sym} 4100 920 0 1 {name=l134 lab=power_hold}
 T {entry delay} 4310 640 0 0 0.3 0.3 {}
 N 4300 770 4350 770 {lab=pdx}
 C {lab_pin.sym} 4300 770 0 0 {name=l135 lab=pdx}

@@ -155,7 +155,7 @@ supply has gone, or whose parked nodes move, puts more than 1.6 V across some de
 |---|---|
 | pd rises | A PMOS on pdn switches the fast rail's header off at once. The holds of the cascode bases and of their emitters wait for the rail to collapse, through a NOR of pdn and vswf. For about 100 ns (145 kohm and 1 pF) a 400 ohm divider holds vmid at vcc/2 while the steering lines, v_on, v_off and the quad bases discharge onto it. The quad emitters follow through 15 kohm keepers. |
 | pd falls | The fast rail rises through its gate RC, the slow rail about 5 ns later, and the tails ramp through their RC networks. The follower footers ramp on through 60 kohm and 1 pF (about 75 ns), so the follower outputs fall only once vb_mix is rising, because their edge reaches the mixer's RF bases through the RF coupling capacitors. |
-| Power-on | An inverter on 60 kohm and 1 pF from vcc feeds the pd input NOR and holds the channel in power-down for about 40 ns after a fast ramp, so power-on ends as a wake-up. The slow rail's gate capacitor goes to vcc, so its header stays off while the supply rises. |
+| Power-on | 1 pF from vcc with 30 kohm to ground feeds the pd input NOR. A fast supply ramp lifts that node, which holds the channel in power-down for about 30 ns after a 10 ns ramp, so power-on ends as a wake-up. The node sits at ground in operation, and a ramp slower than about 100 ns does not lift it far enough to hold. The slow rail's gate capacitor goes to vcc, so its header stays off while the supply rises. |
 
 The entry window's divider draws about 3 mA while it is on, and nothing once it has closed. The follower's RC keeps its
 current on for about 100 ns after pd rises.
