@@ -277,8 +277,8 @@ Power-on hold in the operating point
    ramp. In the operating point its input sits at vcc through 60 kohm, and the solver's gmin steps, which put 10 mS
    on every node at first, pulled it to ground, so the early steps solved a channel held in power-down that later
    flipped to converting. Dynamic gmin stepping then failed on a NaN in the self-heating network and the slower true
-   gmin stepping took over, which made each operating point of the lna bench about seven times slower and took CI
-   to 92 CPU-minutes. The hold is now 1 pF from vcc with 30 kohm to ground, a node that sits at ground in the
+   gmin stepping took over. An operating point of the lna bench at tt took 4.2 s of CPU against 2.4 s with the
+   present hold, and CI took 92 CPU-minutes. The hold is now 1 pF from vcc with 30 kohm to ground, a node that sits at ground in the
    operating point and at every gmin step. With 60 kohm the release came at about 75 ns, and the wake-up from that
    half-settled power-down took the mixer's RF pair to 1.615 V at 3 uA at ff_hot; 30 kohm releases at about 40 ns.
    The operating points also needed guesses for the new logic nodes: without them the lna and stability benches
