@@ -16,7 +16,7 @@ Pegrin transition bench
 
 .param if_hz=1e9 rload=100 pin_dbm=-40 t_edge=100e-12
 .param win_start=1e-9 win_stop=2e-9
-.param t_pd1=2e-9 t_short=10e-9 t_mid=50e-9 t_middle=40e-9 t_converting=100e-9 t_settled=150e-9 t_last=200e-9
+.param t_pd1=2e-9 t_short=10e-9 t_mid=40e-9 t_middle=40e-9 t_converting=80e-9 t_settled=110e-9 t_last=180e-9
 .param t_rel1={t_pd1+t_short}
 .param t_pd2={t_rel1+t_mid}
 .param t_rel2={t_pd2+t_middle}

@@ -169,7 +169,7 @@ Power-down and wake-up
 
 In power-down every npn base is switched to its own emitter, the CE collectors, steering rails and quad emitters are
 held near vcc/2, iref is diverted into a dummy and the LO port is shorted. The supply current is then POWERDOWN_UA
-at most (105 C, 2.625 V). For about 100 ns after pd rises the bias cell holds vcc/2 through a 400 ohm divider, which
+at most (105 C, 2.625 V). For about 70 ns after pd rises the bias cell holds vcc/2 through a 400 ohm divider, which
 draws about 3 mA, and the follower keeps part of its current for about as long.
 
 .. figure:: datasheet/wakeup.png
@@ -196,10 +196,10 @@ transistor runs at every corner, with code 15 and the LO running, and the table 
      - wakeup: Vce at most VCE_WAKEUP V, lowest terminal TERM_WAKEUP V, every tail within 2 % in WAKEUP_MAX ns
    * - pd asserted while converting and released after 10 ns, shorter than power-down takes to settle
      - transition: Vce at most VCE_TRANSITION V over the whole run, lowest terminal TERM_TRANSITION V
-   * - pd asserted again 50 ns into that wake-up and released after 40 ns
+   * - pd asserted again 40 ns into that wake-up and released after 40 ns
      - transition
-   * - pd asserted after 100 ns of conversion and released after 150 ns, a settled power-down
-     - transition: the gain 200 ns after the release is within GAIN_TRANSITION dB of the gain before the first
+   * - pd asserted after 80 ns of conversion and released after 110 ns, a settled power-down
+     - transition: the gain 180 ns after the release is within GAIN_TRANSITION dB of the gain before the first
        power-down
    * - Power-on with pd low, supply ramp of 1 us
      - startup: Vce at most VCE_STARTUP V, every tail within 2 % of its operating point at the end
@@ -210,7 +210,7 @@ transistor runs at every corner, with code 15 and the LO running, and the table 
 Power-on with pd low is the only power-on that was run. The bias cell holds the channel in power-down for about
 30 ns after a 10 ns ramp, so a host that holds pd high while the supply rises and releases it later gets a release
 from power-down, but no run shows that sequence. pd asserted 10 ns after a release, in a shortened run at ff_hot,
-took the mixer's RF pair to 1.63 V. A host should leave at least 50 ns between releasing pd and asserting
+took the mixer's RF pair to 1.63 V. A host should leave at least 40 ns between releasing pd and asserting
 it again, which is the shortest interval that was run.
 
 Model

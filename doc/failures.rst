@@ -234,7 +234,7 @@ vmid lifted at entry
    are parked on vmid, which is a 2.5 Mohm divider with 2 pF. With pd high for 40 ns at ff_cold their charge lifted
    vmid from 1.16 to 1.65 V, which then decayed over microseconds, and the CE pair and the mixer's RF pair, whose
    collectors sit on vmid, reached 1.65 to 1.67 V. A divider of 400 ohm a side now holds vmid at vcc/2 for about
-   100 ns after pd rises, timed by 145 kohm and 1 pF. Attempts on the way, in shortened transition runs at ff_cold:
+   70 ns after pd rises, timed by 100 kohm and 1 pF. Attempts on the way, in shortened transition runs at ff_cold:
    600 ohm with equal PMOS and NMOS switches set vmid at 1.15 V, because the PMOS pair had twice the resistance of
    the NMOS pair. Switches on pdb and pdx, whose edges take 1.5 ns to drive 1.5 pF of gates, opened one side before
    the other and moved vmid by 0.3 V at both edges; the divider's own switches now take a fast local copy of pd.

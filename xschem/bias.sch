@@ -710,11 +710,11 @@ C {lab_pin.sym} 4100 920 0 1 {name=l134 lab=power_hold}
 T {entry delay} 4310 640 0 0 0.3 0.3 {}
 N 4300 770 4350 770 {lab=pdx}
 C {lab_pin.sym} 4300 770 0 0 {name=l135 lab=pdx}
-C {sg13g2_pr/rppd.sym} 4350 800 0 0 {name=RDLY w=0.5e-6 l=280e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-T {145 k} 4370 810 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 4350 800 0 0 {name=RDLY w=0.5e-6 l=193e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {100 k} 4370 810 0 0 0.2 0.2 {}
 N 4350 830 4350 970 {lab=entry_ramp}
 C {sg13g2_pr/cap_cmim.sym} 4350 1000 0 0 {name=CDLY model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
-T {1 pF, 100 ns window} 4370 1050 0 0 0.2 0.2 {}
+T {1 pF, 70 ns window} 4370 1050 0 0 0.2 0.2 {}
 N 4350 1030 4350 1400 {lab=gnd}
 N 4350 900 4610 900 {lab=entry_ramp}
 C {lab_wire.sym} 4400 900 0 0 {name=l136 lab=entry_ramp}

@@ -153,7 +153,7 @@ supply has gone, or whose parked nodes move, puts more than 1.6 V across some de
 
 | Transition | What happens, in order |
 |---|---|
-| pd rises | A PMOS on pdn switches the fast rail's header off at once. The holds of the cascode bases and of their emitters wait for the rail to collapse, through a NOR of pdn and vswf. For about 100 ns (145 kohm and 1 pF) a 400 ohm divider holds vmid at vcc/2 while the steering lines, v_on, v_off and the quad bases discharge onto it. The quad emitters follow through 15 kohm keepers. |
+| pd rises | A PMOS on pdn switches the fast rail's header off at once. The holds of the cascode bases and of their emitters wait for the rail to collapse, through a NOR of pdn and vswf. For about 70 ns (100 kohm and 1 pF) a 400 ohm divider holds vmid at vcc/2 while the steering lines, v_on, v_off and the quad bases discharge onto it. The quad emitters follow through 15 kohm keepers. |
 | pd falls | The fast rail rises through its gate RC, the slow rail about 5 ns later, and the tails ramp through their RC networks. The follower footers ramp on through 60 kohm and 1 pF (about 75 ns), so the follower outputs fall only once vb_mix is rising, because their edge reaches the mixer's RF bases through the RF coupling capacitors. |
 | Power-on | 1 pF from vcc with 30 kohm to ground feeds the pd input NOR. A fast supply ramp lifts that node, which holds the channel in power-down for about 30 ns after a 10 ns ramp, so power-on ends as a wake-up. The node sits at ground in operation, and a ramp slower than about 100 ns does not lift it far enough to hold. The slow rail's gate capacitor goes to vcc, so its header stays off while the supply rises. |
 
@@ -193,7 +193,7 @@ response fits with its zero at the top of the scan, and the test fails.
 | noise | the same circuit, .noise at 6 GHz and code 15 | noise_figure |
 | powerdown | whole channel with pd high: supply current from a settled transient, then the LO at 3 and 13 GHz | powerdown_current, powerdown_base_hold, vce_powerdown |
 | wakeup | whole channel from a settled power-down with the LO running, pd released at 2 ns, 250 ns of conversion at 2 GHz | function_typical, function_corners, vce_wakeup, wakeup_time, terminal_wakeup |
-| transition | whole channel converting 2 GHz at code 15 from its operating point; pd high for 10 ns, released, asserted again 50 ns into the wake-up for 40 ns, released, 100 ns of conversion, 150 ns of power-down (past the 100 ns entry window), released, 200 ns of conversion; Vce and the lowest terminal of every npn13G2 over the whole run, the gain over 1 to 2 ns against the last two IF periods | vce_transition, terminal_transition, gain_transition |
+| transition | whole channel converting 2 GHz at code 15 from its operating point; pd high for 10 ns, released, asserted again 40 ns into the wake-up for 40 ns, released, 80 ns of conversion, 110 ns of power-down (past the 70 ns entry window), released, 180 ns of conversion; Vce and the lowest terminal of every npn13G2 over the whole run, the gain over 1 to 2 ns against the last two IF periods | vce_transition, terminal_transition, gain_transition |
 | startup | whole channel from power-on with pd low and code 15: supply and code pins rise from 0 to vdd in 10 ns and in 1 us with every capacitor empty, then 250 ns at full supply with the LO and 2 GHz at -40 dBm over the last 10 ns; a second run from the DC operating point gives each tail's settled value | startup_gain, startup_settling, startup_vce, startup_vce_fast_ramp, startup_stress_current, terminal_startup |
 | stability | the lna bench's circuit, AC from 0.1 to 398 GHz at every code, two runs a code, each driving one port differentially and the other in common mode; S-parameters and mu in measure.tcl | stability, stability_common_mode |
 | kick | the same circuit at code 15 from its operating point, 10 uA stepped in 20 ps into one of v_on, vb_ce, vb_mix and the bit 3 steering lines (kick_node 1 to 5, one run each), 200 ns with steps of up to 0.5 ns | kick_ring, kick_ringdown |
