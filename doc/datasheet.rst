@@ -68,13 +68,13 @@ The code selects how many of the 15 steering units send the CE current to the ou
 each lower code steers more current to the dump load, which feeds the second feedback branch. The gain follows
 (k/15 g_m - 1/R_f) R_L', where the last term is the feedforward of the feedback resistor, so the low codes fall
 faster than the code. Every step from code 1 to 15 is positive at every corner and in every mismatch sample, by at
-least 0.47 dB, and the range from code 1 to 15 is at least 24.9 dB. At tt and 7 GHz the channel gives:
+least 0.56 dB, and the range from code 1 to 15 is at least 24.9 dB. At tt and 7 GHz the channel gives:
 
 ====  =====  ====  =====  ====  =====  ====  =====
 Code  dB     Code  dB     Code  dB     Code  dB
 ====  =====  ====  =====  ====  =====  ====  =====
-1     -3.4   5     12.3   9     17.5   13    20.7
-2     3.7    6     13.9   10    18.4   14    21.4
+1     -3.4   5     12.3   9     17.4   13    20.7
+2     3.7    6     13.9   10    18.4   14    21.3
 3     7.6    7     15.3   11    19.2   15    22.0
 4     10.3   8     16.4   12    20.0
 ====  =====  ====  =====  ====  =====  ====  =====
@@ -155,20 +155,20 @@ LO leakage
 ~~~~~~~~~~
 
 The LO at the IF output is held at -45 dBm or less in each of ten mismatch samples at tt and 7 GHz (the project row
-lo_leakage_gate). The samples read -78.4 to -48.1 dBm, at least 30 dB below the IF at -40 dBm in. Without mismatch the
-bench reads -79.5 dBm over its 1 ns window. With mismatch it is set by the DC imbalance of the mixer's RF pair, which
-the quad commutes to the LO frequency, and to a smaller part by unequal quad devices. The kit draws a 10 % area sigma
+lo_leakage_gate). The samples read -71.8 to -49.8 dBm, at least 31 dB below the IF at -40 dBm in. Without mismatch the
+bench reads -79.5 dBm over its 1 ns window. With mismatch it comes from the DC imbalance of the mixer's RF pair, which
+the quad commutes to the LO frequency, and from unequal quad devices. The kit draws a 10 % area sigma
 for every npn13G2 instance, whatever its size, so the RF devices are eight one-emitter units a side on their own tails
 of 64 resistor units, with the RF degeneration coupled through 5 pF, and 0.2 pF across the mixer loads puts a pole
 near 1.2 GHz. The conversion bench prints three parts for every sample: the LO at the mixer output, the DC offset
-between the RF emitters and the LO at the quad emitters. In the worst sample (sample 4) they read 2.2 mV, 4.2 mV and
-0.13 mV.
+between the RF emitters and the LO at the quad emitters. In the worst sample (sample 9) they read 1.73 mV, -0.96 mV
+and 5.25 mV.
 
 Power-down and wake-up
 ~~~~~~~~~~~~~~~~~~~~~~
 
 In power-down every npn base is switched to its own emitter, the CE collectors, steering rails and quad emitters are
-held near vcc/2, iref is diverted into a dummy and the LO port is shorted. The supply current is then POWERDOWN_UA
+held near vcc/2, iref is diverted into a dummy and the LO port is shorted. The supply current is then 0.61 uA
 at most (105 C, 2.625 V). For about 70 ns after pd rises the bias cell holds vcc/2 through a 400 ohm divider, which
 draws about 3 mA, and the follower keeps part of its current for about as long.
 
@@ -177,7 +177,7 @@ draws about 3 mA, and the follower keeps part of its current for about as long.
    Every tail current after pd is released at tt, normalised to its final value (transistors). The channel converts
    at 2 GHz from the release.
 
-The last tail settles within 2 % WAKEUP_RANGE ns after release over the corners.
+The last tail settles within 2 % 103 to 171 ns after release over the corners.
 
 Host sequences
 ~~~~~~~~~~~~~~
@@ -193,19 +193,19 @@ transistor runs at every corner, with code 15 and the LO running, and the table 
    * - Sequence
      - Run
    * - pd released after a settled power-down
-     - wakeup: Vce at most VCE_WAKEUP V, lowest terminal TERM_WAKEUP V, every tail within 2 % in WAKEUP_MAX ns
+     - wakeup: Vce at most 1.454 V, lowest terminal -0.113 V, every tail within 2 % in 171 ns
    * - pd asserted while converting and released after 10 ns, shorter than power-down takes to settle
-     - transition: Vce at most VCE_TRANSITION V over the whole run, lowest terminal TERM_TRANSITION V
+     - transition: Vce at most 1.530 V over the whole run, lowest terminal -0.116 V
    * - pd asserted again 40 ns into that wake-up and released after 40 ns
      - transition
    * - pd asserted after 80 ns of conversion and released after 110 ns, a settled power-down
-     - transition: the gain 180 ns after the release is within GAIN_TRANSITION dB of the gain before the first
+     - transition: the gain 180 ns after the release is within 0.032 dB of the gain before the first
        power-down
    * - Power-on with pd low, supply ramp of 1 us
-     - startup: Vce at most VCE_STARTUP V, every tail within 2 % of its operating point at the end
+     - startup: Vce at most 1.390 V, every tail within 2 % of its operating point at the end
    * - Power-on with pd low, supply ramp of 10 ns
      - startup: every tail within 2 % at the end, and every npn13G2 above 1.6 V carries leakage only (at most
-       STRESS_PA pA), but idle steering units see up to VCE_FAST V for a few ns
+       58 pA), but idle steering units see up to 2.59 V for a few ns
 
 Power-on with pd low is the only power-on that was run. The bias cell holds the channel in power-down for about
 30 ns after a 10 ns ramp, so a host that holds pd high while the supply rises and releases it later gets a release
@@ -242,6 +242,10 @@ Known limits
 ~~~~~~~~~~~~
 
 - The output 1 dB point (stretch) is missed at four corners, as above.
+- During a 10 ns supply ramp idle steering units see up to 2.59 V, carrying leakage only, because the ramp drives the
+  CE pair on through the feedback capacitors. A ramp of 1 us keeps every npn13G2 under 1.39 V.
+- pd asserted again sooner than 40 ns after a release was not run in the sign-off, and one shortened run found the
+  mixer's RF pair at 1.63 V with 10 ns.
 - In the netlist that signoff extracts from lna_core, the four bit 2 units of each steering row come out as one device,
   so the extracted mismatch run draws one sample where the layout has four. The same run on the schematic, where every
   unit draws its own sample, stands in for it.
@@ -260,7 +264,7 @@ Source of the figures
 ---------------------
 
 The table and the plots were made by `make datasheet` (doc/plots.py) from the records of the `signoff run` of both
-configurations that `.ci/run` made in a clean clone of commit 37c08f7 on 2026-12-20, with the locked files beside it:
+configurations that `.ci/run` made in a clean clone of commit 40fb386 on 2026-12-21, with the locked files beside it:
 signoff/pegrin.toml gave SIGNOFF PASS and signoff/lna_core.toml SIGNOFF PASS. Every channel figure comes from the
 transistors with lna_core from its extraction (capacitance only) and the other blocks as schematics; model figures say
 so. The code table and the LO leakage parts are read from the same run's folders (the model bench's gains.csv at tt,

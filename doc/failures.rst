@@ -246,7 +246,7 @@ Quad emitters lifted at entry
    As the RF pair turned off, the quad emitters rose toward vb_quad less a small Vbe, to 1.6 V at ff_cold, before
    vb_quad had come down. MQK is now 20 um, and the quad emitters reach vmid through 15 kohm instead of 1 Mohm.
    At 20 uA a quad's Vbe is about 0.75 V, so the keepers hold the emitters near vb_quad - 0.75 V, and the RF pair
-   now stays at or under 1.50 V at entry. Wider quad base holds (2 um in place of 0.5 um) tied the emitters to the
+   now stays at or under 1.51 V at entry. Wider quad base holds (2 um in place of 0.5 um) tied the emitters to the
    bases, which come down through R5 and C7 a nanosecond behind vb_quad, and made it worse. Switching the quad header
    and MQK from a fast local copy of pd closed MQK while the header still conducted, which tied vcc to vmid through
    6 kohm and lifted vmid to 1.96 V.

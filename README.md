@@ -25,22 +25,29 @@ schematics.
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the ports and pin levels, the operating conditions, every
 row with its limit, worst figure, place and view, and the main curves. Its figures come from the `signoff run` that
-`.ci/run` made in a clean clone of commit 37c08f7 on 2026-12-20, with the locked files beside it:
+`.ci/run` made in a clean clone of commit 40fb386 on 2026-12-21, with the locked files beside it:
 `signoff/pegrin.toml` gave SIGNOFF PASS and `signoff/lna_core.toml` SIGNOFF PASS. Every channel bench simulates
 lna_core, with its input capacitors, from its extraction and the other blocks as schematics. The main figures of that
 run:
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| conversion_gain | at least 12 dB | 18.37 dB | ss_hot, 2 GHz |
+| conversion_gain | at least 12 dB | 18.35 dB | ss_hot, 2 GHz |
 | flatness | at most 1.5 dB | 1.00 dB | ss_cold |
 | s11 | at most -7 dB | -12.34 dB | ss_hot |
 | noise_figure | at most 5 dB | 4.43 dB | ss_hot |
 | stability (mu, whole run to 398 GHz) | at least 1 | 1.018 | ss_hot, at 398 GHz |
 | model_agreement | at most 1 dB | 0.18 dB | ss_hot |
 | power | at most 120 mW | 97.4 mW | tt |
-| op1db (stretch) | at least 0 dBm | -3.50 dBm | ss_hot; missed at four of five corners |
-| lo_leakage_gate (project) | at most -45 dBm | -48.1 dBm | worst of ten mismatch samples at tt, 7 GHz |
+| op1db (stretch) | at least 0 dBm | -3.49 dBm | ss_hot; missed at four of five corners |
+| lo_leakage_gate (project) | at most -45 dBm | -49.8 dBm | worst of ten mismatch samples at tt, 7 GHz |
+| vce_wakeup | at most 1.6 V | 1.454 V | ff_hot |
+| vce_transition (project) | at most 1.6 V | 1.530 V | ff_cold |
+| terminal_transition (project) | at least -0.2 V | -0.116 V | ff_hot |
+| gain_transition (project) | at most 0.1 dB | 0.032 dB | ss_cold |
+| startup_vce (project, 1 us ramp) | at most 1.6 V | 1.390 V | ss_cold |
+| startup_stress_current (project) | at most 1 uA | 58 pA | ff_hot, 10 ns ramp |
+| startup_vce_fast_ramp (project, reported) | none | 2.59 V | ff_hot, 10 ns ramp |
 
 Where the two-port has gain, the lowest mu is 1.23 (common mode, code 15, 83 GHz at ff_cold) and at least 1.24 at
 the other corners.
@@ -51,9 +58,9 @@ the dump node, in schematic and layout alike, passes LVS and fails s11_code_shif
 against 0.05). A bit 0 unit with its base on the bit 1 line, in schematic and layout alike, passes LVS and fails
 model_agreement at every corner (3.5 to 4.2 dB against 1 dB). The channel has no logic, so there is no logic fault.
 
-The whole of that `.ci/run` took 8 min 13 s of wall time and 54.0 min of CPU (53 min 13 s user, 46 s system) on
-this 8-core machine, beside the project with an empty HOME. The tests gave 88 Tcl passes and 106 Python tests, of
-which 105 pass and one is a listed miss (below). The machine's speed alone moves the CPU figure by a tenth or more.
+The whole of that `.ci/run` took 12 min 21 s of wall time and 78.2 min of CPU (77 min 20 s user, 51 s system) on
+this 8-core machine, beside the project with an empty HOME. The tests gave 111 Tcl passes and 107 Python tests, of
+which 106 pass and one is a listed miss (below). The machine's speed alone moves the CPU figure by a tenth or more.
 Where the time goes is under "CPU time" below.
 
 ### Bit 2 in the extraction
@@ -274,42 +281,48 @@ from the operating point with the KLU solver. The linearity and kick benches kee
 waveforms and the sub-millivolt kicks need it. The reasons and figures for each choice are in the decks and in
 `signoff/pegrin.toml`.
 
-In a second clean-clone run, of commit 64bd650 (the same circuits and benches as 37c08f7), the CPU time of every
-process, sampled once a second, adds up to 55.7 of the 57.8 minutes:
+In the clean-clone run of commit 40fb386 above, the CPU time of every process, sampled once a second, adds up to
+75.9 of the 78.2 minutes:
 
 | Bench | Runs | CPU minutes |
 |---|---|---|
-| wakeup | 5 | 10.7 |
-| conversion | 25 | 7.2 |
-| linearity | 5 | 6.8 |
-| model | 5 | 5.6 |
-| startup | 10 | 5.2 |
-| lna | 15 | 4.7 |
-| bit0_on_main1 fault (model bench) | 5 | 3.8 |
-| stability | 5 | 3.3 |
-| kick | 25 | 3.0 |
-| powerdown | 10 | 1.5 |
-| fb2_from_output fault (lna bench) | 5 | 1.3 |
-| post commands, builds and tests | | 1.5 |
+| transition | 5 | 17.1 |
+| wakeup | 5 | 8.2 |
+| conversion | 25 | 8.0 |
+| lna | 15 | 7.7 |
+| startup | 10 | 5.4 |
+| bit0_on_main1 fault (model bench) | 5 | 5.4 |
+| linearity | 5 | 4.5 |
+| model | 5 | 4.1 |
+| stability | 5 | 3.6 |
+| kick | 25 | 3.5 |
+| fb2_from_output fault (lna bench) | 5 | 2.4 |
+| powerdown | 10 | 1.8 |
+| post commands, builds and tests | | 2.4 |
 | lna_core DRC, LVS and extraction | | 0.5 |
-| core (lna_core.toml) | 5 | 0.5 |
-| noise | 5 | 0.3 |
+| core (lna_core.toml) | 5 | 0.9 |
+| noise | 5 | 0.5 |
 
-The wakeup bench is the largest, because it runs 250 ns with the LO at 3 GHz, which holds its steps to 17 ps or
-less.
+The transition bench is the largest, because it runs 462 ns with the LO at 3 GHz, which holds its steps to 17 ps or
+less. Its stretches are as short as its figures allow: the gain 180 ns after the last release is within 0.032 dB of
+the gain before, and the settled power-down outlasts the 70 ns entry window. Larger steps (0.1 of an LO period) or a
+looser truncation tolerance (trtol=40) saved little or nothing and moved the gain by 0.03 to 0.1 dB, and reltol=1e-3
+halved the time but moved the gain by 0.3 dB. The sequencing logic of the bias cell also made every operating point
+slower (the lna bench's at tt takes about 2 s against 1.4 s before), which shows in every bench.
 
 Three clean-clone runs of `.ci/run` on the present circuits and benches, beside the project with an empty HOME on
 this 8-core machine, took:
 
 | Commit | Wall time | CPU minutes |
 |---|---|---|
-| 37c08f7 | 8 min 13 s | 54.0 |
-| 64bd650 (documents only) | 8 min 40 s | 57.8 |
-| c1d566a (comments only) | 7 min 34 s | 46.4 |
+| 40fb386 | 12 min 21 s | 78.2 |
+| RUN2_COMMIT (documents only) | RUN2_WALL | RUN2_CPU |
+| RUN3_COMMIT (documents only) | RUN3_WALL | RUN3_CPU |
 
-The median, 54.0 CPU-minutes and 8 min 13 s, is the figure that CI is held to: at most 100 CPU-minutes and 20
-minutes of wall time, so that a 2-core machine still finishes in under an hour. Before the benches were cut to what
-their figures need, CI took 147 CPU-minutes.
+The median, MEDIAN_CPU CPU-minutes and MEDIAN_WALL, is the figure that CI is held to: at most 100 CPU-minutes and 20
+minutes of wall time, so that a 2-core machine still finishes in under an hour. Two earlier runs on the way, with a 552 ns
+transition bench, took 92.4 and 99.4 CPU-minutes; the first still had a power-on hold whose node sat at vcc in the
+operating point.
 
 The specification's ranges also allow crossings that the locked corners leave out: slow devices at the high supply,
 fast ones at the low supply, and passives on the other side of the bipolars. `make crossed` runs every bench but
