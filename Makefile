@@ -65,8 +65,8 @@ build/probes/channel_guesses.sp: benches/lna_load.sp
 	@grep -q '^\.nodeset v(xdut\.' $@ || { echo "no starting guesses in $<"; rm -f $@; exit 1; }
 
 # The same guesses for the start-up bench, scaled by 1 - power_on: zero for its power-on run, which starts from them
-# under uic and must start from an empty circuit, and whole for its run from the operating point, which Sparse
-# found at ff_hot only with them once the power-on hold was in.
+# under uic and must start from an empty circuit, and whole for its run from the operating point, which Sparse lost
+# at ff_hot without them while the power-on hold was being designed.
 build/probes/startup_guesses.sp: benches/lna_load.sp
 	@mkdir -p $(@D)
 	{ echo '* made by make from benches/lna_load.sp'; \

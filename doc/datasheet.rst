@@ -169,8 +169,9 @@ Power-down and wake-up
 
 In power-down every npn base is switched to its own emitter, the CE collectors, steering rails and quad emitters are
 held near vcc/2, iref is diverted into a dummy and the LO port is shorted. The supply current is then 0.61 uA
-at most (105 C, 2.625 V). For about 70 ns after pd rises the bias cell holds vcc/2 through a 400 ohm divider, which
-draws about 3 mA, and the follower keeps part of its current for about as long.
+at most (105 C, 2.625 V). For about 70 ns after pd rises the bias cell holds vcc/2 through a 400 ohm divider, and the
+follower's footers turn off through their RC, so at tt the supply current falls from 39 mA to about 10 mA within
+10 ns, to 5 mA after 60 ns and under 0.1 mA after 100 ns (transition bench).
 
 .. figure:: datasheet/wakeup.png
 
@@ -207,8 +208,8 @@ transistor runs at every corner, with code 15 and the LO running, and the table 
      - startup: every tail within 2 % at the end, and every npn13G2 above 1.6 V carries leakage only (at most
        58 pA), but idle steering units see up to 2.59 V for a few ns
 
-Power-on with pd low is the only power-on that was run. The bias cell holds the channel in power-down for about
-30 ns after a 10 ns ramp, so a host that holds pd high while the supply rises and releases it later gets a release
+Power-on with pd low is the only power-on that was run. The bias cell holds the channel in power-down until 36 to
+47 ns after the start of a 10 ns ramp, so a host that holds pd high while the supply rises and releases it later gets a release
 from power-down, but no run shows that sequence. pd asserted 10 ns after a release, in a shortened run at ff_hot,
 took the mixer's RF pair to 1.63 V. A host should leave at least 40 ns between releasing pd and asserting
 it again, which is the shortest interval that was run.

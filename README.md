@@ -162,10 +162,11 @@ supply has gone, or whose parked nodes move, puts more than 1.6 V across some de
 |---|---|
 | pd rises | A PMOS on pdn switches the fast rail's header off at once. The holds of the cascode bases and of their emitters wait for the rail to collapse, through a NOR of pdn and vswf. For about 70 ns (100 kohm and 1 pF) a 400 ohm divider holds vmid at vcc/2 while the steering lines, v_on, v_off and the quad bases discharge onto it. The quad emitters follow through 15 kohm keepers. |
 | pd falls | The fast rail rises through its gate RC, the slow rail about 5 ns later, and the tails ramp through their RC networks. The follower footers ramp on through 60 kohm and 1 pF (about 75 ns), so the follower outputs fall only once vb_mix is rising, because their edge reaches the mixer's RF bases through the RF coupling capacitors. |
-| Power-on | 1 pF from vcc with 30 kohm to ground feeds the pd input NOR. A fast supply ramp lifts that node, which holds the channel in power-down for about 30 ns after a 10 ns ramp, so power-on ends as a wake-up. The node sits at ground in operation, and a ramp slower than about 100 ns does not lift it far enough to hold. The slow rail's gate capacitor goes to vcc, so its header stays off while the supply rises. |
+| Power-on | 1 pF from vcc with 30 kohm to ground feeds the pd input NOR. A fast supply ramp lifts that node, which holds the channel in power-down until 36 to 47 ns after the start of a 10 ns ramp (vb_ce in the startup runs), so power-on ends as a wake-up. The node sits at ground in operation, and a 1 us ramp lifts it by less than 0.1 V, so a slow ramp powers up as before. The slow rail's gate capacitor goes to vcc, so its header stays off while the supply rises. |
 
-The entry window's divider draws about 3 mA while it is on, and nothing once it has closed. The follower's RC keeps its
-current on for about 100 ns after pd rises.
+After pd rises at tt the supply current falls from 39 mA to about 10 mA within 10 ns, to 5 mA after 60 ns and under
+0.1 mA after 100 ns (transition bench), because the entry window's divider and the follower's footers stay on for a
+while.
 
 Every leaf cell is a schematic drawn in xschem in `xschem/`. The coil model, the LNA with its coils and the channel
 top level are SPICE in `circuits/`. The coils are lumped models with a Q of 10 at 7 GHz, because the kit has no
@@ -316,7 +317,7 @@ this 8-core machine, took:
 | Commit | Wall time | CPU minutes |
 |---|---|---|
 | 40fb386 | 12 min 21 s | 78.2 |
-| RUN2_COMMIT (documents only) | RUN2_WALL | RUN2_CPU |
+| d02df96 (documents only) | 10 min 59 s | 71.6 |
 | RUN3_COMMIT (documents only) | RUN3_WALL | RUN3_CPU |
 
 The median, MEDIAN_CPU CPU-minutes and MEDIAN_WALL, is the figure that CI is held to: at most 100 CPU-minutes and 20
