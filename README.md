@@ -318,9 +318,9 @@ this 8-core machine, took:
 |---|---|---|
 | 40fb386 | 12 min 21 s | 78.2 |
 | d02df96 (documents only) | 10 min 59 s | 71.6 |
-| RUN3_COMMIT (documents only) | RUN3_WALL | RUN3_CPU |
+| 9b9bf86 (documents only) | 10 min 15 s | 68.2 |
 
-The median, MEDIAN_CPU CPU-minutes and MEDIAN_WALL, is the figure that CI is held to: at most 100 CPU-minutes and 20
+The median, 71.6 CPU-minutes and 10 min 59 s, is the figure that CI is held to: at most 100 CPU-minutes and 20
 minutes of wall time, so that a 2-core machine still finishes in under an hour. Two earlier runs on the way, with a 552 ns
 transition bench, took 92.4 and 99.4 CPU-minutes; the first still had a power-on hold whose node sat at vcc in the
 operating point.
