@@ -663,7 +663,7 @@ proc measure::model_lines {path} {
 # models and temperature of a deck, from an ngspice operating point. This is the DC current at that bias. It leaves
 # out the charging currents of the device's capacitances during a ramp. Its self-heating is that of the steady
 # state, so a device that has just turned on reads high (998 uA against 761 uA in the transient itself, ff_hot with
-# the 10 ns ramp). Under a mismatch library the lone device draws a sample of its own.
+# the 10 ns ramp, in a run of the channel before its power-on hold). Under a mismatch library the lone device draws a sample of its own.
 proc measure::npn_current {deck parameters collector base emitter} {
     foreach word $parameters {
         if {![regexp -nocase {^[a-z_]\w*=[-+.0-9a-z]+$} $word]} {
@@ -1410,18 +1410,23 @@ proc measure::run_transition {folder} {
     set t1 [lindex $times end]
     set bounds [list 0.0 {*}$edges $t1]
     set state {converting "power-down"}
+    set worst {-1e99}
     for {set index 0} {$index < [llength $bounds] - 1} {incr index} {
         set from [lindex $bounds $index]
         set to [lindex $bounds $index+1]
-        lassign [worst_vce_between $raw $devices $from $to] value device when
+        set stretch [worst_vce_between $raw $devices $from $to]
+        lassign $stretch value device when
         puts [format "%.1f to %.1f ns, %s: largest Vce %.4f V, %s at %.2f ns" [expr {$from * 1e9}] [expr {$to * 1e9}] \
             [lindex $state [expr {$index % 2}]] $value $device [expr {$when * 1e9}]]
+        if {$value > [lindex $worst 0]} {
+            set worst $stretch
+        }
     }
     if {$t1 - [lindex $edges end] < 50.0 / $intermediate} {
         fail "the run ends [expr {($t1 - [lindex $edges end]) * 1e9}] ns after the last release, too soon to judge its gain"
     }
 
-    lassign [worst_vce_between $raw $devices 0 $t1] vce device when
+    lassign $worst vce device when
     print vce_max_v $vce
     puts [format "largest Vce: %s at %.2f ns" $device [expr {$when * 1e9}]]
     lassign [lowest_npn $raw $devices 0] value device terminal when
@@ -1530,7 +1535,6 @@ proc measure::run_startup {folder tails_file} {
     print terminal_min_v $value
     puts [format "lowest terminal: %s of %s at %.2f ns" $terminal $device [expr {$when * 1e9}]]
 }
-
 
 proc measure::run_kick {folder} {
     set params [deck_params [file join $folder run.sp]]

@@ -209,10 +209,10 @@ transistor runs at every corner, with code 15 and the LO running, and the table 
        58 pA), but idle steering units see up to 2.59 V for a few ns
 
 Power-on with pd low is the only power-on that was run. The bias cell holds the channel in power-down until 36 to
-47 ns after the start of a 10 ns ramp, so a host that holds pd high while the supply rises and releases it later gets a release
-from power-down, but no run shows that sequence. pd asserted 10 ns after a release, in a shortened run at ff_hot,
-took the mixer's RF pair to 1.63 V. A host should leave at least 40 ns between releasing pd and asserting
-it again, which is the shortest interval that was run.
+47 ns after the start of a 10 ns ramp, so a host that holds pd high while the supply rises and releases it later gets
+a release from power-down, but no run shows that sequence. pd asserted 10 ns after a release, in a shortened run at
+ff_hot, took the mixer's RF pair to 1.63 V. A host should leave at least 40 ns between releasing pd and asserting it
+again, which is the shortest interval that was run.
 
 Model
 ~~~~~

@@ -138,7 +138,8 @@ that covers it. A case whose cover is not built yet says so.
      - serious
      - No circuit change. The low codes came from the bench's transient operating point, which ends before vmid
        settles (doc/failures.rst). From a supply ramp with every capacitor empty the channel converts at every
-       corner with each tail within 2% of its DC operating point, since the power-on hold (B5) within 1.3%.
+       corner with each tail within 1.3% of its DC operating point (1.21% at ss_hot with the 10 ns ramp, since the
+       power-on hold of B5 delays the wake-up).
      - startup bench, 10 ns and 1 us ramps at every corner, rows startup_gain and startup_settling; the power-on
        Vce rows are under B5.
    * - L3
@@ -207,8 +208,8 @@ that covers it. A case whose cover is not built yet says so.
      - About 2 ns after release the follower outputs fall 0.8 V in 0.5 ns, which drives the mixer's RF bases to
        -0.68 V at tt, and a quad device reaches 1.522 V at ff_hot while the RF pair is still off.
      - serious
-     - The follower footers ramp on through 60 kohm and 1 pF (about 75 ns), so the follower outputs fall 18 to 35 ns
-       after release, over a few ns, with vb_mix already rising. The quad emitters reach vmid through 15 kohm
+     - The follower footers ramp on through 60 kohm and 1 pF (about 75 ns), so the follower outputs fall over a few ns,
+       with vb_mix already rising, instead of 0.8 V in 0.5 ns. The quad emitters reach vmid through 15 kohm
        instead of 1 Mohm, which keeps them near vmid while the RF pair is still off, so a quad that comes up
        first no longer lifts them. Holding vb_quad low for 20 ns after release was tried and left out (see the
        design failures).
@@ -227,8 +228,9 @@ that covers it. A case whose cover is not built yet says so.
      - During the 10 ns power-on ramp the steering units see up to 2.61 V against a BVCEO of 1.4 V at its minimum
        (SG13G2 Process Specification, section 3.1), and their currents were never examined.
      - serious
-     - The main units carried 5 uA to 1 mA above 1.6 V with the 10 ns ramp. A power-on hold (1 pF from vcc with 30 kohm
-       to ground, into the pd input NOR) now keeps the channel in power-down until 36 to 47 ns after the start of a 10 ns ramp, and the slow rail's header stays off through the ramp. Every npn13G2 above 1.6 V then carries leakage
+     - The main units carried 5 uA to 1 mA above 1.6 V with the 10 ns ramp. A power-on hold (1 pF from vcc with
+       30 kohm to ground, into the pd input NOR) now keeps the channel in power-down until 36 to 47 ns after the start
+       of a 10 ns ramp, and the slow rail's header stays off through the ramp. Every npn13G2 above 1.6 V then carries leakage
        only. Idle steering units still see up to 2.59 V during the 10 ns ramp, because the ramp drives the CE pair
        on through the feedback capacitors. That figure stays open in signoff/pending.
      - startup bench at both ramps and every corner, which prints the worst Vce with its device's current from a

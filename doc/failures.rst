@@ -226,7 +226,7 @@ Cascodes at power-down entry
 Slow rail off at once on entry
    The slow rail's gate was pulled up by a PMOS on pdn as well, to collapse vsw with vswf. CBSH, the 1.4 pF from bsh
    to vsw, then pulled bsh, the shunt's base and QC's collector, to -0.44 V. The slow rail keeps its RC on entry,
-   where no device it feeds passes 1.2 V. Even so, a power-down asserted 50 ns into a wake-up pulled bsh to -0.34
+   where no device it feeds passed 1.2 V in a transition run of the first circuit at tt. Even so, a power-down asserted 50 ns into a wake-up pulled bsh to -0.34
    to -0.38 V as vsw fell, in the first circuit as well, past the 1 um hold. That hold is now 20 um wide.
 
 vmid lifted at entry
@@ -245,8 +245,8 @@ vmid lifted at entry
 Quad emitters lifted at entry
    As the RF pair turned off, the quad emitters rose toward vb_quad less a small Vbe, to 1.6 V at ff_cold, before
    vb_quad had come down. MQK is now 20 um, and the quad emitters reach vmid through 15 kohm instead of 1 Mohm.
-   At 20 uA a quad's Vbe is about 0.75 V, so the keepers hold the emitters near vb_quad - 0.75 V, and the RF pair
-   now stays at or under 1.51 V at entry. Wider quad base holds (2 um in place of 0.5 um) tied the emitters to the
+   The keepers draw enough current to hold the emitters a full Vbe below vb_quad, and the RF pair now stays at or
+   under 1.51 V at entry. Wider quad base holds (2 um in place of 0.5 um) tied the emitters to the
    bases, which come down through R5 and C7 a nanosecond behind vb_quad, and made it worse. Switching the quad header
    and MQK from a fast local copy of pd closed MQK while the header still conducted, which tied vcc to vmid through
    6 kohm and lifted vmid to 1.96 V.
@@ -278,8 +278,9 @@ Power-on hold in the operating point
    on every node at first, pulled it to ground, so the early steps solved a channel held in power-down that later
    flipped to converting. Dynamic gmin stepping then failed on a NaN in the self-heating network and the slower true
    gmin stepping took over. An operating point of the lna bench at tt took 4.2 s of CPU against 2.4 s with the
-   present hold, and CI took 92 CPU-minutes. The hold is now 1 pF from vcc with 30 kohm to ground, a node that sits at ground in the
-   operating point and at every gmin step. With 60 kohm the release came at about 75 ns, and the wake-up from that
+   hold in its present form, and CI took 92 CPU-minutes. The hold is now 1 pF from vcc with resistance to ground, a
+   node that sits at ground in the operating point and at every gmin step. With 60 kohm there the release came at
+   about 75 ns, and the wake-up from that
    half-settled power-down took the mixer's RF pair to 1.615 V at 3 uA at ff_hot; 30 kohm releases at about 40 ns.
    The operating points also needed guesses for the new logic nodes: without them the lna and stability benches
    lost their operating points at ss_hot and ff_cold, the model bench at the same corners and the linearity bench

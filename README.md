@@ -237,8 +237,8 @@ signoff/pending.
 The transition bench covers what a host can do with pd while the channel runs. Its post command prints the largest
 Vce of each stretch between pd edges, with its device and time, and the rows take the whole run. Runs outside the
 bench found one timing that it does not cover and that stresses the channel: pd asserted again 10 ns after a
-release, in a shortened run at ff_hot, took the mixer's RF pair to 1.63 V, because the wake-up's quad bias was up and
-the RF pair was not.
+release, in a shortened run of the present circuit at ff_hot, took the mixer's RF pair to 1.63 V, while the steering
+lines, parked on vmid again, lifted it to 1.67 V.
 
 In the stability bench port 1 is rf_p, rf_n behind 50 ohm a side and port 2 is follower_p, follower_n with the mixer
 attached. Both ports are referred to 100 ohm in differential mode and 25 ohm in common mode. Port 2 is driven by AC
@@ -306,10 +306,11 @@ In the clean-clone run of commit 40fb386 above, the CPU time of every process, s
 
 The transition bench is the largest, because it runs 462 ns with the LO at 3 GHz, which holds its steps to 17 ps or
 less. Its stretches are as short as its figures allow: the gain 180 ns after the last release is within 0.032 dB of
-the gain before, and the settled power-down outlasts the 70 ns entry window. Larger steps (0.1 of an LO period) or a
-looser truncation tolerance (trtol=40) saved little or nothing and moved the gain by 0.03 to 0.1 dB, and reltol=1e-3
-halved the time but moved the gain by 0.3 dB. The sequencing logic of the bias cell also made every operating point
-slower (the lna bench's at tt takes about 2 s against 1.4 s before), which shows in every bench.
+the gain before, and the settled power-down outlasts the 70 ns entry window. In runs of the 552 ns version at tt, larger steps (0.1 of
+an LO period) saved no time, a looser truncation tolerance (trtol=40) saved a tenth to a fifth, and both moved the gain
+by 0.02 to 0.1 dB, while reltol=1e-3 halved the time but moved the gain by 0.3 dB. The sequencing logic of the bias cell also made every operating point
+slower (an operating point of the lna bench at tt took 1.9 to 2.8 s of CPU against 1.4 s before, in runs of that
+operating point alone), which shows in every bench.
 
 Three clean-clone runs of `.ci/run` on the present circuits and benches, beside the project with an empty HOME on
 this 8-core machine, took:
