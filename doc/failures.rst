@@ -226,8 +226,9 @@ Cascodes at power-down entry
 Slow rail off at once on entry
    The slow rail's gate was pulled up by a PMOS on pdn as well, to collapse vsw with vswf. CBSH, the 1.4 pF from bsh
    to vsw, then pulled bsh, the shunt's base and QC's collector, to -0.44 V. The slow rail keeps its RC on entry,
-   where no device it feeds passed 1.2 V in a transition run of the first circuit at tt. Even so, a power-down asserted 50 ns into a wake-up pulled bsh to -0.34
-   to -0.38 V as vsw fell, in the first circuit as well, past the 1 um hold. That hold is now 20 um wide.
+   where no device it feeds passed 1.2 V in a transition run of the first circuit at tt. Even so, a power-down
+   asserted 50 ns into a wake-up pulled bsh to -0.34 to -0.38 V as vsw fell, in the first circuit as well, past the
+   1 um hold. That hold is now 20 um wide.
 
 vmid lifted at entry
    In power-down the steering lines (6.5 pF of bypass at up to 2.2 V), v_on, v_off and the quad bases (2 pF at 2 V)
