@@ -231,8 +231,8 @@ that covers it. A case whose cover is not built yet says so.
      - The main units carried 5 uA to 1 mA above 1.6 V with the 10 ns ramp. A power-on hold (1 pF from vcc with
        30 kohm to ground, into the pd input NOR) now keeps the channel in power-down until 36 to 47 ns after the start
        of a 10 ns ramp, and the slow rail's header stays off through the ramp. Every npn13G2 above 1.6 V then carries
-       leakage only. Idle steering units still see up to 2.59 V during the 10 ns ramp, because the ramp drives the CE pair
-       on through the feedback capacitors. That figure stays open in signoff/pending.
+       leakage only. Idle steering units still see up to 2.59 V during the 10 ns ramp, because the ramp drives the CE
+       pair on through the feedback capacitors. That figure stays open in signoff/pending.
      - startup bench at both ramps and every corner, which prints the worst Vce with its device's current from a
        lone-device operating point: project rows startup_stress_current (at most 1 uA above 1.6 V), startup_vce
        (1 us ramp, at most 1.6 V), terminal_startup, and startup_vce_fast_ramp (10 ns ramp, reported).
