@@ -1477,6 +1477,16 @@ proc measure::tail_errors {raw reference tails window} {
     return [list $worst $worst_tail $all]
 }
 
+# A power-on run must start from an empty circuit
+proc measure::empty_start {raw} {
+    set first [tcl::mathfunc::max 0.0 {*}[lmap name [dict keys $raw] {
+        expr {$name eq "time" || ![string match v(* $name] ? 0.0 : abs([lindex [dict get $raw $name] 0])}
+    }]]
+    if {$first > 1e-3} {
+        fail "the run does not start from zero: a node is at $first V at t = 0"
+    }
+}
+
 proc measure::run_startup {folder tails_file} {
     set deck [file join $folder run.sp]
     set params [deck_params $deck]
@@ -1488,13 +1498,7 @@ proc measure::run_startup {folder tails_file} {
     set times [dict get $raw time]
     set window [expr {2.0 / $intermediate}]
 
-    # the run must start from an empty circuit
-    set first [tcl::mathfunc::max {*}[lmap name [dict keys $raw] {
-        expr {$name eq "time" || ![string match v(* $name] ? 0.0 : abs([lindex [dict get $raw $name] 0])}
-    }]]
-    if {$first > 1e-3} {
-        fail "the run does not start from zero: a node is at $first V at t = 0"
-    }
+    empty_start $raw
 
     set t1 [lindex $times end]
     set amplitude [magnitude [tone $times [difference $raw if_p if_n] $intermediate [expr {$t1 - $window}] $t1]]
@@ -1534,6 +1538,37 @@ proc measure::run_startup {folder tails_file} {
     lassign [lowest_npn $raw $devices 0] value device terminal when
     print terminal_min_v $value
     puts [format "lowest terminal: %s of %s at %.2f ns" $terminal $device [expr {$when * 1e9}]]
+}
+
+# Power-on with pd held high: pd rises with the supply and falls once, and every npn13G2 is judged from that fall.
+# Returns a dict of the release time, vmid then, the largest Vce {value device time} and the lowest terminal
+# {value device terminal time} from the release on.
+proc measure::held_figures {raw devices} {
+    empty_start $raw
+    set times [dict get $raw time]
+    set edges [pd_edges $times [vector $raw pd]]
+    if {[llength $edges] != 2} {
+        fail "pd must rise with the supply and fall once, its edges are at {$edges}"
+    }
+    set release [lindex $edges 1]
+    set vmid [lindex [vector $raw xdut.vmid] [lsearch -bisect -real $times $release]]
+    return [dict create release $release vmid $vmid \
+        vce [worst_vce_between $raw $devices $release [lindex $times end]] \
+        terminal [lowest_npn $raw $devices $release]]
+}
+
+proc measure::run_held {folder} {
+    set devices [npn_list [file join $folder run.sp]]
+    set figures [held_figures [read_raw [file join $folder held.raw]] $devices]
+    set release [dict get $figures release]
+    puts [format "release at %.2f ns, vmid %.4f V" [expr {$release * 1e9}] [dict get $figures vmid]]
+    lassign [dict get $figures vce] value device when
+    print vce_max_v $value
+    puts [format "largest Vce after release: %s at %.2f ns after it" $device [expr {($when - $release) * 1e9}]]
+    lassign [dict get $figures terminal] value device terminal when
+    print terminal_min_v $value
+    puts [format "lowest terminal after release: %s of %s at %.2f ns after it" $terminal $device \
+        [expr {($when - $release) * 1e9}]]
 }
 
 proc measure::run_kick {folder} {
@@ -1613,7 +1648,7 @@ proc measure::tails {path} {
 }
 
 proc measure::main {arguments} {
-    set usage "usage: measure.tcl lna|conversion|powerdown|transition|wakeup TAILS|startup TAILS|kick|stability|saves NETLIST ?-dir FOLDER?"
+    set usage "usage: measure.tcl lna|conversion|powerdown|transition|held|wakeup TAILS|startup TAILS|kick|stability|saves NETLIST ?-dir FOLDER?"
     set position [lsearch -exact $arguments -dir]
     if {$position >= 0} {
         set folder [lindex $arguments [expr {$position + 1}]]
@@ -1634,6 +1669,7 @@ proc measure::main {arguments} {
         kick { run_kick $folder }
         stability { run_stability $folder }
         transition { run_transition $folder }
+        held { run_held $folder }
         wakeup {
             if {[llength $arguments] != 2} {
                 fail $usage

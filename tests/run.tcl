@@ -471,6 +471,62 @@ check pd_edges_never_rises {
     refuses {measure::pd_edges $times $values} "*never rises*"
 }
 
+# Held power-on over the two_npn devices (xq1 top1 base 0, xq2 top2 base xdut.xinner.mid): pd rises with the
+# supply and falls between 3 and 4 ns, and only samples from the first one below half its level count
+proc held_run {pd top1 top2 mid} {
+    set count [llength $pd]
+    set times {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend times [expr {$index * 1e-9}]
+    }
+    return [dict create time $times v(pd) $pd v(top1) $top1 v(top2) $top2 v(base) [lrepeat $count 0.0] \
+        v(xdut.xinner.mid) $mid v(xdut.vmid) {0 0.2 0.4 0.6 0.8 0.9}]
+}
+
+check held_figures_second_device_after_release {
+    set devices [measure::npn_list [file join $cases two_npn.sp]]
+    # xq1 is highest before the release, xq2 after it
+    set raw [held_run {0 1.2 2.5 2.5 0 0} {0 1.0 2.4 1.0 1.1 1.0} {0 0.5 1.0 1.9 2.0 1.2} {0 0.2 0.3 0.3 0.4 0.4}]
+    set figures [measure::held_figures $raw $devices]
+    near [dict get $figures release] 4e-9 1e-18 "release"
+    near [dict get $figures vmid] 0.8 1e-12 "vmid at release"
+    lassign [dict get $figures vce] value device when
+    near $value 1.6 1e-12 "largest Vce after release"
+    same $device xdut.xinner.xq2 "device"
+    near $when 4e-9 1e-18 "time"
+}
+
+check held_figures_first_device_after_release {
+    set devices [measure::npn_list [file join $cases two_npn.sp]]
+    # xq2 is highest before the release, xq1 after it
+    set raw [held_run {0 1.2 2.5 2.5 0 0} {0 1.0 1.0 1.2 1.8 1.0} {0 0.5 2.4 1.0 1.1 1.2} {0 0.2 0.3 0.3 0.4 0.4}]
+    lassign [dict get [measure::held_figures $raw $devices] vce] value device when
+    near $value 1.8 1e-12 "largest Vce after release"
+    same $device xdut.xq1 "device"
+    near $when 4e-9 1e-18 "time"
+    lassign [dict get [measure::held_figures $raw $devices] terminal] value device terminal
+    near $value 0.0 1e-12 "lowest terminal after release"
+}
+
+check held_figures_second_release {
+    set devices [measure::npn_list [file join $cases two_npn.sp]]
+    set raw [held_run {0 2.5 0 2.5 0 0} {0 1 1 1 1 1} {0 1 1 1 1 1} {0 0 0 0 0 0}]
+    refuses {measure::held_figures $raw $devices} "*fall once*"
+}
+
+check held_figures_not_empty_at_start {
+    set devices [measure::npn_list [file join $cases two_npn.sp]]
+    set raw [held_run {0 1.2 2.5 2.5 0 0} {0.3 1 1 1 1 1} {0 1 1 1 1 1} {0 0 0 0 0 0}]
+    refuses {measure::held_figures $raw $devices} "*does not start from zero*"
+}
+
+check held_figures_no_pd {
+    set devices [measure::npn_list [file join $cases two_npn.sp]]
+    set raw [held_run {0 1.2 2.5 2.5 0 0} {0 1 1 1 1 1} {0 1 1 1 1 1} {0 0 0 0 0 0}]
+    dict unset raw v(pd)
+    refuses {measure::held_figures $raw $devices} "*no vector v(pd)*"
+}
+
 # Gain steps and the lna tables
 
 check steps_smallest_first {
