@@ -827,3 +827,30 @@ N 5550 940 5700 940 {lab=rail_down}
 N 5700 940 5700 970 {lab=rail_down}
 N 5700 940 5780 940 {lab=rail_down}
 C {lab_pin.sym} 5780 940 0 1 {name=l151 lab=rail_down}
+T {vmid low restarts the window} 5900 640 0 0 0.3 0.3 {}
+N 5800 700 6400 700 {lab=vcc}
+N 5800 1400 6400 1400 {lab=gnd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 6030 820 0 0 {name=MLOWP l=20u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {long pair trips at 0.44 to 0.47 vcc,} 6070 760 0 0 0.2 0.2 {}
+T {0.1 to 0.2 uA at vcc/2} 6070 780 0 0 0.2 0.2 {}
+N 6050 700 6050 790 {lab=vcc}
+N 6050 790 6050 820 {lab=vcc}
+C {sg13g2_pr/sg13_hv_nmos.sym} 6030 1000 0 0 {name=MLOWN l=30u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 6050 1000 6050 1030 {lab=gnd}
+N 6050 1030 6050 1400 {lab=gnd}
+N 6010 820 6010 1000 {lab=vmid}
+N 5970 900 6010 900 {lab=vmid}
+C {lab_pin.sym} 5970 900 0 0 {name=l156 lab=vmid}
+N 6050 850 6050 970 {lab=vmid_low}
+C {lab_wire.sym} 6050 900 0 0 {name=l157 lab=vmid_low}
+N 6050 920 6150 920 {lab=vmid_low}
+N 6150 920 6150 1000 {lab=vmid_low}
+N 6150 1000 6210 1000 {lab=vmid_low}
+C {sg13g2_pr/sg13_hv_nmos.sym} 6230 1000 0 0 {name=MDLYM l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {holds the entry delay at zero} 6270 1060 0 0 0.2 0.2 {}
+T {while vmid is low} 6270 1080 0 0 0.2 0.2 {}
+N 6250 1000 6250 1030 {lab=gnd}
+N 6250 1030 6250 1400 {lab=gnd}
+N 6250 940 6250 970 {lab=entry_ramp}
+N 6250 940 6320 940 {lab=entry_ramp}
+C {lab_pin.sym} 6320 940 0 1 {name=l158 lab=entry_ramp}
