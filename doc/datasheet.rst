@@ -183,9 +183,9 @@ The last tail settles within 2 % 103 to 171 ns after release over the corners.
 Host sequences
 ~~~~~~~~~~~~~~
 
-In each sequence below the channel converts at the end, no npn13G2 terminal goes below -0.2 V, and every npn13G2
-stays under 1.6 V, except idle units during a 10 ns supply ramp, which carry leakage only. Each sequence comes from
-transistor runs at every corner, with code 15 and the LO running, and the table names the bench.
+In each sequence below no npn13G2 terminal goes below -0.2 V, and every npn13G2 stays under 1.6 V, except idle
+units during a 10 ns supply ramp, which carry leakage only. Each sequence comes from transistor runs at every corner
+with code 15, and the table names the bench. Every run but the held power-on has the LO running and ends converting.
 
 .. list-table::
    :header-rows: 1
@@ -207,10 +207,13 @@ transistor runs at every corner, with code 15 and the LO running, and the table 
    * - Power-on with pd low, supply ramp of 10 ns
      - startup: every tail within 2 % at the end, and every npn13G2 above 1.6 V carries leakage only (at most
        58 pA), but idle steering units see up to 2.59 V for a few ns
+   * - Power-on with pd held high, supply ramp of 1 us, pd released 100 ns after the ramp
+     - held_power_on: Vce at most 1.48 V from the release on, lowest terminal -0.123 V
 
-Power-on with pd low is the only power-on that was run. The bias cell holds the channel in power-down until 36 to
-47 ns after the start of a 10 ns ramp, so a host that holds pd high while the supply rises and releases it later gets
-a release from power-down, but no run shows that sequence. pd asserted 10 ns after a release, in a shortened run at
+A host may hold pd high while the supply rises and release it later. While pd is high the bias cell restarts its
+400 ohm window whenever vmid falls below about 0.45 vcc, so the parked nodes are near vcc/2 at the release. Runs of the held_power_on bench outside CI, on the circuit of commit 252ee84 at every
+corner, released pd 3 us after a 1 us ramp and 100 ns after ramps of 30 us and 10 ns. The largest Vce from the
+release on was 1.474, 1.476 and 1.516 V, each at ff_cold. pd asserted 10 ns after a release, in a shortened run at
 ff_hot, took the mixer's RF pair to 1.63 V. A host should leave at least 40 ns between releasing pd and asserting it
 again, which is the shortest interval that was run.
 

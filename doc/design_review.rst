@@ -6,7 +6,7 @@ specification and the plan alone, by hand and without simulation. A second readi
 (S1 to S4). The first landed channel was then read again as netlists and waveforms, with a few runs of its own
 (L1 to L5), and the channel was run at six crossings of the specification's ranges that the locked corners leave
 out (X1, X2). The signed-off channel was read once more, with runs through transitions and input levels that no
-bench covered (B1 to B7). The table keeps each case that held, the fix now in the design, and the bench, row or test
+bench covered (B1 to B8). The table keeps each case that held, the fix now in the design, and the bench, row or test
 that covers it. A case whose cover is not built yet says so.
 
 .. list-table::
@@ -256,3 +256,9 @@ that covers it. A case whose cover is not built yet says so.
        maximum ratings table in the datasheet.
      - To be the linearity bench's steps carried on to 0 dBm with every Vce under 1.6 V, and the recovery after
        the burst.
+   * - B8
+     - pd held high through a 1 us power-on and released 100 ns later puts 2.10 to 2.42 V across idle steering
+       units.
+     - serious
+     - An inverter on vmid restarts the 400 ohm window while vmid is low.
+     - held_power_on bench, row held_power_on_vce.

@@ -287,6 +287,24 @@ Power-on hold in the operating point
    lost their operating points at ss_hot and ff_cold, the model bench at the same corners and the linearity bench
    at tt and ff_hot.
 
+vmid low after a power-on with pd held high
+   With pd held high through a 1 us supply ramp and released 100 ns after it, idle steering units reached 2.10 V at
+   tt and 2.42 V at ff_cold. The entry window had run while the supply was still low, so vmid came only from the
+   5 Mohm divider, which needs several microseconds to charge the parked lines (vmid was 0.42 V at tt at the
+   release). Three attempts, in held power-on runs at every corner:
+
+   - vmid's 2 pF capacitor moved to vcc and enlarged. vmid tracked the ramp only until the steering lines joined it
+     through the gain switch's PMOS, whose threshold moves with the corner: 60 um a side left vmid at 1.02 V and the
+     steering units at 1.62 V at ff_hot, and 80 um lifted vmid above vcc/2 at ss_cold (1.36 V, 1.59 V across a
+     steering unit).
+   - A class-AB follower on vmid from a divider with an NMOS and a PMOS diode. The two sg13_hv thresholds with body
+     effect took nearly the whole supply, the chain carried about 16 nA, and vmid reached 0.32 to 0.66 V.
+   - A long-channel inverter on vmid (PMOS 0.5/20 um, NMOS 0.5/30 um), which trips at 0.44 to 0.47 vcc at every
+     corner, holds the entry delay at zero while vmid is below that. The 400 ohm divider then runs until vmid is
+     back and for 70 ns after, and the largest Vce after the release is 1.37 to 1.48 V. This is the design now. It
+     adds 0.18 uA to the power-down current, and the powerdown bench needed starting guesses for vmid and the
+     inverter's output, without which its operating point at ss_hot ran into the self-heating NaN.
+
 Benches
 -------
 

@@ -163,6 +163,7 @@ supply has gone, or whose parked nodes move, puts more than 1.6 V across some de
 | pd rises | A PMOS on pdn switches the fast rail's header off at once. The holds of the cascode bases and of their emitters wait for the rail to collapse, through a NOR of pdn and vswf. For about 70 ns (100 kohm and 1 pF) a 400 ohm divider holds vmid at vcc/2 while the steering lines, v_on, v_off and the quad bases discharge onto it. The quad emitters follow through 15 kohm keepers. |
 | pd falls | The fast rail rises through its gate RC, the slow rail about 5 ns later, and the tails ramp through their RC networks. The follower footers ramp on through 60 kohm and 1 pF (about 75 ns), so the follower outputs fall only once vb_mix is rising, because their edge reaches the mixer's RF bases through the RF coupling capacitors. |
 | Power-on | 1 pF from vcc with 30 kohm to ground feeds the pd input NOR. A fast supply ramp lifts that node, which holds the channel in power-down until 36 to 47 ns after the start of a 10 ns ramp (vb_ce in the startup runs), so power-on ends as a wake-up. The node sits at ground in operation, and a 1 us ramp lifts it by less than 0.1 V, so a slow ramp powers up as before. The slow rail's gate capacitor goes to vcc, so its header stays off while the supply rises. |
+| Power-on with pd high | The entry window runs while the supply is still low, and the 5 Mohm divider alone would take microseconds to charge the parked lines. A long-channel inverter on vmid trips at 0.44 to 0.47 vcc at every corner and holds the entry delay at zero while vmid is below that, so the 400 ohm divider runs until vmid is back and for 70 ns after. It acts in any power-down in which vmid falls that far. |
 
 After pd rises at tt the supply current falls from 39 mA to about 10 mA within 10 ns, to 5 mA after 60 ns and under
 0.1 mA after 100 ns (transition bench), because the entry window's divider and the follower's footers stay on for a
@@ -203,6 +204,7 @@ response fits with its zero at the top of the scan, and the test fails.
 | wakeup | whole channel from a settled power-down with the LO running, pd released at 2 ns, 250 ns of conversion at 2 GHz | function_typical, function_corners, vce_wakeup, wakeup_time, terminal_wakeup |
 | transition | whole channel converting 2 GHz at code 15 from its operating point; pd high for 10 ns, released, asserted again 40 ns into the wake-up for 40 ns, released, 80 ns of conversion, 110 ns of power-down (past the 70 ns entry window), released, 180 ns of conversion; Vce and the lowest terminal of every npn13G2 over the whole run, the gain over 1 to 2 ns against the last two IF periods | vce_transition, terminal_transition, gain_transition |
 | startup | whole channel from power-on with pd low and code 15: supply and code pins rise from 0 to vdd in 10 ns and in 1 us with every capacitor empty, then 250 ns at full supply with the LO and 2 GHz at -40 dBm over the last 10 ns; a second run from the DC operating point gives each tail's settled value | startup_gain, startup_settling, startup_vce, startup_vce_fast_ramp, startup_stress_current, terminal_startup |
+| held_power_on | whole channel at code 15 with no signal: supply, code pins and pd rise from 0 to vdd in 1 us with every capacitor empty, pd falls 100 ns after the ramp, then 200 ns; Vce and the lowest terminal of every npn13G2 from the release on | held_power_on_vce |
 | stability | the lna bench's circuit, AC from 0.1 to 398 GHz at every code, two runs a code, each driving one port differentially and the other in common mode; S-parameters and mu in measure.tcl | stability, stability_common_mode |
 | kick | the same circuit at code 15 from its operating point, 10 uA stepped in 20 ps into one of v_on, vb_ce, vb_mix and the bit 3 steering lines (kick_node 1 to 5, one run each), 200 ns with steps of up to 0.5 ns | kick_ring, kick_ringdown |
 | linearity | whole channel at code 15 and 7 GHz, input stepped from -40 dBm and then -26 to -12 dBm in 2 dB steps in one transient, one IF period read 1 ns after each step; 1 dB points by interpolation, Vce of every npn13G2 from the first step past the 1 dB point | op1db (stretch), vce_linearity |
@@ -239,6 +241,12 @@ Vce of each stretch between pd edges, with its device and time, and the rows tak
 bench found one timing that it does not cover and that stresses the channel: pd asserted again 10 ns after a
 release, in a shortened run of the present circuit at ff_hot, took the mixer's RF pair to 1.63 V, while the steering
 lines, parked on vmid again, lifted it to 1.67 V.
+
+The held_power_on bench covers a host that holds pd high while the supply rises, and its row takes a release 100 ns
+after a 1 us ramp. Runs outside CI, on the circuit of commit 252ee84 at every corner, released pd 3 us after the 1 us
+ramp (`signoff sim signoff/pegrin.toml held_power_on --at hold_ns=3000`) and 100 ns after ramps of 30 us and 10 ns
+(`--at ramp_ns=30000`, `--at ramp_ns=10`). The largest Vce from the release on was 1.474, 1.476 and 1.516 V, each at
+ff_cold. Before the vmid detector the same release after a 1 us ramp gave 2.10 V at tt and 2.42 V at ff_cold.
 
 In the stability bench port 1 is rf_p, rf_n behind 50 ohm a side and port 2 is follower_p, follower_n with the mixer
 attached. Both ports are referred to 100 ohm in differential mode and 25 ohm in common mode. Port 2 is driven by AC
