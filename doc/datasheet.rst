@@ -68,7 +68,7 @@ The code selects how many of the 15 steering units send the CE current to the ou
 each lower code steers more current to the dump load, which feeds the second feedback branch. The gain follows
 (k/15 g_m - 1/R_f) R_L', where the last term is the feedforward of the feedback resistor, so the low codes fall
 faster than the code. Every step from code 1 to 15 is positive at every corner and in every mismatch sample, by at
-least 0.56 dB, and the range from code 1 to 15 is at least 24.9 dB. At tt and 7 GHz the channel gives:
+least 0.51 dB, and the range from code 1 to 15 is at least 24.9 dB. At tt and 7 GHz the channel gives:
 
 ====  =====  ====  =====  ====  =====  ====  =====
 Code  dB     Code  dB     Code  dB     Code  dB
@@ -155,20 +155,20 @@ LO leakage
 ~~~~~~~~~~
 
 The LO at the IF output is held at -45 dBm or less in each of ten mismatch samples at tt and 7 GHz (the project row
-lo_leakage_gate). The samples read -71.8 to -49.8 dBm, at least 31 dB below the IF at -40 dBm in. Without mismatch the
+lo_leakage_gate). The samples read -72.8 to -52.1 dBm, at least 33 dB below the IF at -40 dBm in. Without mismatch the
 bench reads -79.5 dBm over its 1 ns window. With mismatch it comes from the DC imbalance of the mixer's RF pair, which
 the quad commutes to the LO frequency, and from unequal quad devices. The kit draws a 10 % area sigma
 for every npn13G2 instance, whatever its size, so the RF devices are eight one-emitter units a side on their own tails
 of 64 resistor units, with the RF degeneration coupled through 5 pF, and 0.2 pF across the mixer loads puts a pole
 near 1.2 GHz. The conversion bench prints three parts for every sample: the LO at the mixer output, the DC offset
-between the RF emitters and the LO at the quad emitters. In the worst sample (sample 9) they read 1.73 mV, -0.96 mV
-and 5.25 mV.
+between the RF emitters and the LO at the quad emitters. In the worst sample (sample 10) they read 0.97 mV, 0.84 mV
+and 30.4 mV.
 
 Power-down and wake-up
 ~~~~~~~~~~~~~~~~~~~~~~
 
 In power-down every npn base is switched to its own emitter, the CE collectors, steering rails and quad emitters are
-held near vcc/2, iref is diverted into a dummy and the LO port is shorted. The supply current is then 0.61 uA
+held near vcc/2, iref is diverted into a dummy and the LO port is shorted. The supply current is then 0.79 uA
 at most (105 C, 2.625 V). For about 70 ns after pd rises the bias cell holds vcc/2 through a 400 ohm divider, and the
 follower's footers turn off through their RC, so at tt the supply current falls from 39 mA to about 10 mA within
 10 ns, to 5 mA after 60 ns and under 0.1 mA after 100 ns (transition bench).
@@ -212,8 +212,8 @@ with code 15, and the table names the bench. Every run but the held power-on has
 
 A host may hold pd high while the supply rises and release it later. While pd is high the bias cell restarts its
 400 ohm window whenever vmid falls below about 0.45 vcc, so the parked nodes are near vcc/2 at the release. Runs of the held_power_on bench outside CI, on the circuit of commit 252ee84 at every
-corner, released pd 3 us after a 1 us ramp and 100 ns after ramps of 30 us and 10 ns. The largest Vce from the
-release on was 1.474, 1.476 and 1.516 V, each at ff_cold. pd asserted 10 ns after a release, in a shortened run at
+corner, released pd 10 ns and 3 us after a 1 us ramp and 100 ns after ramps of 30 us and 10 ns. The largest Vce
+from the release on was 1.539, 1.474, 1.476 and 1.516 V, each at ff_cold. pd asserted 10 ns after a release, in a shortened run at
 ff_hot, took the mixer's RF pair to 1.63 V. A host should leave at least 40 ns between releasing pd and asserting it
 again, which is the shortest interval that was run.
 
@@ -268,7 +268,7 @@ Source of the figures
 ---------------------
 
 The table and the plots were made by `make datasheet` (doc/plots.py) from the records of the `signoff run` of both
-configurations that `.ci/run` made in a clean clone of commit 40fb386 on 2026-12-21, with the locked files beside it:
+configurations that `.ci/run` made in a clean clone of commit 9f684bc on 2026-12-21, with the locked files beside it:
 signoff/pegrin.toml gave SIGNOFF PASS and signoff/lna_core.toml SIGNOFF PASS. Every channel figure comes from the
 transistors with lna_core from its extraction (capacitance only) and the other blocks as schematics; model figures say
 so. The code table and the LO leakage parts are read from the same run's folders (the model bench's gains.csv at tt,

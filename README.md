@@ -25,7 +25,7 @@ schematics.
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the ports and pin levels, the operating conditions, every
 row with its limit, worst figure, place and view, and the main curves. Its figures come from the `signoff run` that
-`.ci/run` made in a clean clone of commit 40fb386 on 2026-12-21, with the locked files beside it:
+`.ci/run` made in a clean clone of commit 9f684bc on 2026-12-21, with the locked files beside it:
 `signoff/pegrin.toml` gave SIGNOFF PASS and `signoff/lna_core.toml` SIGNOFF PASS. Every channel bench simulates
 lna_core, with its input capacitors, from its extraction and the other blocks as schematics. The main figures of that
 run:
@@ -40,7 +40,7 @@ run:
 | model_agreement | at most 1 dB | 0.18 dB | ss_hot |
 | power | at most 120 mW | 97.4 mW | tt |
 | op1db (stretch) | at least 0 dBm | -3.49 dBm | ss_hot; missed at four of five corners |
-| lo_leakage_gate (project) | at most -45 dBm | -49.8 dBm | worst of ten mismatch samples at tt, 7 GHz |
+| lo_leakage_gate (project) | at most -45 dBm | -52.1 dBm | worst of ten mismatch samples at tt, 7 GHz |
 | vce_wakeup | at most 1.6 V | 1.454 V | ff_hot |
 | vce_transition (project) | at most 1.6 V | 1.530 V | ff_cold |
 | terminal_transition (project) | at least -0.2 V | -0.116 V | ff_hot |
@@ -48,6 +48,7 @@ run:
 | startup_vce (project, 1 us ramp) | at most 1.6 V | 1.390 V | ss_cold |
 | startup_stress_current (project) | at most 1 uA | 58 pA | ff_hot, 10 ns ramp |
 | startup_vce_fast_ramp (project, reported) | none | 2.59 V | ff_hot, 10 ns ramp |
+| held_power_on_vce (project, pd held through a 1 us ramp) | at most 1.6 V | 1.481 V | ff_cold, release 100 ns after the ramp |
 
 Where the two-port has gain, the lowest mu is 1.23 (common mode, code 15, 83 GHz at ff_cold) and at least 1.24 at
 the other corners.
@@ -58,10 +59,10 @@ the dump node, in schematic and layout alike, passes LVS and fails s11_code_shif
 against 0.05). A bit 0 unit with its base on the bit 1 line, in schematic and layout alike, passes LVS and fails
 model_agreement at every corner (3.5 to 4.2 dB against 1 dB). The channel has no logic, so there is no logic fault.
 
-The whole of that `.ci/run` took 12 min 21 s of wall time and 78.2 min of CPU (77 min 20 s user, 51 s system) on
-this 8-core machine, beside the project with an empty HOME. The tests gave 111 Tcl passes and 107 Python tests, of
-which 106 pass and one is a listed miss (below). The machine's speed alone moves the CPU figure by a tenth or more.
-Where the time goes is under "CPU time" below.
+The whole of that `.ci/run` took 21 min 27 s of wall time and 144.1 min of CPU (142 min 54 s user, 1 min 10 s
+system) on an 8-core machine (Xeon at 2.0 GHz), beside the project with an empty HOME. That is over the budget of CI,
+as "CPU time" below explains. The tests gave 116 Tcl passes and 107 Python tests, of which 106 pass and one is a
+listed miss (below).
 
 ### Bit 2 in the extraction
 
@@ -243,10 +244,11 @@ release, in a shortened run of the present circuit at ff_hot, took the mixer's R
 lines, parked on vmid again, lifted it to 1.67 V.
 
 The held_power_on bench covers a host that holds pd high while the supply rises, and its row takes a release 100 ns
-after a 1 us ramp. Runs outside CI, on the circuit of commit 252ee84 at every corner, released pd 3 us after the 1 us
-ramp (`signoff sim signoff/pegrin.toml held_power_on --at hold_ns=3000`) and 100 ns after ramps of 30 us and 10 ns
-(`--at ramp_ns=30000`, `--at ramp_ns=10`). The largest Vce from the release on was 1.474, 1.476 and 1.516 V, each at
-ff_cold. Before the vmid detector the same release after a 1 us ramp gave 2.10 V at tt and 2.42 V at ff_cold.
+after a 1 us ramp. Runs outside CI, on the circuit of commit 252ee84 at every corner, released pd 10 ns and 3 us
+after the 1 us ramp (`signoff sim signoff/pegrin.toml held_power_on --at hold_ns=10`, `--at hold_ns=3000`) and 100 ns
+after ramps of 30 us and 10 ns (`--at ramp_ns=30000`, `--at ramp_ns=10`). The largest Vce from the release on was
+1.539, 1.474, 1.476 and 1.516 V, each at ff_cold. Before the vmid detector, the release 100 ns after a 1 us ramp gave
+2.10 V at tt and 2.42 V at ff_cold.
 
 In the stability bench port 1 is rf_p, rf_n behind 50 ohm a side and port 2 is follower_p, follower_n with the mixer
 attached. Both ports are referred to 100 ohm in differential mode and 25 ohm in common mode. Port 2 is driven by AC
