@@ -142,10 +142,12 @@ Linearity
 
 The output 1 dB point misses the 0 dBm stretch goal at four of the five corners. A stage-by-stage split of a tt run,
 made before the mixer's loads and degeneration were retuned, found the LNA and follower linear to about -19 dBm in,
-the mixer output compressing first and the IF buffer adding a few tenths of a dB. The input is
-driven to -12 dBm, 9 to 12 dB past the input 1 dB point, and every npn13G2 stays under 1.6 V all the way
-(vce_linearity). Over the band and the lower codes we use the model, with its mixer knee fitted to the transistors'
-output 1 dB point at 7 GHz and code 15 at tt. Its output 1 dB point stays within 0.1 dB of -0.68 dBm from 2 to 12 GHz
+the mixer output compressing first and the IF buffer adding a few tenths of a dB. The linearity bench runs at
+7 GHz, where the input is driven to -12 dBm, 9 to 12 dB past the input 1 dB point, and every npn13G2 stays under
+1.6 V all the way (vce_linearity). A run of the same bench at 2 GHz and ss_cold (transistors, commit 1f5fcd8) takes
+a follower device to 1.61 V at -12 dBm, so no input level that holds every npn13G2 under 1.6 V across the band is stated yet. Over the band and
+the lower codes we use the model, with its mixer knee fitted to the transistors' output 1 dB point at 7 GHz and code
+15 at tt. Its output 1 dB point stays within 0.1 dB of -0.68 dBm from 2 to 12 GHz
 and at codes 15, 11, 7 and 3, while the transistors' moves to -1.19 dBm at 2 GHz. The sweep and its check against the
 transistors are in `doc/linearity_sweep.rst` (`make linearity-sweep`). These sweep figures come from a run of the
 circuit before the input network was retuned and the mixer's RF pair went to eight units a side; `make
@@ -170,8 +172,9 @@ Power-down and wake-up
 In power-down every npn base is switched to its own emitter, the CE collectors, steering rails and quad emitters are
 held near vcc/2, iref is diverted into a dummy and the LO port is shorted. The supply current is then 0.79 uA
 at most (105 C, 2.625 V). For about 70 ns after pd rises the bias cell holds vcc/2 through a 400 ohm divider, and the
-follower's footers turn off through their RC, so at tt the supply current falls from 39 mA to about 10 mA within
-10 ns, to 5 mA after 60 ns and under 0.1 mA after 100 ns (transition bench).
+follower's footers turn off through their RC. With pd asserted 80 ns after a release, as in the transition bench,
+the supply current at tt falls from 39 mA to about 10 mA within 10 ns, to 5 mA after 60 ns and under 0.1 mA after
+100 ns. From settled conversion it falls more slowly.
 
 .. figure:: datasheet/wakeup.png
 
@@ -246,6 +249,8 @@ Known limits
 ~~~~~~~~~~~~
 
 - The output 1 dB point (stretch) is missed at four corners, as above.
+- No input level that holds every npn13G2 under 1.6 V across the band is stated yet. At 2 GHz, code 15 and ss_cold,
+  -12 dBm takes a follower device to 1.61 V.
 - During a 10 ns supply ramp idle steering units see up to 2.59 V, carrying leakage only, because the ramp drives the
   CE pair on through the feedback capacitors. A ramp of 1 us keeps every npn13G2 under 1.39 V.
 - pd asserted again sooner than 40 ns after a release was not run in the sign-off, and one shortened run found the

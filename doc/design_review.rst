@@ -250,7 +250,8 @@ that covers it. A case whose cover is not built yet says so.
        conversion; project rows vce_transition (at most 1.6 V), terminal_transition (at least -0.2 V) and
        gain_transition (at most 0.1 dB from the gain before the first power-down).
    * - B7
-     - 0 dBm at 7 GHz takes the follower devices to 1.889 V at tt and steering units to about 1.66 V.
+     - 0 dBm at 7 GHz takes the follower devices to 1.889 V at tt and steering units to about 1.66 V. At 2 GHz,
+       code 15 and ss_cold, -12 dBm already takes a follower device to 1.61 V.
      - serious
      - Not built yet. A stated damage-free input level of at least 0 dBm, held by the design, and an absolute
        maximum ratings table in the datasheet.

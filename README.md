@@ -166,9 +166,9 @@ supply has gone, or whose parked nodes move, puts more than 1.6 V across some de
 | Power-on | 1 pF from vcc with 30 kohm to ground feeds the pd input NOR. A fast supply ramp lifts that node, which holds the channel in power-down until 36 to 47 ns after the start of a 10 ns ramp (vb_ce in the startup runs), so power-on ends as a wake-up. The node sits at ground in operation, and a 1 us ramp lifts it by less than 0.1 V, so a slow ramp powers up as before. The slow rail's gate capacitor goes to vcc, so its header stays off while the supply rises. |
 | Power-on with pd high | The entry window runs while the supply is still low, and the 5 Mohm divider alone would take microseconds to charge the parked lines. A long-channel inverter on vmid trips at 0.44 to 0.47 vcc at every corner and holds the entry delay at zero while vmid is below that, so the 400 ohm divider runs until vmid is back and for 70 ns after. It acts in any power-down in which vmid falls that far. |
 
-After pd rises at tt the supply current falls from 39 mA to about 10 mA within 10 ns, to 5 mA after 60 ns and under
-0.1 mA after 100 ns (transition bench), because the entry window's divider and the follower's footers stay on for a
-while.
+With pd asserted 80 ns after a release, as in the transition bench, the supply current at tt falls from 39 mA to
+about 10 mA within 10 ns, to 5 mA after 60 ns and under 0.1 mA after 100 ns, because the entry window's divider and
+the follower's footers stay on for a while. From settled conversion it falls more slowly.
 
 Every leaf cell is a schematic drawn in xschem in `xschem/`. The coil model, the LNA with its coils and the channel
 top level are SPICE in `circuits/`. The coils are lumped models with a Q of 10 at 7 GHz, because the kit has no
