@@ -292,27 +292,28 @@ from the operating point with the KLU solver. The linearity and kick benches kee
 waveforms and the sub-millivolt kicks need it. The reasons and figures for each choice are in the decks and in
 `signoff/pegrin.toml`.
 
-In the clean-clone run of commit 40fb386 above, the CPU time of every process, sampled once a second, adds up to
-75.9 of the 78.2 minutes:
+In a clean-clone run of commit 5b0adfd, the CPU time of every process, sampled once a second, adds up to about 143
+minutes:
 
 | Bench | Runs | CPU minutes |
 |---|---|---|
-| transition | 5 | 17.1 |
-| wakeup | 5 | 8.2 |
-| conversion | 25 | 8.0 |
-| lna | 15 | 7.7 |
-| startup | 10 | 5.4 |
-| bit0_on_main1 fault (model bench) | 5 | 5.4 |
-| linearity | 5 | 4.5 |
-| model | 5 | 4.1 |
-| stability | 5 | 3.6 |
-| kick | 25 | 3.5 |
-| fb2_from_output fault (lna bench) | 5 | 2.4 |
-| powerdown | 10 | 1.8 |
-| post commands, builds and tests | | 2.4 |
-| lna_core DRC, LVS and extraction | | 0.5 |
+| transition | 5 | 31.5 |
+| wakeup | 5 | 20.5 |
+| conversion | 25 | 12.8 |
+| model | 5 | 10.6 |
+| linearity | 5 | 10.4 |
+| lna | 15 | 10.4 |
+| startup | 10 | 9.9 |
+| bit0_on_main1 fault (model bench) | 5 | 8.6 |
+| stability | 5 | 7.5 |
+| kick | 25 | 5.0 |
+| post commands, builds and tests | | 4.8 |
+| fb2_from_output fault (lna bench) | 5 | 4.1 |
+| powerdown | 10 | 3.2 |
+| held_power_on | 5 | 1.7 |
 | core (lna_core.toml) | 5 | 0.9 |
-| noise | 5 | 0.5 |
+| noise | 5 | 0.7 |
+| lna_core DRC, LVS and extraction | | 0.7 |
 
 The transition bench is the largest, because it runs 462 ns with the LO at 3 GHz, which holds its steps to 17 ps or
 less. Its stretches are as short as its figures allow: the gain 180 ns after the last release is within 0.032 dB of
@@ -323,18 +324,20 @@ slower (an operating point of the lna bench at tt took 1.9 to 2.8 s of CPU again
 operating point alone), which shows in every bench.
 
 Three clean-clone runs of `.ci/run` on the present circuits and benches, beside the project with an empty HOME on
-this 8-core machine, took:
+this 8-core machine (Xeon at 2.0 GHz), took:
 
 | Commit | Wall time | CPU minutes |
 |---|---|---|
-| 40fb386 | 12 min 21 s | 78.2 |
-| d02df96 (documents only) | 10 min 59 s | 71.6 |
-| 9b9bf86 (documents only) | 10 min 15 s | 68.2 |
+| 9f684bc | 21 min 27 s | 144.1 |
+| 5b0adfd (documents only) | 21 min 16 s | 142.8 |
+| 5b0adfd, run again | 19 min 41 s | 132.4 |
 
-The median, 71.6 CPU-minutes and 10 min 59 s, is the figure that CI is held to: at most 100 CPU-minutes and 20
-minutes of wall time, so that a 2-core machine still finishes in under an hour. Two earlier runs on the way, with a 552 ns
-transition bench, took 92.4 and 99.4 CPU-minutes; the first still had a power-on hold whose node sat at vcc in the
-operating point.
+The median, 142.8 CPU-minutes and 21 min 16 s, is over the budget that CI is held to: at most 100 CPU-minutes and 20
+minutes of wall time, so that a 2-core machine still finishes in under an hour. It stands in `signoff/pending`. This
+machine is about twice as slow as the one that recorded the earlier runs, where the same benches without
+held_power_on took 68.2 to 78.2 CPU-minutes in three clean-clone runs: the wakeup bench of commit e805235 took 190 s
+of CPU at tt here, run alone, against 98 s a run there in the figures of commit 40fb386, whose circuits are the same.
+No bench has been shortened to fit this machine yet.
 
 The specification's ranges also allow crossings that the locked corners leave out: slow devices at the high supply,
 fast ones at the low supply, and passives on the other side of the bipolars. `make crossed` runs every bench but
@@ -345,7 +348,8 @@ was not run again on the present circuit. The figures and the cases that they st
 
 `signoff/pending` holds the bit 2 note above, a `tool:` item, the unmet stretch row op1db with its figures at every
 corner, the design review cases B2 and B7, whose covers are not built yet, and the Vce of idle steering units during
-a 10 ns supply ramp, which the reported row startup_vce_fast_ramp prints. None of them gates the verdict.
+a 10 ns supply ramp, which the reported row startup_vce_fast_ramp prints. It also holds the CI time on this
+machine, over its budget as above. None of them gates the verdict.
 
 ## Repository
 
