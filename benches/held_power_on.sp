@@ -10,12 +10,12 @@ Pegrin held power-on bench
 .include $ROOT/benches/reference.sp
 .include $ROOT/benches/channel.sp
 
-.param if_hz=1e9 rload=100 a_lo=0 f_lo=3e9 t_edge=100e-12 t_after=200e-9
+.param rload=100 a_lo=0 f_lo=3e9 t_edge=100e-12 t_after=200e-9
 .param ramp_time={ramp_ns}
 .param hold_time={hold_ns}
 .param t_ramp={ramp_time*1e-9}
 .param t_release={t_ramp+hold_time*1e-9}
-.csparam t_stop={t_ramp+hold_time*1e-9+t_after}
+.csparam t_stop={t_release+t_after}
 
 vvcc vcc 0 pwl(0 0 {t_ramp} {vdd})
 

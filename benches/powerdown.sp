@@ -21,9 +21,7 @@ vpd pd_a 0 {vdd}
 
 .save i(vvcc) v(iref) v(if_p) v(if_n)
 
-* The vmid detector's output is a weak, high-gain node: starting it low keeps the gmin steps out of the
-* self-heating NaN of an npn13G2 at ss_hot.
-.nodeset v(xdut.vmid)={vdd/2} v(xdut.xbias.vmid_low)=0
+.include $ROOT/benches/powerdown_guesses.sp
 
 .control
 * quiet power-down, large steps

@@ -25,9 +25,7 @@ vpd pd_a 0 pwl(0 {vdd} {t_release} {vdd} {t_release+t_edge} 0)
 
 .save v(if_p) v(if_n) i(vvcc)
 
-* Power-down guesses, as in the powerdown bench: without them the operating point at ss_hot ran into the
-* self-heating NaN of an npn13G2.
-.nodeset v(xdut.vmid)={vdd/2} v(xdut.xbias.vmid_low)=0
+.include $ROOT/benches/powerdown_guesses.sp
 .include $ROOT/build/probes/wakeup_tails.save
 .tran 2p {t_stop} 0 {0.05/f_lo}
 

@@ -335,8 +335,9 @@ this 8-core machine (Xeon at 2.0 GHz), took:
 The median, 142.8 CPU-minutes and 21 min 16 s, is over the budget that CI is held to: at most 100 CPU-minutes and 20
 minutes of wall time, so that a 2-core machine still finishes in under an hour. It stands in `signoff/pending`. This
 machine is about twice as slow as the one that recorded the earlier runs, where the same benches without
-held_power_on took 68.2 to 78.2 CPU-minutes in three clean-clone runs: the wakeup bench of commit e805235 took 190 s
-of CPU at tt here, run alone, against 98 s a run there in the figures of commit 40fb386, whose circuits are the same.
+held_power_on took 68.2 to 78.2 CPU-minutes in three clean-clone runs: the wakeup bench took 190 s of CPU at tt here,
+run alone from commit c3659fb, against 98 s a run there in the figures of commit 40fb386, and both commits have the
+same circuits and wakeup bench.
 No bench has been shortened to fit this machine yet.
 
 The specification's ranges also allow crossings that the locked corners leave out: slow devices at the high supply,
