@@ -340,11 +340,11 @@ run alone from commit c3659fb, against 98 s a run there in the figures of commit
 same circuits and wakeup bench.
 No bench has been shortened to fit this machine yet. Looser solver settings were tried on the wakeup and transition
 benches at tt, run side by side with up to seven ngspice runs at once. Steps of up to 0.1 or 0.2 of an LO period made
-the wakeup run slower (282 s against 236 s), because the LO still sets the steps and each step then takes more
-iterations. reltol=2e-4 took the wakeup run from 223 to 181 s and the transition run from 352 to 277 s, reltol=5e-4
-the wakeup run to 162 s and the transition run to 273 s, and trtol=40 saved a tenth or less. The gains moved by
-0.02 dB or less, and Vce and the settling time not at all. Even the largest of these savings, about a quarter of the
-two largest benches, would leave CI well over 100 CPU-minutes on this machine, so none went in.
+the wakeup run slower (282 s against 236 s): it took a tenth fewer time points, but each took more work.
+reltol=2e-4 took the wakeup run from 223 to 181 s and the transition run from 352 to 277 s, reltol=5e-4 the wakeup
+run to 162 s and the transition run to 273 s, and trtol=40 saved a tenth or less. The gains moved by 0.02 dB or less,
+Vce by under 0.2 mV and the settling time not at all. Even the largest of these savings, about a quarter of the two
+largest benches, would leave CI well over 100 CPU-minutes on this machine, so none went in.
 
 The specification's ranges also allow crossings that the locked corners leave out: slow devices at the high supply,
 fast ones at the low supply, and passives on the other side of the bipolars. `make crossed` runs every bench but
