@@ -1571,6 +1571,57 @@ proc measure::run_held {folder} {
         [expr {($when - $release) * 1e9}]]
 }
 
+# The entry bench: pd rises once from conversion and stays high. The figures are the mean and the largest supply
+# current over the last `span` seconds of the run, which must lie wholly after the rise.
+proc measure::entry_figures {raw span} {
+    set times [dict get $raw time]
+    set pd [vector $raw pd]
+    if {[lindex $pd 0] > 0.1} {
+        fail "the run does not start converting: pd is at [lindex $pd 0] V at t = 0"
+    }
+    set high [expr {0.5 * [tcl::mathfunc::max {*}$pd]}]
+    if {$high < 0.5} {
+        fail "pd never rises"
+    }
+    set edges {}
+    set was 0
+    foreach t $times value $pd {
+        set now [expr {$value > $high}]
+        if {$now != $was} {
+            lappend edges $t
+            set was $now
+        }
+    }
+    if {[llength $edges] != 1} {
+        fail "pd must rise once and stay high, its edges are at {$edges}"
+    }
+    set stop [lindex $times end]
+    set start [expr {$stop - $span}]
+    if {$start <= [lindex $edges 0]} {
+        fail "the mean from $start s does not start after pd rises at [lindex $edges 0] s"
+    }
+    if {![dict exists $raw i(vvcc)]} {
+        fail "no vector i(vvcc) in the run's data"
+    }
+    # the source's current flows into its positive node, so the channel draws -i(vvcc)
+    set drawn [lmap value [dict get $raw i(vvcc)] {expr {-$value}}]
+    set peak -1e99
+    foreach t $times value $drawn {
+        if {$t >= $start && $value > $peak} {
+            set peak $value
+        }
+    }
+    return [dict create rise [lindex $edges 0] mean [average $times $drawn $start $stop] peak $peak]
+}
+
+proc measure::run_entry {folder} {
+    set params [deck_params [file join $folder run.sp]]
+    set figures [entry_figures [read_raw [file join $folder entry.raw]] [param $params t_mean]]
+    puts [format "pd rises at %.2f ns" [expr {[dict get $figures rise] * 1e9}]]
+    print ivcc_ua [expr {[dict get $figures mean] * 1e6}]
+    print ivcc_peak_ua [expr {[dict get $figures peak] * 1e6}]
+}
+
 proc measure::run_kick {folder} {
     set params [deck_params [file join $folder run.sp]]
     set kick [param $params t_kick]
@@ -1648,7 +1699,7 @@ proc measure::tails {path} {
 }
 
 proc measure::main {arguments} {
-    set usage "usage: measure.tcl lna|conversion|powerdown|transition|held|wakeup TAILS|startup TAILS|kick|stability|saves NETLIST ?-dir FOLDER?"
+    set usage "usage: measure.tcl lna|conversion|powerdown|transition|held|entry|wakeup TAILS|startup TAILS|kick|stability|saves NETLIST ?-dir FOLDER?"
     set position [lsearch -exact $arguments -dir]
     if {$position >= 0} {
         set folder [lindex $arguments [expr {$position + 1}]]
@@ -1670,6 +1721,7 @@ proc measure::main {arguments} {
         stability { run_stability $folder }
         transition { run_transition $folder }
         held { run_held $folder }
+        entry { run_entry $folder }
         wakeup {
             if {[llength $arguments] != 2} {
                 fail $usage

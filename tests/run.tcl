@@ -527,6 +527,54 @@ check held_figures_no_pd {
     refuses {measure::held_figures $raw $devices} "*no vector v(pd)*"
 }
 
+# The entry bench: pd rises at 2 ns and stays high; the channel draws `drawn` (A), so i(vvcc) is its negative.
+proc entry_run {pd drawn} {
+    set times {}
+    for {set index 0} {$index < [llength $pd]} {incr index} {
+        lappend times [expr {$index * 1e-9}]
+    }
+    return [dict create time $times v(pd) $pd i(vvcc) [lmap value $drawn {expr {-$value}}]]
+}
+
+check entry_figures_mean_and_late_peak {
+    # 1 mA while the window runs before the mean starts at 6 ns; from there 2, 3, 2, 2, 5 uA
+    set raw [entry_run {0 0 2.5 2.5 2.5 2.5 2.5 2.5 2.5 2.5 2.5} {1e-6 1e-6 1e-3 1e-3 1e-3 1e-3 2e-6 3e-6 2e-6 2e-6 5e-6}]
+    set figures [measure::entry_figures $raw 4e-9]
+    near [dict get $figures rise] 2e-9 1e-18 "pd rise"
+    # (2.5 + 2.5 + 2 + 3.5) / 4 uA
+    near [dict get $figures mean] 2.625e-6 1e-12 "mean current"
+    near [dict get $figures peak] 5e-6 1e-12 "largest current"
+}
+
+check entry_figures_early_peak {
+    set raw [entry_run {0 0 2.5 2.5 2.5 2.5 2.5 2.5 2.5 2.5 2.5} {1e-6 1e-6 1e-3 1e-3 1e-3 1e-3 7e-6 3e-6 2e-6 2e-6 1e-6}]
+    set figures [measure::entry_figures $raw 4e-9]
+    # (5 + 2.5 + 2 + 1.5) / 4 uA
+    near [dict get $figures mean] 2.75e-6 1e-12 "mean current"
+    near [dict get $figures peak] 7e-6 1e-12 "largest current"
+}
+
+check entry_figures_pd_falls_again {
+    set raw [entry_run {0 0 2.5 2.5 2.5 0 0 2.5 2.5 2.5 2.5} [lrepeat 11 1e-6]]
+    refuses {measure::entry_figures $raw 4e-9} "*rise once*"
+}
+
+check entry_figures_mean_before_rise {
+    set raw [entry_run {0 0 2.5 2.5 2.5 2.5 2.5 2.5 2.5 2.5 2.5} [lrepeat 11 1e-6]]
+    refuses {measure::entry_figures $raw 9e-9} "*does not start after*"
+}
+
+check entry_figures_not_converting_at_start {
+    set raw [entry_run {2.5 2.5 2.5 2.5 2.5 2.5 2.5 2.5 2.5 2.5 2.5} [lrepeat 11 1e-6]]
+    refuses {measure::entry_figures $raw 4e-9} "*does not start converting*"
+}
+
+check entry_figures_no_supply_current {
+    set raw [entry_run {0 0 2.5 2.5 2.5 2.5 2.5 2.5 2.5 2.5 2.5} [lrepeat 11 1e-6]]
+    dict unset raw i(vvcc)
+    refuses {measure::entry_figures $raw 4e-9} "*no vector i(vvcc)*"
+}
+
 # Gain steps and the lna tables
 
 check steps_smallest_first {
