@@ -733,10 +733,10 @@ N 4650 1000 4650 1030 {lab=gnd}
 N 4650 1030 4650 1400 {lab=gnd}
 N 4610 820 4610 1000 {lab=entry_ramp}
 N 4650 850 4650 970 {lab=entry_edge}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4830 820 0 0 {name=MPDD2 l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4830 820 0 0 {name=MPDD2 l=0.45u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 4850 700 4850 790 {lab=vcc}
 N 4850 790 4850 820 {lab=vcc}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4830 1000 0 0 {name=MNDD2 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4830 1000 0 0 {name=MNDD2 l=0.45u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 4850 1000 4850 1030 {lab=gnd}
 N 4850 1030 4850 1400 {lab=gnd}
 N 4810 820 4810 1000 {lab=entry_edge}
@@ -744,12 +744,14 @@ N 4650 900 4810 900 {lab=entry_edge}
 C {lab_wire.sym} 4740 900 0 0 {name=l138 lab=entry_edge}
 N 4850 850 4850 970 {lab=entry_shut}
 C {lab_wire.sym} 4850 920 0 0 {name=l139 lab=entry_shut}
+T {16/8 um: a sharp edge} 4860 1045 0 0 0.2 0.2 {}
+T {on the 80 um switch} 4860 1065 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 4730 1150 0 0 {name=MPDD3 l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {both window switches on sharp edges} 4770 1110 0 0 0.2 0.2 {}
 N 4750 1100 4750 1120 {lab=vcc}
 C {lab_pin.sym} 4750 1100 0 1 {name=l125 lab=vcc}
 N 4750 1120 4750 1150 {lab=vcc}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4730 1300 0 0 {name=MNDD3 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4730 1300 0 0 {name=MNDD3 l=0.45u w=12u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 4750 1300 4750 1330 {lab=gnd}
 N 4750 1330 4750 1400 {lab=gnd}
 N 4710 1150 4710 1300 {lab=entry_shut}
@@ -757,6 +759,8 @@ N 4690 1225 4710 1225 {lab=entry_shut}
 C {lab_pin.sym} 4690 1225 0 0 {name=l154 lab=entry_shut}
 N 4750 1180 4750 1270 {lab=entry_open}
 C {lab_wire.sym} 4750 1240 0 0 {name=l155 lab=entry_open}
+T {12 um: both halves open together,} 4770 1335 0 0 0.2 0.2 {}
+T {vmid steps 0.015 vcc at most} 4770 1355 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 5030 820 0 0 {name=MPDL l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {local pd, fast edges} 5060 780 0 0 0.2 0.2 {}
 N 5050 700 5050 790 {lab=vcc}
@@ -828,11 +832,11 @@ N 5700 940 5700 970 {lab=rail_down}
 N 5700 940 5780 940 {lab=rail_down}
 C {lab_pin.sym} 5780 940 0 1 {name=l151 lab=rail_down}
 T {vmid low restarts the window} 5900 640 0 0 0.3 0.3 {}
-N 5800 700 6400 700 {lab=vcc}
-N 5800 1400 6400 1400 {lab=gnd}
+N 5800 700 7000 700 {lab=vcc}
+N 5800 1400 7000 1400 {lab=gnd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 6030 820 0 0 {name=MLOWP l=20u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {long pair trips at 0.44 to 0.47 vcc,} 6070 760 0 0 0.2 0.2 {}
-T {0.1 to 0.2 uA at vcc/2} 6070 780 0 0 0.2 0.2 {}
+T {long pair trips at 0.44 to 0.47 vcc as vmid rises,} 6070 760 0 0 0.2 0.2 {}
+T {and at 0.42 to 0.46 vcc as it falls; 0.1 to 0.2 uA at vcc/2} 6070 780 0 0 0.2 0.2 {}
 N 6050 700 6050 790 {lab=vcc}
 N 6050 790 6050 820 {lab=vcc}
 C {sg13g2_pr/sg13_hv_nmos.sym} 6030 1000 0 0 {name=MLOWN l=30u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -854,3 +858,41 @@ N 6250 1030 6250 1400 {lab=gnd}
 N 6250 940 6250 970 {lab=entry_ramp}
 N 6250 940 6320 940 {lab=entry_ramp}
 C {lab_pin.sym} 6320 940 0 1 {name=l158 lab=entry_ramp}
+T {hysteresis once vmid has arrived in power-down} 6420 640 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 6430 820 0 0 {name=MOKP l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 6450 700 6450 790 {lab=vcc}
+N 6450 790 6450 820 {lab=vcc}
+C {sg13g2_pr/sg13_hv_nmos.sym} 6430 1000 0 0 {name=MOKN l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {minimum inverter} 6470 1060 0 0 0.2 0.2 {}
+N 6450 1000 6450 1030 {lab=gnd}
+N 6450 1030 6450 1400 {lab=gnd}
+N 6410 820 6410 1000 {lab=vmid_low}
+N 6370 910 6410 910 {lab=vmid_low}
+C {lab_pin.sym} 6370 910 0 0 {name=l159 lab=vmid_low}
+N 6450 850 6450 970 {lab=vmid_ok}
+N 6450 910 6660 910 {lab=vmid_ok}
+C {lab_wire.sym} 6520 910 0 0 {name=l160 lab=vmid_ok}
+N 6700 760 6700 850 {lab=vmid_low}
+C {lab_pin.sym} 6700 760 0 1 {name=l161 lab=vmid_low}
+C {sg13g2_pr/sg13_hv_nmos.sym} 6680 880 0 0 {name=MHYS l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {on the drain side, so the long device} 6740 830 0 0 0.2 0.2 {}
+T {hangs no load on vmid_low while off} 6740 850 0 0 0.2 0.2 {}
+N 6660 880 6660 910 {lab=vmid_ok}
+N 6700 880 6760 880 {lab=gnd}
+C {lab_pin.sym} 6760 880 0 1 {name=l162 lab=gnd}
+N 6700 910 6700 970 {lab=hy1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 6680 1000 0 0 {name=MHYN l=150u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {beside MLOWN it lowers the trip by 0.012 to 0.016 vcc,} 6740 970 0 0 0.2 0.2 {}
+T {more than the window's close takes off vmid (0.010 vcc)} 6740 990 0 0 0.2 0.2 {}
+N 6620 1000 6660 1000 {lab=vmid}
+C {lab_pin.sym} 6620 1000 0 0 {name=l163 lab=vmid}
+N 6700 1000 6760 1000 {lab=gnd}
+C {lab_pin.sym} 6760 1000 0 1 {name=l164 lab=gnd}
+N 6700 1030 6700 1090 {lab=hy2}
+C {sg13g2_pr/sg13_hv_nmos.sym} 6680 1120 0 0 {name=MHYP l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {in power-down only, so that every} 6740 1110 0 0 0.2 0.2 {}
+T {entry starts with the detector armed} 6740 1130 0 0 0.2 0.2 {}
+N 6620 1120 6660 1120 {lab=pdx}
+C {lab_pin.sym} 6620 1120 0 0 {name=l165 lab=pdx}
+N 6700 1120 6700 1150 {lab=gnd}
+N 6700 1150 6700 1400 {lab=gnd}
