@@ -1,3 +1,5 @@
-* Starting guesses for an operating point in power-down. The vmid detector's output is a weak node, and without
-* these the gmin steps at ss_hot ran into the self-heating NaN of an npn13G2.
+* Starting guesses for an operating point in power-down: vmid at vcc/2 and the vmid detector as it is once vmid has
+* arrived. Without them the gmin steps ran into the self-heating NaN of an npn13G2 (at ss_hot with no guesses, at tt
+* with vmid and the detector's output alone).
 .nodeset v(xdut.vmid)={vdd/2} v(xdut.xbias.vmid_low)=0 v(xdut.xbias.vmid_ok)={vdd} v(xdut.xbias.hy1)=0
++ v(xdut.xbias.hy2)=0

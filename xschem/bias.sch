@@ -859,39 +859,25 @@ N 6250 940 6250 970 {lab=entry_ramp}
 N 6250 940 6320 940 {lab=entry_ramp}
 C {lab_pin.sym} 6320 940 0 1 {name=l158 lab=entry_ramp}
 T {hysteresis once vmid has arrived in power-down} 6420 640 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 6430 780 0 0 {name=MOKP1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-N 6450 700 6450 750 {lab=vcc}
-N 6450 750 6450 780 {lab=vcc}
-N 6370 780 6410 780 {lab=pdb}
-C {lab_pin.sym} 6370 780 0 0 {name=l168 lab=pdb}
-N 6450 810 6450 830 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 6430 860 0 0 {name=MOKP2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-N 6450 860 6490 860 {lab=vcc}
-C {lab_pin.sym} 6490 860 0 1 {name=l169 lab=vcc}
-N 6410 860 6410 1000 {lab=vmid_low}
-N 6370 930 6410 930 {lab=vmid_low}
-C {lab_pin.sym} 6370 930 0 0 {name=l159 lab=vmid_low}
-N 6450 890 6450 970 {lab=vmid_ok}
-C {sg13g2_pr/sg13_hv_nmos.sym} 6430 1000 0 0 {name=MOKN1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 6430 820 0 0 {name=MOKP l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 6450 700 6450 790 {lab=vcc}
+N 6450 790 6450 820 {lab=vcc}
+C {sg13g2_pr/sg13_hv_nmos.sym} 6430 1000 0 0 {name=MOKN l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {minimum inverter} 6470 1060 0 0 0.2 0.2 {}
 N 6450 1000 6450 1030 {lab=gnd}
 N 6450 1030 6450 1400 {lab=gnd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 6550 1000 0 0 {name=MOKN2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 6510 1000 6530 1000 {lab=pdb}
-C {lab_pin.sym} 6510 1000 0 0 {name=l170 lab=pdb}
-N 6570 1000 6570 1030 {lab=gnd}
-N 6570 1030 6570 1400 {lab=gnd}
-N 6570 930 6570 970 {lab=vmid_ok}
-N 6450 930 6660 930 {lab=vmid_ok}
-C {lab_wire.sym} 6610 930 0 0 {name=l160 lab=vmid_ok}
-T {minimum NOR: vmid has arrived and pd is high,} 6400 1180 0 0 0.2 0.2 {}
-T {so in operation the hysteresis is off and} 6400 1200 0 0 0.2 0.2 {}
-T {every entry starts with the detector armed} 6400 1220 0 0 0.2 0.2 {}
+N 6410 820 6410 1000 {lab=vmid_low}
+N 6370 910 6410 910 {lab=vmid_low}
+C {lab_pin.sym} 6370 910 0 0 {name=l159 lab=vmid_low}
+N 6450 850 6450 970 {lab=vmid_ok}
+N 6450 910 6660 910 {lab=vmid_ok}
+C {lab_wire.sym} 6520 910 0 0 {name=l160 lab=vmid_ok}
 N 6700 760 6700 850 {lab=vmid_low}
 C {lab_pin.sym} 6700 760 0 1 {name=l161 lab=vmid_low}
 C {sg13g2_pr/sg13_hv_nmos.sym} 6680 880 0 0 {name=MHYS l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {on the drain side, so the long device} 6740 830 0 0 0.2 0.2 {}
 T {hangs no load on vmid_low while off} 6740 850 0 0 0.2 0.2 {}
-N 6660 880 6660 930 {lab=vmid_ok}
+N 6660 880 6660 910 {lab=vmid_ok}
 N 6700 880 6760 880 {lab=gnd}
 C {lab_pin.sym} 6760 880 0 1 {name=l162 lab=gnd}
 N 6700 910 6700 970 {lab=hy1}
@@ -901,5 +887,14 @@ T {beside MLOWN it lowers the trip by 0.012 to 0.016 vcc,} 6740 970 0 0 0.2 0.2 
 T {more than the window's close takes off vmid (0.010 vcc)} 6740 990 0 0 0.2 0.2 {}
 N 6620 1000 6660 1000 {lab=vmid}
 C {lab_pin.sym} 6620 1000 0 0 {name=l163 lab=vmid}
-N 6700 1000 6700 1030 {lab=gnd}
-N 6700 1030 6700 1400 {lab=gnd}
+N 6700 1000 6760 1000 {lab=gnd}
+C {lab_pin.sym} 6760 1000 0 1 {name=l164 lab=gnd}
+N 6700 1030 6700 1090 {lab=hy2}
+C {lab_wire.sym} 6700 1060 0 0 {name=l167 lab=hy2}
+C {sg13g2_pr/sg13_hv_nmos.sym} 6680 1120 0 0 {name=MHYP l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {in power-down only, so that every} 6740 1110 0 0 0.2 0.2 {}
+T {entry starts with the detector armed} 6740 1130 0 0 0.2 0.2 {}
+N 6620 1120 6660 1120 {lab=pdx}
+C {lab_pin.sym} 6620 1120 0 0 {name=l165 lab=pdx}
+N 6700 1120 6700 1150 {lab=gnd}
+N 6700 1150 6700 1400 {lab=gnd}
