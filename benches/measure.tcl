@@ -1369,9 +1369,8 @@ proc measure::run_wakeup {folder tails_file} {
     puts "slowest tail: $slowest_tail"
 }
 
-# The times at which pd crosses half its highest level, rising and falling in turn. The run must start with pd low
-# and end with it low again.
-proc measure::pd_edges {times pd} {
+# The times at which pd crosses half its highest level, rising and falling in turn. The run must start with pd low.
+proc measure::pd_crossings {times pd} {
     if {[lindex $pd 0] > 0.1} {
         fail "the run does not start converting: pd is at [lindex $pd 0] V at t = 0"
     }
@@ -1388,6 +1387,12 @@ proc measure::pd_edges {times pd} {
             set was $now
         }
     }
+    return $edges
+}
+
+# The same for a run that must also end with pd low again.
+proc measure::pd_edges {times pd} {
+    set edges [pd_crossings $times $pd]
     if {[llength $edges] % 2} {
         fail "pd must fall again before the end, its edges are at {$edges}"
     }
@@ -1575,23 +1580,7 @@ proc measure::run_held {folder} {
 # current over the last `span` seconds of the run, which must lie wholly after the rise.
 proc measure::entry_figures {raw span} {
     set times [dict get $raw time]
-    set pd [vector $raw pd]
-    if {[lindex $pd 0] > 0.1} {
-        fail "the run does not start converting: pd is at [lindex $pd 0] V at t = 0"
-    }
-    set high [expr {0.5 * [tcl::mathfunc::max {*}$pd]}]
-    if {$high < 0.5} {
-        fail "pd never rises"
-    }
-    set edges {}
-    set was 0
-    foreach t $times value $pd {
-        set now [expr {$value > $high}]
-        if {$now != $was} {
-            lappend edges $t
-            set was $now
-        }
-    }
+    set edges [pd_crossings $times [vector $raw pd]]
     if {[llength $edges] != 1} {
         fail "pd must rise once and stay high, its edges are at {$edges}"
     }

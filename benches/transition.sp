@@ -1,10 +1,11 @@
 Pegrin transition bench
 * The channel converts 2 GHz at code 15 from its operating point. pd then rises and falls as a host may drive it:
 * high for t_short, shorter than power-down takes to settle; released, and asserted again in the middle of the
-* wake-up (t_mid after release) for t_middle; released and left to convert for t_converting; asserted for
-* t_settled, long enough for power-down to settle; released, and the run ends converting after t_last. The post
-* command takes Vce and the lowest terminal voltage of every npn13G2 over the whole run, and the gain over the
-* last two IF periods against the gain over the window from 1 to 2 ns.
+* wake-up (t_mid after release) for t_middle; released and left to convert for t_converting; asserted for t_settled,
+* past the 400 ohm entry window at tt and ff (at ss_cold and ss_hot the window, held by the vmid detector, still
+* runs at the release; the wakeup bench releases a settled power-down); released, and the run ends converting after
+* t_last. The post command takes Vce and the lowest terminal voltage of every npn13G2 over the whole run, and the
+* gain over the last two IF periods against the gain over the window from 1 to 2 ns.
 
 .include $ROOT/circuits/coil.sp
 .include $ROOT/circuits/lna.sp

@@ -6,7 +6,7 @@ specification and the plan alone, by hand and without simulation. A second readi
 (S1 to S4). The first landed channel was then read again as netlists and waveforms, with a few runs of its own
 (L1 to L5), and the channel was run at six crossings of the specification's ranges that the locked corners leave
 out (X1, X2). The signed-off channel was read once more, with runs through transitions and input levels that no
-bench covered (B1 to B8). The table keeps each case that held, the fix now in the design, and the bench, row or test
+bench covered (B1 to B8), and a later run of power-down entered from operation added B9. The table keeps each case that held, the fix now in the design, and the bench, row or test
 that covers it. A case whose cover is not built yet says so.
 
 .. list-table::
@@ -245,10 +245,10 @@ that covers it. A case whose cover is not built yet says so.
        cascodes' emitters have holds of their own. The steering lines and the quad bases, which are parked on vmid,
        lifted it to 1.65 V; a 400 ohm divider now holds vmid at vcc/2 for about 70 ns after pd rises. MQK is
        20 um, the quad keepers 15 kohm, and the shunt's base hold 20 um.
-     - transition bench at every corner: from conversion, pd high for 10 ns, released, asserted again 40 ns into
-       the wake-up for 40 ns, released, 80 ns of conversion, 110 ns of settled power-down, released, 180 ns of
-       conversion; project rows vce_transition (at most 1.6 V), terminal_transition (at least -0.2 V) and
-       gain_transition (at most 0.1 dB from the gain before the first power-down).
+     - transition bench at every corner: from conversion, pd high for 10 ns, released, asserted again 40 ns into the
+       wake-up for 40 ns, released, 80 ns of conversion, 110 ns of power-down (past the entry window at tt and ff),
+       released, 180 ns of conversion; project rows vce_transition (at most 1.6 V), terminal_transition (at least
+       -0.2 V) and gain_transition (at most 0.1 dB from the gain before the first power-down).
    * - B7
      - 0 dBm at 7 GHz takes the follower devices to 1.889 V at tt and steering units to about 1.66 V. At 2 GHz,
        code 15 and ss_cold, -12 dBm already takes a follower device to 1.61 V.
@@ -263,3 +263,8 @@ that covers it. A case whose cover is not built yet says so.
      - serious
      - An inverter on vmid restarts the 400 ohm window while vmid is low.
      - held_power_on bench, row held_power_on_vce.
+   * - B9
+     - Power-down entered from operation never ends at ss_cold: the vmid detector restarts the window every 230 ns.
+     - serious
+     - Hysteresis in the detector once vmid has arrived; sharp window switch edges.
+     - entry bench, rows entry_current and entry_current_hot.

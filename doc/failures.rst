@@ -305,6 +305,36 @@ vmid low after a power-on with pd held high
      adds 0.18 uA to the power-down current, and the powerdown bench needed starting guesses for vmid and the
      inverter's output, without which its operating point at ss_hot ran into the self-heating NaN.
 
+Power-down from operation restarting at ss_cold
+   With the vmid detector in place, a power-down entered from operation never ended at ss_cold: from 5 to 10 us after
+   pd rose the supply drew 988 uA on average, with peaks of 2.09 mA. In operation vmid sits at the quad emitters'
+   level, about 0.4 vcc, so every entry starts with the detector holding the window open. At ss_cold the window's
+   PMOS half is the weaker and holds vmid at 0.485 vcc, just above the detector's trip of 0.468 vcc, and as the
+   window closed its PMOS half opened about 1 ns before its NMOS half, which took vmid down by 0.033 vcc, below the
+   trip again. The detector had no hysteresis and started the window again every 230 ns. No bench read the supply
+   current after an entry from operation; the entry bench does now. Three attempts, each run at every corner:
+
+   - Hysteresis alone: a 0.5/10 um NMOS beside the inverter's, switched in once vmid has arrived, lowers the trip by
+     0.07 to 0.10 vcc. Every entry settled, but during a held power-on vmid then lagged the ramp that much further
+     before the window started again. Released at 0.354 vcc at ff_hot, the held row read 1.72 V.
+   - Sharper edges on the window's switches (drivers four times as wide), alone and with 0.02 vcc of hysteresis.
+     Alone (entry runs of 600 ns), the close still took 0.017 vcc off vmid at ss_cold, to the trip itself; driving the
+     PMOS half from a third inverter, so that it opens last, lifted vmid by 0.02 to 0.07 vcc instead. With 0.02 vcc of
+     hysteresis a held power-on was released at 0.37 vcc at ff_hot and the held row read 1.68 V.
+   - Drivers of 16/8 um for the PMOS half's gate and 12 um for the NMOS half's, so that the close moves vmid by -0.010
+     to +0.015 vcc over the corners, and 0.012 to 0.016 vcc of hysteresis from a 0.5/150 um NMOS whose switch sits on
+     the drain side (with the long device there, it loaded the detector's output and the window ran 600 ns at
+     ss_cold). Every entry ends. This is the design now, with the enable of the next note.
+
+A floating node in the hysteresis stack
+   The hysteresis was first switched in by a third NMOS in its stack, gated by pdx. In operation both switches of
+   the stack were off and its two inner nodes floated, and a clean-clone CI run lost the operating point in the
+   self-heating NaN at tt in the powerdown and wakeup benches and at ff_hot in the stability and model benches. The
+   enable now comes from the inverter that drives the hysteresis switch, made a NOR with pdb, and the long NMOS goes
+   to ground, so every node of the stack is driven. The lna benches' starting guess for the detector's output was 0,
+   its power-down state; in operation it sits at vdd (2.35 V in an operating point at ff_hot), and the guess is now
+   vdd.
+
 Benches
 -------
 

@@ -25,7 +25,7 @@ schematics.
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the ports and pin levels, the operating conditions, every
 row with its limit, worst figure, place and view, and the main curves. Its figures come from the `signoff run` that
-`.ci/run` made in a clean clone of commit 9f684bc on 2026-12-21, with the locked files beside it:
+`.ci/run` made in a clean clone of commit 483e56d on 2026-12-21, with the locked files beside it:
 `signoff/pegrin.toml` gave SIGNOFF PASS and `signoff/lna_core.toml` SIGNOFF PASS. Every channel bench simulates
 lna_core, with its input capacitors, from its extraction and the other blocks as schematics. The main figures of that
 run:
@@ -40,15 +40,17 @@ run:
 | model_agreement | at most 1 dB | 0.18 dB | ss_hot |
 | power | at most 120 mW | 97.4 mW | tt |
 | op1db (stretch) | at least 0 dBm | -3.49 dBm | ss_hot; missed at four of five corners |
-| lo_leakage_gate (project) | at most -45 dBm | -52.1 dBm | worst of ten mismatch samples at tt, 7 GHz |
-| vce_wakeup | at most 1.6 V | 1.454 V | ff_hot |
-| vce_transition (project) | at most 1.6 V | 1.530 V | ff_cold |
+| lo_leakage_gate (project) | at most -45 dBm | -54.6 dBm | worst of ten mismatch samples at tt, 7 GHz |
+| vce_wakeup | at most 1.6 V | 1.453 V | ff_hot |
+| vce_transition (project) | at most 1.6 V | 1.528 V | ff_cold |
 | terminal_transition (project) | at least -0.2 V | -0.116 V | ff_hot |
 | gain_transition (project) | at most 0.1 dB | 0.032 dB | ss_cold |
 | startup_vce (project, 1 us ramp) | at most 1.6 V | 1.390 V | ss_cold |
 | startup_stress_current (project) | at most 1 uA | 58 pA | ff_hot, 10 ns ramp |
 | startup_vce_fast_ramp (project, reported) | none | 2.59 V | ff_hot, 10 ns ramp |
-| held_power_on_vce (project, pd held through a 1 us ramp) | at most 1.6 V | 1.481 V | ff_cold, release 100 ns after the ramp |
+| held_power_on_vce (project, pd held through a 1 us ramp) | at most 1.6 V | 1.478 V | ff_cold, release 100 ns after the ramp |
+| entry_current (project, pd held 10 us from conversion) | at most 2 uA | 0.81 uA | ff_cold, mean from 5 to 10 us |
+| entry_current_hot (project, the same at 105 C, 2.625 V) | at most 2 uA | 0.75 uA | ff_hot |
 
 Where the two-port has gain, the lowest mu is 1.23 (common mode, code 15, 83 GHz at ff_cold) and at least 1.24 at
 the other corners.
@@ -59,9 +61,9 @@ the dump node, in schematic and layout alike, passes LVS and fails s11_code_shif
 against 0.05). A bit 0 unit with its base on the bit 1 line, in schematic and layout alike, passes LVS and fails
 model_agreement at every corner (3.5 to 4.2 dB against 1 dB). The channel has no logic, so there is no logic fault.
 
-The whole of that `.ci/run` took 21 min 27 s of wall time and 144.1 min of CPU (142 min 54 s user, 1 min 10 s
+The whole of that `.ci/run` took 24 min 19 s of wall time and 165.1 min of CPU (163 min 51 s user, 1 min 17 s
 system) on an 8-core machine (Xeon at 2.0 GHz), beside the project with an empty HOME. That is over the budget of CI,
-as "CPU time" below explains. The tests gave 116 Tcl passes and 107 Python tests, of which 106 pass and one is a
+as "CPU time" below explains. The tests gave 122 Tcl passes and 107 Python tests, of which 106 pass and one is a
 listed miss (below).
 
 ### Bit 2 in the extraction
@@ -161,10 +163,10 @@ supply has gone, or whose parked nodes move, puts more than 1.6 V across some de
 
 | Transition | What happens, in order |
 |---|---|
-| pd rises | A PMOS on pdn switches the fast rail's header off at once. The holds of the cascode bases and of their emitters wait for the rail to collapse, through a NOR of pdn and vswf. For about 70 ns (100 kohm and 1 pF) a 400 ohm divider holds vmid at vcc/2 while the steering lines, v_on, v_off and the quad bases discharge onto it. The quad emitters follow through 15 kohm keepers. |
+| pd rises | A PMOS on pdn switches the fast rail's header off at once. The holds of the cascode bases and of their emitters wait for the rail to collapse, through a NOR of pdn and vswf. For at least 70 ns (100 kohm and 1 pF; from settled conversion 120 to 333 ns, while the vmid detector holds it) a 400 ohm divider holds vmid at vcc/2 while the steering lines, v_on, v_off and the quad bases discharge onto it. The quad emitters follow through 15 kohm keepers. |
 | pd falls | The fast rail rises through its gate RC, the slow rail about 5 ns later, and the tails ramp through their RC networks. The follower footers ramp on through 60 kohm and 1 pF (about 75 ns), so the follower outputs fall only once vb_mix is rising, because their edge reaches the mixer's RF bases through the RF coupling capacitors. |
 | Power-on | 1 pF from vcc with 30 kohm to ground feeds the pd input NOR. A fast supply ramp lifts that node, which holds the channel in power-down until 36 to 47 ns after the start of a 10 ns ramp (vb_ce in the startup runs), so power-on ends as a wake-up. The node sits at ground in operation, and a 1 us ramp lifts it by less than 0.1 V, so a slow ramp powers up as before. The slow rail's gate capacitor goes to vcc, so its header stays off while the supply rises. |
-| Power-on with pd high | The entry window runs while the supply is still low, and the 5 Mohm divider alone would take microseconds to charge the parked lines. A long-channel inverter on vmid trips at 0.44 to 0.47 vcc at every corner and holds the entry delay at zero while vmid is below that, so the 400 ohm divider runs until vmid is back and for 70 ns after. It acts in any power-down in which vmid falls that far. |
+| Power-on with pd high | The entry window runs while the supply is still low, and the 5 Mohm divider alone would take microseconds to charge the parked lines. A long-channel inverter on vmid trips at 0.44 to 0.47 vcc at every corner and holds the entry delay at zero while vmid is below that, so the 400 ohm divider runs until vmid is back and for 70 ns after. It acts in any power-down in which vmid falls that far, and so in every entry from operation, where vmid sits at the quad emitters' level (about 0.4 vcc). Once vmid has arrived, a third long NMOS joins the inverter's and the trip falls by 0.012 to 0.016 vcc, to 0.42 to 0.46 vcc, while the close of the window moves vmid by -0.010 to +0.015 vcc; so the window does not start again once it has closed, and in operation the third NMOS is off, so that every entry starts with the detector armed. |
 
 With pd asserted 80 ns after a release, as in the transition bench, the supply current at tt falls from 39 mA to
 about 10 mA within 10 ns, to 5 mA after 60 ns and under 0.1 mA after 100 ns, because the entry window's divider and
@@ -203,8 +205,9 @@ response fits with its zero at the top of the scan, and the test fails.
 | noise | the same circuit, .noise at 6 GHz and code 15 | noise_figure |
 | powerdown | whole channel with pd high: supply current from a settled transient, then the LO at 3 and 13 GHz | powerdown_current, powerdown_base_hold, vce_powerdown |
 | wakeup | whole channel from a settled power-down with the LO running, pd released at 2 ns, 250 ns of conversion at 2 GHz | function_typical, function_corners, vce_wakeup, wakeup_time, terminal_wakeup |
-| transition | whole channel converting 2 GHz at code 15 from its operating point; pd high for 10 ns, released, asserted again 40 ns into the wake-up for 40 ns, released, 80 ns of conversion, 110 ns of power-down (past the 70 ns entry window), released, 180 ns of conversion; Vce and the lowest terminal of every npn13G2 over the whole run, the gain over 1 to 2 ns against the last two IF periods | vce_transition, terminal_transition, gain_transition |
+| transition | whole channel converting 2 GHz at code 15 from its operating point; pd high for 10 ns, released, asserted again 40 ns into the wake-up for 40 ns, released, 80 ns of conversion, 110 ns of power-down (past the entry window at tt and ff; at ss_cold and ss_hot the window still runs at the release), released, 180 ns of conversion; Vce and the lowest terminal of every npn13G2 over the whole run, the gain over 1 to 2 ns against the last two IF periods | vce_transition, terminal_transition, gain_transition |
 | startup | whole channel from power-on with pd low and code 15: supply and code pins rise from 0 to vdd in 10 ns and in 1 us with every capacitor empty, then 250 ns at full supply with the LO and 2 GHz at -40 dBm over the last 10 ns; a second run from the DC operating point gives each tail's settled value | startup_gain, startup_settling, startup_vce, startup_vce_fast_ramp, startup_stress_current, terminal_startup |
+| entry | whole channel at code 15 from its operating point with RF and LO silent, pd asserted at 40 ns and held for 10 us; the mean and the largest supply current over the last 5 us | entry_current, entry_current_hot |
 | held_power_on | whole channel at code 15 with no signal: supply, code pins and pd rise from 0 to vdd in 1 us with every capacitor empty, pd falls 100 ns after the ramp, then 200 ns; Vce and the lowest terminal of every npn13G2 from the release on | held_power_on_vce |
 | stability | the lna bench's circuit, AC from 0.1 to 398 GHz at every code, two runs a code, each driving one port differentially and the other in common mode; S-parameters and mu in measure.tcl | stability, stability_common_mode |
 | kick | the same circuit at code 15 from its operating point, 10 uA stepped in 20 ps into one of v_on, vb_ce, vb_mix and the bit 3 steering lines (kick_node 1 to 5, one run each), 200 ns with steps of up to 0.5 ns | kick_ring, kick_ringdown |
@@ -244,11 +247,17 @@ release, in a shortened run of the present circuit at ff_hot, took the mixer's R
 lines, parked on vmid again, lifted it to 1.67 V.
 
 The held_power_on bench covers a host that holds pd high while the supply rises, and its row takes a release 100 ns
-after a 1 us ramp. Runs outside CI, on the circuit of commit 252ee84 at every corner, released pd 10 ns and 3 us
+after a 1 us ramp. Runs outside CI, on the circuit of commit a408730 (the present one) at every corner, released pd 10 ns and 3 us
 after the 1 us ramp (`signoff sim signoff/pegrin.toml held_power_on --at hold_ns=10`, `--at hold_ns=3000`) and 100 ns
 after ramps of 30 us and 10 ns (`--at ramp_ns=30000`, `--at ramp_ns=10`). The largest Vce from the release on was
-1.539, 1.474, 1.476 and 1.516 V, each at ff_cold. Before the vmid detector, the release 100 ns after a 1 us ramp gave
-2.10 V at tt and 2.42 V at ff_cold.
+1.473 (ff_hot), 1.477 (ff_cold), 1.484 (ff_hot) and 1.493 V (ff_cold). Before the vmid detector, the release 100 ns
+after a 1 us ramp gave 2.10 V at tt and 2.42 V at ff_cold.
+
+The figure depends on where in the detector's cycle the release falls: while the supply rises vmid lags it until the
+slow detector (0.1 to 0.2 uA) starts the window again. In the runs below, releases found vmid up to 0.05 vcc under
+the detector's trip. Runs outside CI at ff_cold and ff_hot, on the same circuit, with ramps of 0.7, 1 and 1.5 us and releases 10, 40, 100 and 200 ns after them (24 runs), gave at
+most 1.589 V (ff_cold, 1.5 us ramp, release 40 ns after it, vmid 1.07 V at the release). The circuit of commit
+799c1ab, without the hysteresis, reached 1.632 V in the same runs (ff_hot, 0.7 us ramp, 10 ns, vmid 1.02 V).
 
 In the stability bench port 1 is rf_p, rf_n behind 50 ohm a side and port 2 is follower_p, follower_n with the mixer
 attached. Both ports are referred to 100 ohm in differential mode and 25 ohm in common mode. Port 2 is driven by AC
@@ -311,29 +320,32 @@ minutes:
 | fb2_from_output fault (lna bench) | 5 | 4.1 |
 | powerdown | 10 | 3.2 |
 | held_power_on | 5 | 1.7 |
+| entry (added since, timed alone with `signoff sim` on commit 483e56d) | 8 | 5.9 |
 | core (lna_core.toml) | 5 | 0.9 |
 | noise | 5 | 0.7 |
 | lna_core DRC, LVS and extraction | | 0.7 |
 
 The transition bench is the largest, because it runs 462 ns with the LO at 3 GHz, which holds its steps to 17 ps or
 less. Its stretches are as short as its figures allow: the gain 180 ns after the last release is within 0.032 dB of
-the gain before, and the settled power-down outlasts the 70 ns entry window. In runs of the 552 ns version at tt, larger steps (0.1 of
+the gain before, and the third power-down outlasts the entry window at tt and ff. In runs of the 552 ns version at tt, larger steps (0.1 of
 an LO period) saved no time, a looser truncation tolerance (trtol=40) saved a tenth to a fifth, and both moved the gain
 by 0.02 to 0.1 dB, while reltol=1e-3 halved the time but moved the gain by 0.3 dB. The sequencing logic of the bias cell also made every operating point
 slower (an operating point of the lna bench at tt took 1.9 to 2.8 s of CPU against 1.4 s before, in runs of that
 operating point alone), which shows in every bench.
 
-Three clean-clone runs of `.ci/run` on the present circuits and benches, beside the project with an empty HOME on
-this 8-core machine (Xeon at 2.0 GHz), took:
+Clean-clone runs of `.ci/run`, beside the project with an empty HOME on this 8-core machine (Xeon at 2.0 GHz),
+took:
 
 | Commit | Wall time | CPU minutes |
 |---|---|---|
 | 9f684bc | 21 min 27 s | 144.1 |
 | 5b0adfd (documents only) | 21 min 16 s | 142.8 |
 | 5b0adfd, run again | 19 min 41 s | 132.4 |
+| 483e56d, with the entry bench | 24 min 19 s | 165.1 |
 
-The median, 142.8 CPU-minutes and 21 min 16 s, is over the budget that CI is held to: at most 100 CPU-minutes and 20
-minutes of wall time, so that a 2-core machine still finishes in under an hour. It stands in `signoff/pending`. This
+The median of the first three, 142.8 CPU-minutes and 21 min 16 s, and the run with the entry bench are over the
+budget that CI is held to: at most 100 CPU-minutes and 20 minutes of wall time, so that a 2-core machine still
+finishes in under an hour. It stands in `signoff/pending`. This
 machine is about twice as slow as the one that recorded the earlier runs, where the same benches without
 held_power_on took 68.2 to 78.2 CPU-minutes in three clean-clone runs: the wakeup bench took 190 s of CPU at tt here,
 run alone from commit c3659fb, against 98 s a run there in the figures of commit 40fb386, and both commits have the
