@@ -23,8 +23,10 @@ vpd pd_a 0 pwl(0 0 {t_pd} 0 {t_pd+t_edge} {vdd})
 .save v(pd) i(vvcc) v(xdut.vmid) v(xdut.xbias.entry_ramp)
 
 .control
-* With no signal the steps are the solver's own, at most 2 ns, so that a 400 ohm window that opens again is resolved.
-tran 1n $&t_stop 0 2n
+* With no signal the steps are the solver's own, at most 20 ns. A 400 ohm window that opens again still reads in mA:
+* the bias cell of 799c1ab read 548 uA at ss_cold (988 uA with 2 ns steps), and the present one 0.634 uA at tt with
+* either (0.636 uA with 2 ns), in a quarter of the CPU time.
+tran 1n $&t_stop 0 20n
 write entry.raw
 .endc
 .end

@@ -176,7 +176,7 @@ the follower's footers turn off through their RC. With pd asserted 80 ns after a
 bench, the supply current at tt falls from 39 mA to about 10 mA within 10 ns, to 5 mA after 60 ns and under 0.1 mA
 after 100 ns. From settled conversion it falls more slowly, because in operation vmid sits at the quad emitters'
 level, about 0.4 vcc, and the vmid detector holds the divider on until vmid is back near vcc/2. In the entry bench,
-pd asserted from settled conversion with RF and LO silent, the supply falls under 0.1 mA 120 to 333 ns after pd
+pd asserted from settled conversion with RF and LO silent, the supply falls under 0.1 mA about 120 to 330 ns after pd
 rises (ff_cold to ss_cold), and from 5 to 10 us after it the channel draws 0.51 to 0.81 uA at every corner (0.60 to
 0.75 uA at 105 C and 2.625 V). Once vmid has arrived, the detector's trip falls by 0.012 to 0.016 vcc, so the window
 does not start again while pd is held. One run outside CI at ss_cold, on the circuit of commit a408730 (the present

@@ -243,7 +243,7 @@ that covers it. A case whose cover is not built yet says so.
      - The fast rail's header is switched off at once by a PMOS on pdn, and the cascode and reference holds wait
        for the rail to collapse (a NOR of pdn and vswf), so each cascode's collector falls with its base; the
        cascodes' emitters have holds of their own. The steering lines and the quad bases, which are parked on vmid,
-       lifted it to 1.65 V; a 400 ohm divider now holds vmid at vcc/2 for about 70 ns after pd rises. MQK is
+       lifted it to 1.65 V; a 400 ohm divider now holds vmid at vcc/2 for at least 70 ns after pd rises. MQK is
        20 um, the quad keepers 15 kohm, and the shunt's base hold 20 um.
      - transition bench at every corner: from conversion, pd high for 10 ns, released, asserted again 40 ns into the
        wake-up for 40 ns, released, 80 ns of conversion, 110 ns of power-down (past the entry window at tt and ff),

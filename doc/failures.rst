@@ -321,8 +321,8 @@ Power-down from operation restarting at ss_cold
      Alone (entry runs of 600 ns), the close still took 0.017 vcc off vmid at ss_cold, to the trip itself; driving the
      PMOS half from a third inverter, so that it opens last, lifted vmid by 0.02 to 0.07 vcc instead. With 0.02 vcc of
      hysteresis a held power-on was released at 0.37 vcc at ff_hot and the held row read 1.68 V.
-   - Drivers of 16/8 um for the PMOS half's gate and 12 um for the NMOS half's, so that the close moves vmid by -0.010
-     to +0.015 vcc over the corners, and 0.012 to 0.016 vcc of hysteresis from a 0.5/150 um NMOS whose switch sits on
+   - Drivers of 16/8 um for the PMOS half's gate and 12 um for the NMOS half's, so that the close moves vmid by -0.012
+     to +0.013 vcc over the corners, and 0.012 to 0.016 vcc of hysteresis from a 0.5/150 um NMOS whose switch sits on
      the drain side (with the long device there, it loaded the detector's output and the window ran 600 ns at
      ss_cold). Every entry ends. This is the design now, with the enable of the next note.
 

@@ -760,7 +760,7 @@ C {lab_pin.sym} 4690 1225 0 0 {name=l154 lab=entry_shut}
 N 4750 1180 4750 1270 {lab=entry_open}
 C {lab_wire.sym} 4750 1240 0 0 {name=l155 lab=entry_open}
 T {12 um: both halves open together,} 4770 1335 0 0 0.2 0.2 {}
-T {vmid steps 0.015 vcc at most} 4770 1355 0 0 0.2 0.2 {}
+T {vmid steps 0.013 vcc at most} 4770 1355 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 5030 820 0 0 {name=MPDL l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {local pd, fast edges} 5060 780 0 0 0.2 0.2 {}
 N 5050 700 5050 790 {lab=vcc}
@@ -884,7 +884,7 @@ N 6700 910 6700 970 {lab=hy1}
 C {lab_wire.sym} 6700 940 0 0 {name=l166 lab=hy1}
 C {sg13g2_pr/sg13_hv_nmos.sym} 6680 1000 0 0 {name=MHYN l=150u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {beside MLOWN it lowers the trip by 0.012 to 0.016 vcc,} 6740 970 0 0 0.2 0.2 {}
-T {more than the window's close takes off vmid (0.010 vcc)} 6740 990 0 0 0.2 0.2 {}
+T {more than the window's close takes off vmid (0.012 vcc)} 6740 990 0 0 0.2 0.2 {}
 N 6620 1000 6660 1000 {lab=vmid}
 C {lab_pin.sym} 6620 1000 0 0 {name=l163 lab=vmid}
 N 6700 1000 6760 1000 {lab=gnd}

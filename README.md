@@ -163,10 +163,10 @@ supply has gone, or whose parked nodes move, puts more than 1.6 V across some de
 
 | Transition | What happens, in order |
 |---|---|
-| pd rises | A PMOS on pdn switches the fast rail's header off at once. The holds of the cascode bases and of their emitters wait for the rail to collapse, through a NOR of pdn and vswf. For at least 70 ns (100 kohm and 1 pF; from settled conversion 120 to 333 ns, while the vmid detector holds it) a 400 ohm divider holds vmid at vcc/2 while the steering lines, v_on, v_off and the quad bases discharge onto it. The quad emitters follow through 15 kohm keepers. |
+| pd rises | A PMOS on pdn switches the fast rail's header off at once. The holds of the cascode bases and of their emitters wait for the rail to collapse, through a NOR of pdn and vswf. For at least 70 ns (100 kohm and 1 pF; from settled conversion about 120 to 330 ns, while the vmid detector holds it) a 400 ohm divider holds vmid at vcc/2 while the steering lines, v_on, v_off and the quad bases discharge onto it. The quad emitters follow through 15 kohm keepers. |
 | pd falls | The fast rail rises through its gate RC, the slow rail about 5 ns later, and the tails ramp through their RC networks. The follower footers ramp on through 60 kohm and 1 pF (about 75 ns), so the follower outputs fall only once vb_mix is rising, because their edge reaches the mixer's RF bases through the RF coupling capacitors. |
 | Power-on | 1 pF from vcc with 30 kohm to ground feeds the pd input NOR. A fast supply ramp lifts that node, which holds the channel in power-down until 36 to 47 ns after the start of a 10 ns ramp (vb_ce in the startup runs), so power-on ends as a wake-up. The node sits at ground in operation, and a 1 us ramp lifts it by less than 0.1 V, so a slow ramp powers up as before. The slow rail's gate capacitor goes to vcc, so its header stays off while the supply rises. |
-| Power-on with pd high | The entry window runs while the supply is still low, and the 5 Mohm divider alone would take microseconds to charge the parked lines. A long-channel inverter on vmid trips at 0.44 to 0.47 vcc at every corner and holds the entry delay at zero while vmid is below that, so the 400 ohm divider runs until vmid is back and for 70 ns after. It acts in any power-down in which vmid falls that far, and so in every entry from operation, where vmid sits at the quad emitters' level (about 0.4 vcc). Once vmid has arrived, a third long NMOS joins the inverter's and the trip falls by 0.012 to 0.016 vcc, to 0.42 to 0.46 vcc, while the close of the window moves vmid by -0.010 to +0.015 vcc; so the window does not start again once it has closed, and in operation the third NMOS is off, so that every entry starts with the detector armed. |
+| Power-on with pd high | The entry window runs while the supply is still low, and the 5 Mohm divider alone would take microseconds to charge the parked lines. A long-channel inverter on vmid trips at 0.44 to 0.47 vcc at every corner and holds the entry delay at zero while vmid is below that, so the 400 ohm divider runs until vmid is back and for 70 ns after. It acts in any power-down in which vmid falls that far, and so in every entry from operation, where vmid sits at the quad emitters' level (about 0.4 vcc). Once vmid has arrived, a third long NMOS joins the inverter's and the trip falls by 0.012 to 0.016 vcc, to 0.42 to 0.46 vcc, while the close of the window moves vmid by -0.012 to +0.013 vcc (entry runs at every corner); so the window does not start again once it has closed, and in operation the third NMOS is off, so that every entry starts with the detector armed. |
 
 With pd asserted 80 ns after a release, as in the transition bench, the supply current at tt falls from 39 mA to
 about 10 mA within 10 ns, to 5 mA after 60 ns and under 0.1 mA after 100 ns, because the entry window's divider and
@@ -320,7 +320,7 @@ minutes:
 | fb2_from_output fault (lna bench) | 5 | 4.1 |
 | powerdown | 10 | 3.2 |
 | held_power_on | 5 | 1.7 |
-| entry (added since, timed alone with `signoff sim` on commit 483e56d) | 8 | 5.9 |
+| entry (added since, steps of up to 20 ns, timed alone with `signoff sim` on the present circuit) | 8 | 1.6 |
 | core (lna_core.toml) | 5 | 0.9 |
 | noise | 5 | 0.7 |
 | lna_core DRC, LVS and extraction | | 0.7 |
@@ -341,16 +341,19 @@ took:
 | 9f684bc | 21 min 27 s | 144.1 |
 | 5b0adfd (documents only) | 21 min 16 s | 142.8 |
 | 5b0adfd, run again | 19 min 41 s | 132.4 |
-| 483e56d, with the entry bench | 24 min 19 s | 165.1 |
+| 483e56d, with the entry bench at steps of up to 2 ns | 24 min 19 s | 165.1 |
+| 6131bc6 (documents only) | 23 min 18 s | 160.5 |
 
-The median of the first three, 142.8 CPU-minutes and 21 min 16 s, and the run with the entry bench are over the
+The median of the first three, 142.8 CPU-minutes and 21 min 16 s, and the two runs with the entry bench are over the
 budget that CI is held to: at most 100 CPU-minutes and 20 minutes of wall time, so that a 2-core machine still
 finishes in under an hour. It stands in `signoff/pending`. This
 machine is about twice as slow as the one that recorded the earlier runs, where the same benches without
 held_power_on took 68.2 to 78.2 CPU-minutes in three clean-clone runs: the wakeup bench took 190 s of CPU at tt here,
 run alone from commit c3659fb, against 98 s a run there in the figures of commit 40fb386, and both commits have the
 same circuits and wakeup bench.
-No bench has been shortened to fit this machine yet. Looser solver settings were tried on the wakeup and transition
+The entry bench then ran with steps of up to 2 ns (5.9 CPU-minutes timed alone); since, it takes steps of up to
+20 ns, with the same figures to 0.002 uA, which saves about 4 CPU-minutes. No other bench has been shortened to fit
+this machine yet. Looser solver settings were tried on the wakeup and transition
 benches at tt, run side by side with up to seven ngspice runs at once. Steps of up to 0.1 or 0.2 of an LO period made
 the wakeup run slower (282 s against 236 s): it took a tenth fewer time points, but each took more work.
 reltol=2e-4 took the wakeup run from 223 to 181 s and the transition run from 352 to 277 s, reltol=5e-4 the wakeup
