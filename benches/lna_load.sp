@@ -31,4 +31,4 @@ xmixer follower_p follower_n lo_p lo_n mixer_p mixer_n vb_mix vb_quad vmid pdx p
 + v(xmixer.rf_emitter_p)=0.27 v(xmixer.rf_emitter_n)=0.27 v(xmixer.deg_p)=0.27 v(xmixer.deg_n)=0.27
 + v(xbias.pdn)={vdd} v(xbias.power_hold)=0 v(xbias.pd_fast)=0 v(xbias.rail_down)=0
 + v(xbias.entry_ramp)=0 v(xbias.entry_edge)={vdd} v(xbias.entry_shut)=0 v(xbias.entry_open)={vdd}
-+ v(xfollower.foot_gate)={vdd} v(xbias.vmid_low)={vdd} v(xbias.vmid_ok)=0 v(xbias.hy1)=0 v(xbias.hy2)=0
++ v(xfollower.foot_gate)={vdd} v(xbias.vmid_low)={vdd} v(xbias.vmid_ok)=0 v(xbias.lowp)={vdd}

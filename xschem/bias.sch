@@ -760,7 +760,7 @@ C {lab_pin.sym} 4690 1225 0 0 {name=l154 lab=entry_shut}
 N 4750 1180 4750 1270 {lab=entry_open}
 C {lab_wire.sym} 4750 1240 0 0 {name=l155 lab=entry_open}
 T {12 um: both halves open together,} 4770 1335 0 0 0.2 0.2 {}
-T {vmid steps 0.013 vcc at most} 4770 1355 0 0 0.2 0.2 {}
+T {vmid steps 0.014 vcc at most} 4770 1355 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 5030 820 0 0 {name=MPDL l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {local pd, fast edges} 5060 780 0 0 0.2 0.2 {}
 N 5050 700 5050 790 {lab=vcc}
@@ -832,21 +832,29 @@ N 5700 940 5700 970 {lab=rail_down}
 N 5700 940 5780 940 {lab=rail_down}
 C {lab_pin.sym} 5780 940 0 1 {name=l151 lab=rail_down}
 T {vmid low restarts the window} 5900 640 0 0 0.3 0.3 {}
-N 5800 700 7000 700 {lab=vcc}
-N 5800 1400 7000 1400 {lab=gnd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 6030 820 0 0 {name=MLOWP l=20u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {long pair trips at 0.44 to 0.47 vcc as vmid rises,} 6070 760 0 0 0.2 0.2 {}
-T {and at 0.42 to 0.46 vcc as it falls; 0.1 to 0.2 uA at vcc/2} 6070 780 0 0 0.2 0.2 {}
-N 6050 700 6050 790 {lab=vcc}
-N 6050 790 6050 820 {lab=vcc}
+N 5800 700 7400 700 {lab=vcc}
+N 5800 1400 7400 1400 {lab=gnd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 6030 780 0 0 {name=MHYL l=5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {5 um more of pull-up once vmid has arrived:} 6070 730 0 0 0.2 0.2 {}
+T {the trip falls to 0.42 to 0.46 vcc} 6070 750 0 0 0.2 0.2 {}
+N 6050 700 6050 750 {lab=vcc}
+N 6050 750 6050 780 {lab=vcc}
+N 6050 810 6050 850 {lab=lowp}
+C {lab_wire.sym} 6050 830 0 0 {name=l166 lab=lowp}
+C {sg13g2_pr/sg13_hv_pmos.sym} 6030 880 0 0 {name=MLOWP l=20u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {long pair trips at 0.44 to 0.47 vcc as vmid rises,} 6070 790 0 0 0.2 0.2 {}
+T {0.1 to 0.2 uA at vcc/2; its source on lowp} 6070 810 0 0 0.2 0.2 {}
+N 6050 880 6090 880 {lab=vcc}
+C {lab_pin.sym} 6090 880 0 1 {name=l167 lab=vcc}
 C {sg13g2_pr/sg13_hv_nmos.sym} 6030 1000 0 0 {name=MLOWN l=30u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 6050 1000 6050 1030 {lab=gnd}
 N 6050 1030 6050 1400 {lab=gnd}
-N 6010 820 6010 1000 {lab=vmid}
+N 6010 780 6010 880 {lab=vmid}
+N 6010 880 6010 1000 {lab=vmid}
 N 5970 900 6010 900 {lab=vmid}
 C {lab_pin.sym} 5970 900 0 0 {name=l156 lab=vmid}
-N 6050 850 6050 970 {lab=vmid_low}
-C {lab_wire.sym} 6050 900 0 0 {name=l157 lab=vmid_low}
+N 6050 910 6050 970 {lab=vmid_low}
+C {lab_wire.sym} 6050 950 0 0 {name=l157 lab=vmid_low}
 N 6050 920 6150 920 {lab=vmid_low}
 N 6150 920 6150 1000 {lab=vmid_low}
 N 6150 1000 6210 1000 {lab=vmid_low}
@@ -872,29 +880,44 @@ C {lab_pin.sym} 6370 910 0 0 {name=l159 lab=vmid_low}
 N 6450 850 6450 970 {lab=vmid_ok}
 N 6450 910 6660 910 {lab=vmid_ok}
 C {lab_wire.sym} 6520 910 0 0 {name=l160 lab=vmid_ok}
-N 6700 760 6700 850 {lab=vmid_low}
-C {lab_pin.sym} 6700 760 0 1 {name=l161 lab=vmid_low}
-C {sg13g2_pr/sg13_hv_nmos.sym} 6680 880 0 0 {name=MHYS l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {on the drain side, so the long device} 6740 830 0 0 0.2 0.2 {}
-T {hangs no load on vmid_low while off} 6740 850 0 0 0.2 0.2 {}
+N 6700 700 6700 850 {lab=vcc}
+N 6900 700 6900 850 {lab=vcc}
+C {sg13g2_pr/sg13_hv_pmos.sym} 6680 880 0 0 {name=MHYA l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {shorts MHYL until vmid has arrived} 6640 1000 0 0 0.2 0.2 {}
 N 6660 880 6660 910 {lab=vmid_ok}
-N 6700 880 6760 880 {lab=gnd}
-C {lab_pin.sym} 6760 880 0 1 {name=l162 lab=gnd}
-N 6700 910 6700 970 {lab=hy1}
-C {lab_wire.sym} 6700 940 0 0 {name=l166 lab=hy1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 6680 1000 0 0 {name=MHYN l=150u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {beside MLOWN it lowers the trip by 0.012 to 0.016 vcc,} 6740 970 0 0 0.2 0.2 {}
-T {more than the window's close takes off vmid (0.012 vcc)} 6740 990 0 0 0.2 0.2 {}
-N 6620 1000 6660 1000 {lab=vmid}
-C {lab_pin.sym} 6620 1000 0 0 {name=l163 lab=vmid}
-N 6700 1000 6760 1000 {lab=gnd}
-C {lab_pin.sym} 6760 1000 0 1 {name=l164 lab=gnd}
-N 6700 1030 6700 1090 {lab=hy2}
-C {lab_wire.sym} 6700 1060 0 0 {name=l167 lab=hy2}
-C {sg13g2_pr/sg13_hv_nmos.sym} 6680 1120 0 0 {name=MHYP l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {in power-down only, so that every} 6740 1110 0 0 0.2 0.2 {}
-T {entry starts with the detector armed} 6740 1130 0 0 0.2 0.2 {}
-N 6620 1120 6660 1120 {lab=pdx}
-C {lab_pin.sym} 6620 1120 0 0 {name=l165 lab=pdx}
-N 6700 1120 6700 1150 {lab=gnd}
-N 6700 1150 6700 1400 {lab=gnd}
+N 6700 880 6740 880 {lab=vcc}
+C {lab_pin.sym} 6740 880 0 1 {name=l162 lab=vcc}
+C {sg13g2_pr/sg13_hv_pmos.sym} 6880 880 0 0 {name=MHYB l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {and in operation, so that every} 6640 1020 0 0 0.2 0.2 {}
+T {entry starts with the detector armed} 6640 1040 0 0 0.2 0.2 {}
+N 6820 880 6860 880 {lab=pdx}
+C {lab_pin.sym} 6820 880 0 0 {name=l165 lab=pdx}
+N 6900 880 6940 880 {lab=vcc}
+C {lab_pin.sym} 6940 880 0 1 {name=l163 lab=vcc}
+N 6700 910 6700 940 {lab=lowp}
+N 6900 910 6900 940 {lab=lowp}
+N 6700 940 6900 940 {lab=lowp}
+N 6700 940 6700 970 {lab=lowp}
+C {lab_pin.sym} 6700 970 0 1 {name=l164 lab=lowp}
+T {a rising supply holds the window} 7060 640 0 0 0.3 0.3 {}
+N 7100 700 7100 770 {lab=vcc}
+C {sg13g2_pr/cap_cmim.sym} 7100 800 0 0 {name=CRISE model=cap_cmim w=63.24e-6 l=63.24e-6 m=1 spiceprefix=X}
+T {6 pF from vcc} 7125 778 0 0 0.2 0.2 {}
+N 7100 830 7100 970 {lab=rising}
+C {lab_wire.sym} 7100 880 0 0 {name=l168 lab=rising}
+C {sg13g2_pr/rppd.sym} 7100 1000 0 1 {name=RRISE w=0.5e-6 l=4865.11e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {2.5 M: 15 us, so rising stays above} 7125 1060 0 0 0.2 0.2 {}
+T {MDLYS's threshold while vcc climbs} 7125 1080 0 0 0.2 0.2 {}
+T {faster than about 0.05 V/us} 7125 1100 0 0 0.2 0.2 {}
+N 7100 1030 7100 1400 {lab=gnd}
+N 7100 920 7180 920 {lab=rising}
+N 7180 920 7180 1000 {lab=rising}
+N 7180 1000 7210 1000 {lab=rising}
+C {sg13g2_pr/sg13_hv_nmos.sym} 7230 1000 0 0 {name=MDLYS l=0.45u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {holds the entry delay at zero} 7270 940 0 0 0.2 0.2 {}
+T {while the supply rises} 7270 960 0 0 0.2 0.2 {}
+N 7250 940 7250 970 {lab=entry_ramp}
+N 7250 940 7260 940 {lab=entry_ramp}
+C {lab_pin.sym} 7260 940 0 1 {name=l169 lab=entry_ramp}
+N 7250 1000 7250 1030 {lab=gnd}
+N 7250 1030 7250 1400 {lab=gnd}
