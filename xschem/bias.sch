@@ -832,8 +832,8 @@ N 5700 940 5700 970 {lab=rail_down}
 N 5700 940 5780 940 {lab=rail_down}
 C {lab_pin.sym} 5780 940 0 1 {name=l151 lab=rail_down}
 T {vmid low restarts the window} 5900 640 0 0 0.3 0.3 {}
-N 5800 700 7400 700 {lab=vcc}
-N 5800 1400 7400 1400 {lab=gnd}
+N 5800 700 7800 700 {lab=vcc}
+N 5800 1400 7800 1400 {lab=gnd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 6030 780 0 0 {name=MHYL l=5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {5 um more of pull-up once vmid has arrived:} 6070 730 0 0 0.2 0.2 {}
 T {the trip falls to 0.42 to 0.46 vcc} 6070 750 0 0 0.2 0.2 {}
@@ -906,18 +906,44 @@ T {6 pF from vcc} 7125 778 0 0 0.2 0.2 {}
 N 7100 830 7100 970 {lab=rising}
 C {lab_wire.sym} 7100 880 0 0 {name=l168 lab=rising}
 C {sg13g2_pr/rppd.sym} 7100 1000 0 1 {name=RRISE w=0.5e-6 l=4865.11e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-T {2.5 M: 15 us, so rising stays above} 7125 1060 0 0 0.2 0.2 {}
-T {MDLYS's threshold while vcc climbs} 7125 1080 0 0 0.2 0.2 {}
-T {faster than about 0.05 V/us} 7125 1100 0 0 0.2 0.2 {}
+T {2.5 M: 15 us, so rising stays above} 7085 1100 0 1 0.2 0.2 {}
+T {MRSN's threshold while vcc climbs} 7085 1120 0 1 0.2 0.2 {}
+T {faster than about 0.05 V/us} 7085 1140 0 1 0.2 0.2 {}
 N 7100 1030 7100 1400 {lab=gnd}
-N 7100 920 7180 920 {lab=rising}
-N 7180 920 7180 1000 {lab=rising}
-N 7180 1000 7210 1000 {lab=rising}
-C {sg13g2_pr/sg13_hv_nmos.sym} 7230 1000 0 0 {name=MDLYS l=0.45u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {holds the entry delay at zero} 7270 940 0 0 0.2 0.2 {}
-T {while the supply rises} 7270 960 0 0 0.2 0.2 {}
-N 7250 940 7250 970 {lab=entry_ramp}
-N 7250 940 7260 940 {lab=entry_ramp}
-C {lab_pin.sym} 7260 940 0 1 {name=l169 lab=entry_ramp}
+N 7100 920 7190 920 {lab=rising}
+N 7190 820 7190 920 {lab=rising}
+N 7190 920 7190 1000 {lab=rising}
+N 7190 820 7210 820 {lab=rising}
+N 7190 1000 7210 1000 {lab=rising}
+C {sg13g2_pr/sg13_hv_pmos.sym} 7230 820 0 0 {name=MRSP l=10u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {weak against MRSN: trips at 0.5 to 0.7 V of rising,} 7270 740 0 0 0.2 0.2 {}
+T {so the hold ends at one sharp edge} 7270 760 0 0 0.2 0.2 {}
+N 7250 700 7250 790 {lab=vcc}
+N 7250 790 7250 820 {lab=vcc}
+C {sg13g2_pr/sg13_hv_nmos.sym} 7230 1000 0 0 {name=MRSN l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 7250 1000 7250 1030 {lab=gnd}
 N 7250 1030 7250 1400 {lab=gnd}
+N 7250 850 7250 970 {lab=rise_n}
+C {lab_wire.sym} 7250 900 0 0 {name=l170 lab=rise_n}
+N 7250 910 7410 910 {lab=rise_n}
+N 7410 820 7410 910 {lab=rise_n}
+N 7410 910 7410 1000 {lab=rise_n}
+C {sg13g2_pr/sg13_hv_pmos.sym} 7430 820 0 0 {name=MRHP l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 7450 700 7450 790 {lab=vcc}
+N 7450 790 7450 820 {lab=vcc}
+C {sg13g2_pr/sg13_hv_nmos.sym} 7430 1000 0 0 {name=MRHN l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {minimum inverter} 7470 1060 0 0 0.2 0.2 {}
+N 7450 1000 7450 1030 {lab=gnd}
+N 7450 1030 7450 1400 {lab=gnd}
+N 7450 850 7450 970 {lab=rise_hold}
+C {lab_wire.sym} 7450 900 0 0 {name=l171 lab=rise_hold}
+N 7450 920 7610 920 {lab=rise_hold}
+N 7610 920 7610 1000 {lab=rise_hold}
+C {sg13g2_pr/sg13_hv_nmos.sym} 7630 1000 0 0 {name=MDLYS l=0.45u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {holds the entry delay at zero} 7670 1060 0 0 0.2 0.2 {}
+T {while the supply rises} 7670 1080 0 0 0.2 0.2 {}
+N 7650 940 7650 970 {lab=entry_ramp}
+N 7650 940 7660 940 {lab=entry_ramp}
+C {lab_pin.sym} 7660 940 0 1 {name=l169 lab=entry_ramp}
+N 7650 1000 7650 1030 {lab=gnd}
+N 7650 1030 7650 1400 {lab=gnd}
