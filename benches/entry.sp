@@ -24,8 +24,8 @@ vpd pd_a 0 pwl(0 0 {t_pd} 0 {t_pd+t_edge} {vdd})
 
 .control
 * With no signal the steps are the solver's own, at most 20 ns. A 400 ohm window that opens again still reads in mA:
-* the bias cell of 799c1ab read 548 uA at ss_cold (988 uA with 2 ns steps), and the present one 0.634 uA at tt with
-* either (0.636 uA with 2 ns), in a quarter of the CPU time.
+* the bias cell of 799c1ab read 548 uA at ss_cold (988 uA with 2 ns steps), and that of 982e101 0.610 uA at tt with
+* either, in a quarter of the CPU time.
 tran 1n $&t_stop 0 20n
 write entry.raw
 .endc

@@ -68,7 +68,7 @@ The code selects how many of the 15 steering units send the CE current to the ou
 each lower code steers more current to the dump load, which feeds the second feedback branch. The gain follows
 (k/15 g_m - 1/R_f) R_L', where the last term is the feedforward of the feedback resistor, so the low codes fall
 faster than the code. Every step from code 1 to 15 is positive at every corner and in every mismatch sample, by at
-least 0.51 dB, and the range from code 1 to 15 is at least 24.9 dB. At tt and 7 GHz the channel gives:
+least 0.43 dB, and the range from code 1 to 15 is at least 24.9 dB. At tt and 7 GHz the channel gives:
 
 ====  =====  ====  =====  ====  =====  ====  =====
 Code  dB     Code  dB     Code  dB     Code  dB
@@ -157,31 +157,31 @@ LO leakage
 ~~~~~~~~~~
 
 The LO at the IF output is held at -45 dBm or less in each of ten mismatch samples at tt and 7 GHz (the project row
-lo_leakage_gate). The samples read -68.8 to -54.6 dBm, at least 36 dB below the IF at -40 dBm in. Without mismatch
+lo_leakage_gate). The samples read -67.4 to -53.3 dBm, at least 35 dB below the IF at -40 dBm in. Without mismatch
 the bench reads -79.5 dBm over its 1 ns window. With mismatch it comes from the DC imbalance of the mixer's RF pair,
 which the quad commutes to the LO frequency, and from unequal quad devices. The kit draws a 10 % area sigma for
 every npn13G2 instance, whatever its size, so the RF devices are eight one-emitter units a side on their own tails
 of 64 resistor units, with the RF degeneration coupled through 5 pF, and 0.2 pF across the mixer loads puts a pole
 near 1.2 GHz. The conversion bench prints three parts for every sample: the LO at the mixer output, the DC offset
-between the RF emitters and the LO at the quad emitters. In the worst sample (sample 2) they read 1.11 mV, 1.18 mV
-and 8.8 mV.
+between the RF emitters and the LO at the quad emitters. In the worst sample (sample 2) they read 1.26 mV, 2.29 mV
+and 19.0 mV.
 
 Power-down and wake-up
 ~~~~~~~~~~~~~~~~~~~~~~
 
 In power-down every npn base is switched to its own emitter, the CE collectors, steering rails and quad emitters are
-held near vcc/2, iref is diverted into a dummy and the LO port is shorted. The supply current is then 0.79 uA at
+held near vcc/2, iref is diverted into a dummy and the LO port is shorted. The supply current is then 0.76 uA at
 most (105 C, 2.625 V). For at least 70 ns after pd rises the bias cell holds vcc/2 through a 400 ohm divider, and
 the follower's footers turn off through their RC. With pd asserted 80 ns after a release, as in the transition
 bench, the supply current at tt falls from 39 mA to about 10 mA within 10 ns, to 5 mA after 60 ns and under 0.1 mA
 after 100 ns. From settled conversion it falls more slowly, because in operation vmid sits at the quad emitters'
 level, about 0.4 vcc, and the vmid detector holds the divider on until vmid is back near vcc/2. In the entry bench,
-pd asserted from settled conversion with RF and LO silent, the supply falls under 0.1 mA about 120 to 330 ns after pd
-rises (ff_cold to ss_cold), and from 5 to 10 us after it the channel draws 0.51 to 0.81 uA at every corner (0.60 to
-0.75 uA at 105 C and 2.625 V). Once vmid has arrived, the detector's trip falls by 0.012 to 0.016 vcc, so the window
-does not start again while pd is held. One run outside CI at ss_cold, on the circuit of commit a408730 (the present
-one), with the LO at 0 dBm and 2 GHz at -40 dBm running, drew 0.56 uA from 2.0 to 2.5 us after pd rose, and the
-supply fell under 0.1 mA 327 ns after pd rose.
+pd asserted from settled conversion with RF and LO silent, the supply falls under 0.1 mA about 120 to 340 ns after pd
+rises (ff_cold to ss_cold), and from 5 to 10 us after it the channel draws 0.50 to 0.76 uA at every corner (0.57 to
+0.72 uA at 105 C and 2.625 V). Once vmid has arrived, the detector's trip falls by 0.009 to 0.015 vcc, so the window
+does not start again while pd is held. One run outside CI at ss_cold, on the circuit of commit 982e101, with the LO at
+0 dBm and 2 GHz at -40 dBm running, drew 0.54 uA from 2.0 to 2.5 us after pd rose, and the supply fell under 0.1 mA
+330 ns after pd rose.
 
 .. figure:: datasheet/wakeup.png
 
@@ -205,9 +205,9 @@ converting.
    * - Sequence
      - Run
    * - pd released after a settled power-down
-     - wakeup: Vce at most 1.453 V, lowest terminal -0.113 V, every tail within 2 % in 171 ns
+     - wakeup: Vce at most 1.454 V, lowest terminal -0.113 V, every tail within 2 % in 171 ns
    * - pd asserted while converting and released after 10 ns, shorter than power-down takes to settle
-     - transition: Vce at most 1.528 V over the whole run, lowest terminal -0.116 V
+     - transition: Vce at most 1.529 V over the whole run, lowest terminal -0.116 V
    * - pd asserted again 40 ns into that wake-up and released after 40 ns
      - transition
    * - pd asserted after 80 ns of conversion and released after 110 ns, past the entry window at tt and ff (at
@@ -215,25 +215,29 @@ converting.
      - transition: the gain 180 ns after the release is within 0.032 dB of the gain before the first
        power-down
    * - pd asserted while converting and held for 10 us
-     - entry (RF and LO silent): 0.51 to 0.81 uA from 5 to 10 us after pd rises
+     - entry (RF and LO silent): 0.50 to 0.76 uA from 5 to 10 us after pd rises
    * - Power-on with pd low, supply ramp of 1 us
      - startup: Vce at most 1.390 V, every tail within 2 % of its operating point at the end
    * - Power-on with pd low, supply ramp of 10 ns
      - startup: every tail within 2 % at the end, and every npn13G2 above 1.6 V carries leakage only (at most
        58 pA), but idle steering units see up to 2.59 V for a few ns
    * - Power-on with pd held high, supply ramp of 1 us, pd released 100 ns after the ramp
-     - held_power_on: Vce at most 1.48 V from the release on, lowest terminal -0.111 V
+     - held_power_on: Vce at most 1.47 V from the release on, lowest terminal -0.124 V
+   * - Power-on with pd held high, supply ramp of 1.35 us, pd released 20 ns after the ramp
+     - held_power_on: Vce at most 1.47 V from the release on, lowest terminal -0.118 V
 
-A host may hold pd high while the supply rises and release it later. While pd is high the bias cell starts its 400
-ohm window again whenever vmid falls below 0.44 to 0.47 vcc, or, once vmid has arrived, below 0.42 to 0.46 vcc, so
-the parked nodes are near vcc/2 at the release: in the runs below vmid was between 0.41 vcc and vcc/2. Runs of the
-held_power_on bench outside CI, on the circuit of commit a408730 (the present one) at every corner, released pd 10
-ns and 3 us after a 1 us ramp and 100 ns after ramps of 30 us and 10 ns. The largest Vce from the release on was
-1.473, 1.477, 1.484 and 1.493 V, at ff_hot, ff_cold, ff_hot and ff_cold. The figure depends on where in the window's
-cycle during the ramp the release falls; 24 releases 10 to 200 ns after ramps of 0.7 to 1.5 us, at ff_cold and
-ff_hot, gave at most 1.589 V. pd asserted 10 ns after a release, in a shortened run at ff_hot, took the mixer's RF
-pair to 1.63 V. A host should leave at least 40 ns between releasing pd and asserting it again, which is the
-shortest interval that was run.
+A host may hold pd high while the supply rises and release it at any time after the ramp. While pd is high and the
+supply rises faster than about 0.05 V/us, the bias cell holds its 400 ohm window on, so vmid stays at vcc/2 through
+the ramp. After a 1 us ramp the window stays on for 17 to 25 us, while the supply draws 1.6 to 2.6 mA, and the supply
+then falls to the power-down current (0.61 to 0.82 uA from 35 to 40 us after the ramp). At any other time in power-down the window starts again whenever vmid falls below 0.44 to 0.47
+vcc, or, once vmid has arrived, below 0.42 to 0.46 vcc. Outside CI, on the circuit of commit 78a7c63, 263 held
+power-ons were released. At ff_cold and ff_hot, ramps of 0.6 to 2 us in 50 ns steps, each released 5, 20 and
+100 ns after it, gave at most 1.499 V, with vmid between 0.495 and 0.522 vcc at the release. Ramps of 10 ns to
+45 us at every corner gave at most 1.562 V (ff_hot, 20 ns ramp, released 5 ns after it), with one exception: a
+release 5 ns after a 10 ns ramp falls inside that ramp's own excursion, in which idle steering units reach 2.59 V
+carrying leakage only (Known limits); released 10 ns after it, the largest Vce is 1.561 V. pd asserted 10 ns after a release, in a
+shortened run at ff_hot on the circuit of commit a2cbf5e, took the mixer's RF pair to 1.63 V. A host should leave at
+least 40 ns between releasing pd and asserting it again, which is the shortest interval that was run.
 
 Model
 ~~~~~
@@ -268,10 +272,9 @@ Known limits
   -12 dBm takes a follower device to 1.61 V.
 - During a 10 ns supply ramp idle steering units see up to 2.59 V, carrying leakage only, because the ramp drives the
   CE pair on through the feedback capacitors. A ramp of 1 us keeps every npn13G2 under 1.39 V.
-- A release soon after a power-on with pd held high finds vmid anywhere from about 0.41 vcc to vcc/2, depending on
-  where in the detector's cycle during the ramp it falls. In 24 runs at ff_cold and ff_hot the largest Vce after the
-  release was 1.589 V, 11 mV under the limit (1.5 us ramp, release 40 ns after it, ff_cold); the sign-off row, a
-  release 100 ns after a 1 us ramp, covers one such timing.
+- With pd held high through a 10 ns supply ramp, a release within the ramp's excursion (2.33 V at ff_hot at a release
+  5 ns after the ramp) reads that excursion. Ramps slower than 45 us were not run: for them vmid at a release rests
+  on the vmid detector (0.42 to 0.46 vcc) rather than on the window.
 - pd asserted again sooner than 40 ns after a release was not run in the sign-off, and one shortened run found the
   mixer's RF pair at 1.63 V with 10 ns.
 - In the netlist that signoff extracts from lna_core, the four bit 2 units of each steering row come out as one device,
@@ -292,7 +295,7 @@ Source of the figures
 ---------------------
 
 The table and the plots were made by `make datasheet` (doc/plots.py) from the records of the `signoff run` of both
-configurations that `.ci/run` made in a clean clone of commit 483e56d on 2026-12-21, with the locked files beside it:
+configurations that `.ci/run` made in a clean clone of commit 982e101 on 2026-12-21, with the locked files beside it:
 signoff/pegrin.toml gave SIGNOFF PASS and signoff/lna_core.toml SIGNOFF PASS. Every channel figure comes from the
 transistors with lna_core from its extraction (capacitance only) and the other blocks as schematics; model figures say
 so. The code table and the LO leakage parts are read from the same run's folders (the model bench's gains.csv at tt,

@@ -6,7 +6,7 @@ specification and the plan alone, by hand and without simulation. A second readi
 (S1 to S4). The first landed channel was then read again as netlists and waveforms, with a few runs of its own
 (L1 to L5), and the channel was run at six crossings of the specification's ranges that the locked corners leave
 out (X1, X2). The signed-off channel was read once more, with runs through transitions and input levels that no
-bench covered (B1 to B8), and a later run of power-down entered from operation added B9. The table keeps each case that held, the fix now in the design, and the bench, row or test
+bench covered (B1 to B8), and later runs of power-down entered from operation and of releases after a held power-on added B9 and B10. The table keeps each case that held, the fix now in the design, and the bench, row or test
 that covers it. A case whose cover is not built yet says so.
 
 .. list-table::
@@ -261,10 +261,15 @@ that covers it. A case whose cover is not built yet says so.
      - pd held high through a 1 us power-on and released 100 ns later puts 2.10 to 2.42 V across idle steering
        units.
      - serious
-     - An inverter on vmid restarts the 400 ohm window while vmid is low.
+     - An inverter on vmid restarts the 400 ohm window while vmid is low, and a rising supply holds it on.
      - held_power_on bench, row held_power_on_vce.
    * - B9
      - Power-down entered from operation never ends at ss_cold: the vmid detector restarts the window every 230 ns.
      - serious
      - Hysteresis in the detector once vmid has arrived; sharp window switch edges.
      - entry bench, rows entry_current and entry_current_hot.
+   * - B10
+     - Released 20 ns after a held 1.35 us ramp, vmid is at 0.36 vcc and the quad reaches 1.71 V (ff_hot).
+     - serious
+     - A rising supply holds the window on.
+     - held_power_on bench, row held_power_on_vce_late.

@@ -301,9 +301,10 @@ vmid low after a power-on with pd held high
      effect took nearly the whole supply, the chain carried about 16 nA, and vmid reached 0.32 to 0.66 V.
    - A long-channel inverter on vmid (PMOS 0.5/20 um, NMOS 0.5/30 um), which trips at 0.44 to 0.47 vcc at every
      corner, holds the entry delay at zero while vmid is below that. The 400 ohm divider then runs until vmid is
-     back and for 70 ns after, and the largest Vce after the release is 1.37 to 1.48 V. This is the design now. It
-     adds 0.18 uA to the power-down current, and the powerdown bench needed starting guesses for vmid and the
-     inverter's output, without which its operating point at ss_hot ran into the self-heating NaN.
+     back and for 70 ns after, and the largest Vce after the release is 1.37 to 1.48 V. It added 0.18 uA to the
+     power-down current, and the powerdown bench needed starting guesses for vmid and the inverter's output, without
+     which its operating point at ss_hot ran into the self-heating NaN. The detector is still in the design; the
+     release timings of the last note in this section added a hold of the window while the supply rises.
 
 Power-down from operation restarting at ss_cold
    With the vmid detector in place, a power-down entered from operation never ended at ss_cold: from 5 to 10 us after
@@ -324,16 +325,53 @@ Power-down from operation restarting at ss_cold
    - Drivers of 16/8 um for the PMOS half's gate and 12 um for the NMOS half's, so that the close moves vmid by -0.012
      to +0.013 vcc over the corners, and 0.012 to 0.016 vcc of hysteresis from a 0.5/150 um NMOS whose switch sits on
      the drain side (with the long device there, it loaded the detector's output and the window ran 600 ns at
-     ss_cold). Every entry ends. This is the design now, with the enable of the next note.
+     ss_cold). Every entry ends. The drivers are still in the design; the hysteresis is now a PMOS in series with
+     the detector's (last note in this section).
 
 A floating node in the hysteresis stack
    The hysteresis was first switched in by a third NMOS in its stack, gated by pdx. In operation both switches of
    the stack were off and its two inner nodes floated, and a clean-clone CI run lost the operating point in the
-   self-heating NaN at tt in the powerdown and wakeup benches and at ff_hot in the stability and model benches. The
-   enable now comes from the inverter that drives the hysteresis switch, made a NOR with pdb, and the long NMOS goes
-   to ground, so every node of the stack is driven. The lna benches' starting guess for the detector's output was 0,
-   its power-down state; in operation it sits at vdd (2.35 V in an operating point at ff_hot), and the guess is now
-   vdd.
+   self-heating NaN at tt in the powerdown and wakeup benches and at ff_hot in the stability and model benches. An
+   enable from a NOR with pdb, with the long NMOS to ground, left no node of the stack floating but lost the
+   power-down operating point at ss_hot with each of thirteen sets of starting guesses and with Sparse. The stack
+   went back to its pdx switch, with starting guesses for its two inner nodes in both states. The lna benches'
+   starting guess for the detector's output had been 0, its power-down state; in operation it sits at vdd (2.35 V in
+   an operating point at ff_hot), and the guess became vdd. The stack was replaced by the PMOS of the next note.
+
+Held power-on released while vmid lagged the ramp
+   With pd held high through a 1.35 us supply ramp and released 20 ns after it, the mixer's quad device XQ6 reached
+   1.709 V at ff_hot, with vmid at 0.359 vcc at the release. With pd high and the window closed, vmid is held only by
+   the 5 Mohm divider and falls as a fraction of vcc while the supply rises. The detector's DC trip was 0.427 vcc at
+   ff_hot once vmid had arrived, but it started the window again only at 0.365 vcc, about 180 ns later. Its output
+   carried the channels of the 0.5/30 um NMOS and, through the hysteresis switch, of the 0.5/150 um NMOS, and it was
+   charged by 0.1 to 0.2 uA. The node between that switch and the long NMOS floated while the switch was off, and the
+   kit's quasi-static MOS model put it at up to 15.75 V in that run: the long device's channel charge landed on a
+   drain with a few femtofarads of its own. The held row took one timing, and 24 releases outside CI after 0.7, 1
+   and 1.5 us ramps had stepped over the failing band. A second held row now takes this timing. Attempts, each
+   first run in the failing case:
+
+   - 4 and 8 pF from vcc to vmid, so that vmid would follow the ramp. The case read 1.517 and 1.561 V. vmid first
+     followed 59 and 74 % of the ramp, and only 17 to 41 % once the keepers had joined the lines to it, so the share
+     could not be set to a half. Not pursued.
+   - 2 pF from vcc with 2.5 Mohm to ground (5 us), on a 4 um NMOS that holds the entry delay at zero while the
+     supply rises. With the NMOS hysteresis the case read 1.430 V. With a 0.5/6 um PMOS hysteresis below the
+     detector's 0.5/20 um PMOS, 174 releases at ff_cold and ff_hot gave at most 1.500 V: ramps of 0.6 to 2 us,
+     each released 5, 20 and 100 ns after it. Ramps of 19 to 30 us were too slow for the 5 us hold. The window
+     ran for only 5 to 7 % of such a ramp at ff_hot. During a 20 us ramp at ff_cold, vmid fell to 0.34 vcc when
+     the window closed at 1.5 V of supply.
+   - 6 pF with the same 2.5 Mohm (15 us), a 10 um NMOS and a 0.5/5 um PMOS below the 0.5/20 um. The node
+     between the PMOS, the long device's drain, went to -5.9 V during a 10 ns ramp at tt.
+   - The same hold with the 0.5/5 um PMOS above the 0.5/20 um, so that the long device's source is on the inner node
+     lowp. The 252 releases passed, but with pd held 40 us after a 1 us ramp the hold let go over about a
+     microsecond, 16 to 22 us after the ramp. entry_ramp crossed the first driver's threshold twice, and the
+     window's close took vmid to 0.86 vcc at ff_cold and 0.90 vcc at ff_hot for a few nanoseconds.
+   - The design now: the same, with two inverters between rising and MDLYS. The first is a 0.5/10 um PMOS against a
+     2 um NMOS and trips at 0.5 to 0.7 V, so the hold ends at one edge and entry_ramp rises through its RC. The close
+     then moves vmid as an entry's does: within 0.450 to 0.570 vcc for a few ns. Two switches short the 5 um device
+     while vmid is low (vmid_ok) and in operation (pdx). The trips are 0.439 to 0.466 vcc as vmid rises and 0.424 to
+     0.457 vcc as it falls, from DC sweeps of the detector alone at the five corners. In 263 held releases outside CI
+     (ramps of 10 ns to 45 us), no node of the detector or of the hold went more than 0.21 V past a rail. lowp goes
+     farthest, 0.206 V above vcc at ss_hot early in a ramp, where its devices are below threshold.
 
 Benches
 -------
@@ -352,8 +390,8 @@ Low codes after a transient operating point
    The codes that a transient operating point left tens of dB low in the lna bench came from the bench, not from a
    second state of the bias loops. ngspice runs that operating point from a full-supply step with every capacitor
    empty for a fixed time, and hands the last state to the AC analysis without checking that it is a DC solution.
-   It was run again (500 ns, with 1 ns and 100 ns steps) on the circuit of that time and on the present one at
-   ff_cold. After 500 ns vmid, with its 2.5 us time constant, stood at 0.56 V instead of 1.16 V, and single codes
+   It was run again (500 ns, with 1 ns and 100 ns steps) on the circuit of that time and on that of commit
+   3e74177 at ff_cold. After 500 ns vmid, with its 2.5 us time constant, stood at 0.56 V instead of 1.16 V, and single codes
    moved by up to 1 dB. At ff_hot the same start stopped with "timestep too small". The drop of tens of dB did not
    come back in these runs. Every loop of the bias cell is referred to iref or to the vref divider, and neither
    depends on the loop, so no loop can rest with its current off. The startup bench ramps the supply from zero

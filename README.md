@@ -25,7 +25,7 @@ schematics.
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the ports and pin levels, the operating conditions, every
 row with its limit, worst figure, place and view, and the main curves. Its figures come from the `signoff run` that
-`.ci/run` made in a clean clone of commit 483e56d on 2026-12-21, with the locked files beside it:
+`.ci/run` made in a clean clone of commit 982e101 on 2026-12-21, with the locked files beside it:
 `signoff/pegrin.toml` gave SIGNOFF PASS and `signoff/lna_core.toml` SIGNOFF PASS. Every channel bench simulates
 lna_core, with its input capacitors, from its extraction and the other blocks as schematics. The main figures of that
 run:
@@ -39,18 +39,19 @@ run:
 | stability (mu, whole run to 398 GHz) | at least 1 | 1.018 | ss_hot, at 398 GHz |
 | model_agreement | at most 1 dB | 0.18 dB | ss_hot |
 | power | at most 120 mW | 97.4 mW | tt |
-| op1db (stretch) | at least 0 dBm | -3.49 dBm | ss_hot; missed at four of five corners |
-| lo_leakage_gate (project) | at most -45 dBm | -54.6 dBm | worst of ten mismatch samples at tt, 7 GHz |
-| vce_wakeup | at most 1.6 V | 1.453 V | ff_hot |
-| vce_transition (project) | at most 1.6 V | 1.528 V | ff_cold |
+| op1db (stretch) | at least 0 dBm | -3.50 dBm | ss_hot; missed at four of five corners |
+| lo_leakage_gate (project) | at most -45 dBm | -53.3 dBm | worst of ten mismatch samples at tt, 7 GHz |
+| vce_wakeup | at most 1.6 V | 1.454 V | ff_hot |
+| vce_transition (project) | at most 1.6 V | 1.529 V | ff_cold |
 | terminal_transition (project) | at least -0.2 V | -0.116 V | ff_hot |
 | gain_transition (project) | at most 0.1 dB | 0.032 dB | ss_cold |
 | startup_vce (project, 1 us ramp) | at most 1.6 V | 1.390 V | ss_cold |
 | startup_stress_current (project) | at most 1 uA | 58 pA | ff_hot, 10 ns ramp |
 | startup_vce_fast_ramp (project, reported) | none | 2.59 V | ff_hot, 10 ns ramp |
-| held_power_on_vce (project, pd held through a 1 us ramp) | at most 1.6 V | 1.478 V | ff_cold, release 100 ns after the ramp |
-| entry_current (project, pd held 10 us from conversion) | at most 2 uA | 0.81 uA | ff_cold, mean from 5 to 10 us |
-| entry_current_hot (project, the same at 105 C, 2.625 V) | at most 2 uA | 0.75 uA | ff_hot |
+| held_power_on_vce (project, pd held through a 1 us ramp) | at most 1.6 V | 1.470 V | ff_cold, release 100 ns after the ramp |
+| held_power_on_vce_late (project, pd held through a 1.35 us ramp) | at most 1.6 V | 1.471 V | ff_cold, release 20 ns after the ramp |
+| entry_current (project, pd held 10 us from conversion) | at most 2 uA | 0.76 uA | ff_cold, mean from 5 to 10 us |
+| entry_current_hot (project, the same at 105 C, 2.625 V) | at most 2 uA | 0.72 uA | ff_hot |
 
 Where the two-port has gain, the lowest mu is 1.23 (common mode, code 15, 83 GHz at ff_cold) and at least 1.24 at
 the other corners.
@@ -73,7 +74,7 @@ as one npn13G2 with Nx=4, while the units of bits 0, 1 and 3 stay separate as dr
 device draws one mismatch sample where the layout has four. This stands as a `tool:` item in `signoff/pending`. In its
 place `make mismatch-schematic` runs the lna bench's ten samples on the schematic, where every unit draws its own
 sample. Its smallest gain step was 0.541 dB (tt, sample 4; ten samples from 0.541 to 0.628 dB), in a run of commit
-37c08f7, against 0.467 dB in the extracted run. Both stay well above zero.
+37c08f7, against 0.427 dB in the extracted run. Both stay well above zero.
 
 ## Layout
 
@@ -163,10 +164,10 @@ supply has gone, or whose parked nodes move, puts more than 1.6 V across some de
 
 | Transition | What happens, in order |
 |---|---|
-| pd rises | A PMOS on pdn switches the fast rail's header off at once. The holds of the cascode bases and of their emitters wait for the rail to collapse, through a NOR of pdn and vswf. For at least 70 ns (100 kohm and 1 pF; from settled conversion about 120 to 330 ns, while the vmid detector holds it) a 400 ohm divider holds vmid at vcc/2 while the steering lines, v_on, v_off and the quad bases discharge onto it. The quad emitters follow through 15 kohm keepers. |
+| pd rises | A PMOS on pdn switches the fast rail's header off at once. The holds of the cascode bases and of their emitters wait for the rail to collapse, through a NOR of pdn and vswf. For at least 70 ns (100 kohm and 1 pF; from settled conversion about 120 to 340 ns, while the vmid detector holds it) a 400 ohm divider holds vmid at vcc/2 while the steering lines, v_on, v_off and the quad bases discharge onto it. The quad emitters follow through 15 kohm keepers. |
 | pd falls | The fast rail rises through its gate RC, the slow rail about 5 ns later, and the tails ramp through their RC networks. The follower footers ramp on through 60 kohm and 1 pF (about 75 ns), so the follower outputs fall only once vb_mix is rising, because their edge reaches the mixer's RF bases through the RF coupling capacitors. |
 | Power-on | 1 pF from vcc with 30 kohm to ground feeds the pd input NOR. A fast supply ramp lifts that node, which holds the channel in power-down until 36 to 47 ns after the start of a 10 ns ramp (vb_ce in the startup runs), so power-on ends as a wake-up. The node sits at ground in operation, and a 1 us ramp lifts it by less than 0.1 V, so a slow ramp powers up as before. The slow rail's gate capacitor goes to vcc, so its header stays off while the supply rises. |
-| Power-on with pd high | The entry window runs while the supply is still low, and the 5 Mohm divider alone would take microseconds to charge the parked lines. A long-channel inverter on vmid trips at 0.44 to 0.47 vcc at every corner and holds the entry delay at zero while vmid is below that, so the 400 ohm divider runs until vmid is back and for 70 ns after. It acts in any power-down in which vmid falls that far, and so in every entry from operation, where vmid sits at the quad emitters' level (about 0.4 vcc). Once vmid has arrived, a third long NMOS joins the inverter's and the trip falls by 0.012 to 0.016 vcc, to 0.42 to 0.46 vcc, while the close of the window moves vmid by -0.012 to +0.013 vcc (entry runs at every corner); so the window does not start again once it has closed, and in operation the third NMOS is off, so that every entry starts with the detector armed. |
+| Power-on with pd high | With pd high and the window closed, vmid is held only by the 5 Mohm divider, so it falls as a fraction of vcc while the supply rises. 6 pF from vcc with 2.5 Mohm to ground (15 us) drives, through two inverters whose first trips at 0.5 to 0.7 V, an NMOS that holds the entry delay at zero while the supply rises faster than about 0.05 V/us, so the 400 ohm divider holds vmid at vcc/2 through the whole of any ramp up to 45 us once vcc is over 2 V (held runs at ss_cold, ss_hot, ff_cold and ff_hot), and for 17 to 25 us after a 1 us ramp, drawing 1.6 to 2.6 mA; the hold then ends at one edge and the window closes as after an entry. A long-channel inverter on vmid trips at 0.44 to 0.47 vcc at every corner and also holds the entry delay at zero while vmid is below that, so the window runs until vmid is back and for 70 ns after. It acts in any power-down in which vmid falls that far, and so in every entry from operation, where vmid sits at the quad emitters' level (about 0.4 vcc). Once vmid has arrived, a 0.5/5 um PMOS in series with the inverter's 0.5/20 um PMOS stops being shorted and the trip falls by 0.009 to 0.015 vcc, to 0.42 to 0.46 vcc (DC sweeps of the detector alone at the five corners), while the close of the window moves vmid by -0.011 to +0.014 vcc (entry runs at every corner); so the window does not start again once it has closed. In operation the 5 um PMOS stays shorted, so that every entry starts with the detector armed. |
 
 With pd asserted 80 ns after a release, as in the transition bench, the supply current at tt falls from 39 mA to
 about 10 mA within 10 ns, to 5 mA after 60 ns and under 0.1 mA after 100 ns, because the entry window's divider and
@@ -208,7 +209,7 @@ response fits with its zero at the top of the scan, and the test fails.
 | transition | whole channel converting 2 GHz at code 15 from its operating point; pd high for 10 ns, released, asserted again 40 ns into the wake-up for 40 ns, released, 80 ns of conversion, 110 ns of power-down (past the entry window at tt and ff; at ss_cold and ss_hot the window still runs at the release), released, 180 ns of conversion; Vce and the lowest terminal of every npn13G2 over the whole run, the gain over 1 to 2 ns against the last two IF periods | vce_transition, terminal_transition, gain_transition |
 | startup | whole channel from power-on with pd low and code 15: supply and code pins rise from 0 to vdd in 10 ns and in 1 us with every capacitor empty, then 250 ns at full supply with the LO and 2 GHz at -40 dBm over the last 10 ns; a second run from the DC operating point gives each tail's settled value | startup_gain, startup_settling, startup_vce, startup_vce_fast_ramp, startup_stress_current, terminal_startup |
 | entry | whole channel at code 15 from its operating point with RF and LO silent, pd asserted at 40 ns and held for 10 us; the mean and the largest supply current over the last 5 us | entry_current, entry_current_hot |
-| held_power_on | whole channel at code 15 with no signal: supply, code pins and pd rise from 0 to vdd in 1 us with every capacitor empty, pd falls 100 ns after the ramp, then 200 ns; Vce and the lowest terminal of every npn13G2 from the release on | held_power_on_vce |
+| held_power_on | whole channel at code 15 with no signal: supply, code pins and pd rise from 0 to vdd with every capacitor empty, in 1 us with pd falling 100 ns after the ramp, and in 1.35 us with pd falling 20 ns after it; then 200 ns; Vce and the lowest terminal of every npn13G2 from the release on | held_power_on_vce, held_power_on_vce_late |
 | stability | the lna bench's circuit, AC from 0.1 to 398 GHz at every code, two runs a code, each driving one port differentially and the other in common mode; S-parameters and mu in measure.tcl | stability, stability_common_mode |
 | kick | the same circuit at code 15 from its operating point, 10 uA stepped in 20 ps into one of v_on, vb_ce, vb_mix and the bit 3 steering lines (kick_node 1 to 5, one run each), 200 ns with steps of up to 0.5 ns | kick_ring, kick_ringdown |
 | linearity | whole channel at code 15 and 7 GHz, input stepped from -40 dBm and then -26 to -12 dBm in 2 dB steps in one transient, one IF period read 1 ns after each step; 1 dB points by interpolation, Vce of every npn13G2 from the first step past the 1 dB point | op1db (stretch), vce_linearity |
@@ -243,28 +244,37 @@ signoff/pending.
 The transition bench covers what a host can do with pd while the channel runs. Its post command prints the largest
 Vce of each stretch between pd edges, with its device and time, and the rows take the whole run. Runs outside the
 bench found one timing that it does not cover and that stresses the channel: pd asserted again 10 ns after a
-release, in a shortened run of the present circuit at ff_hot, took the mixer's RF pair to 1.63 V, while the steering
+release, in a shortened run at ff_hot on the circuit of commit a2cbf5e, took the mixer's RF pair to 1.63 V, while the steering
 lines, parked on vmid again, lifted it to 1.67 V.
 
-The held_power_on bench covers a host that holds pd high while the supply rises, and its row takes a release 100 ns
-after a 1 us ramp. Runs outside CI, on the circuit of commit a408730 (the present one) at every corner, released pd 10 ns and 3 us
-after the 1 us ramp (`signoff sim signoff/pegrin.toml held_power_on --at hold_ns=10`, `--at hold_ns=3000`) and 100 ns
-after ramps of 30 us and 10 ns (`--at ramp_ns=30000`, `--at ramp_ns=10`). The largest Vce from the release on was
-1.473 (ff_hot), 1.477 (ff_cold), 1.484 (ff_hot) and 1.493 V (ff_cold). Before the vmid detector, the release 100 ns
-after a 1 us ramp gave 2.10 V at tt and 2.42 V at ff_cold.
+The held_power_on bench covers a host that holds pd high while the supply rises. Its rows take a release 100 ns
+after a 1 us ramp and a release 20 ns after a 1.35 us ramp. Before the rising supply held the window, that second
+timing found vmid at 0.359 vcc at ff_hot and read 1.709 V: the vmid detector had started the window again only at
+0.365 vcc, about 180 ns after vmid had passed its trip. Before the vmid detector, the release 100 ns after a 1 us
+ramp gave 2.10 V at tt and 2.42 V at ff_cold.
 
-The figure depends on where in the detector's cycle the release falls: while the supply rises vmid lags it until the
-slow detector (0.1 to 0.2 uA) starts the window again. In the runs below, releases found vmid up to 0.05 vcc under
-the detector's trip. Runs outside CI at ff_cold and ff_hot, on the same circuit, with ramps of 0.7, 1 and 1.5 us and releases 10, 40, 100 and 200 ns after them (24 runs), gave at
-most 1.589 V (ff_cold, 1.5 us ramp, release 40 ns after it, vmid 1.07 V at the release). The circuit of commit
-799c1ab, without the hysteresis, reached 1.632 V in the same runs (ff_hot, 0.7 us ramp, 10 ns, vmid 1.02 V).
+Outside CI, the held_power_on bench's deck was run on the circuit of commit 78a7c63 with 263 other ramp and release
+timings (`signoff sim signoff/pegrin.toml held_power_on --at ramp_ns=R --at hold_ns=H` writes the same deck for any
+one of them). At ff_cold and ff_hot, ramps of 0.6 to 2 us in 50 ns steps were each released 5, 20 and 100 ns after
+the ramp (174 runs). The worst was 1.499 V (ff_cold, 0.6 us ramp, 5 ns), with vmid between 0.495 and 0.522 vcc at
+every release. At ff_cold and ff_hot, ramps of 10, 20, 50, 100 and 300 ns and of 3, 5, 10, 20 and 30 us were each
+released 5, 20 and 100 ns after. At tt, ss_cold and ss_hot, ramps of 10 ns, 1, 1.35, 10 and 30 us were released
+20 ns after (and 100 ns after the 1 us ramp). These gave at most 1.562 V (ff_hot, 20 ns ramp, released 5 ns
+after it), with one exception: a 10 ns ramp released 5 ns after it. That run reads 2.33 V at ff_hot at the release
+itself, and the figure comes from the ramp, not the wake-up. An idle steering unit reaches 2.591 V 2.7 ns after the
+end of the ramp whether or not pd is released, which is the excursion that startup_vce_fast_ramp reports and that is
+listed in signoff/pending. Released 10 ns after a 10 ns ramp, the same corner gives 1.561 V. Ramps of 45 us,
+released 5 ns after, gave at most 1.470 V at ss_cold, ss_hot, ff_cold and ff_hot, with the window held through the
+ramp. A 1 us ramp released 40 us after, past the end of the hold, gave at most 1.470 V at every corner; where the
+hold ended, vmid moved within 0.450 to 0.570 vcc for a few ns, as at the close after an entry (0.449 to 0.570 vcc).
+
 
 In the stability bench port 1 is rf_p, rf_n behind 50 ohm a side and port 2 is follower_p, follower_n with the mixer
 attached. Both ports are referred to 100 ohm in differential mode and 25 ohm in common mode. Port 2 is driven by AC
 current alone, so the follower's bias and load stay as they are. mu does not turn upward within the sweep (nor up to 10
 THz, in runs of the circuit before the input network was retuned, at codes 0 and 15). Above the band where the two-port
 can deliver gain (the largest singular value of S above 1, up to 83 GHz at ff_cold and 47 to 66 GHz at the other
-corners, at codes 0 and 15 in a run of the present circuit) it is passive, S21 and S12 vanish, and mu tends to 1 from
+corners, at codes 0 and 15 in a run of the circuit of commit 48b876d) it is passive, S21 and S12 vanish, and mu tends to 1 from
 above as the follower port becomes a nearly lossless capacitance. The bench therefore runs to 398 GHz, and measure.tcl
 refuses a run whose two-port still has gain in its top half decade. The rows hold the lowest mu over the whole run,
 which lies at its top, and the bench also prints the lowest mu where the two-port has gain, with its code and frequency.
