@@ -939,9 +939,10 @@ N 7450 850 7450 970 {lab=rise_hold}
 C {lab_wire.sym} 7450 900 0 0 {name=l171 lab=rise_hold}
 N 7450 920 7610 920 {lab=rise_hold}
 N 7610 920 7610 1000 {lab=rise_hold}
-C {sg13g2_pr/sg13_hv_nmos.sym} 7630 1000 0 0 {name=MDLYS l=0.45u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 7630 1000 0 0 {name=MDLYS l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {holds the entry delay at zero} 7670 1060 0 0 0.2 0.2 {}
-T {while the supply rises} 7670 1080 0 0 0.2 0.2 {}
+T {while the supply rises; full swing,} 7670 1080 0 0 0.2 0.2 {}
+T {so 1 um as MDLYM} 7670 1100 0 0 0.2 0.2 {}
 N 7650 940 7650 970 {lab=entry_ramp}
 N 7650 940 7660 940 {lab=entry_ramp}
 C {lab_pin.sym} 7660 940 0 1 {name=l169 lab=entry_ramp}
