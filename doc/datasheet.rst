@@ -229,15 +229,16 @@ converting.
 A host may hold pd high while the supply rises and release it at any time after the ramp. While pd is high and the
 supply rises faster than about 0.05 V/us, the bias cell holds its 400 ohm window on, so vmid stays at vcc/2 through
 the ramp. After a 1 us ramp the window stays on for 17 to 25 us, while the supply draws 1.6 to 2.6 mA, and the supply
-then falls to the power-down current (0.61 to 0.82 uA from 35 to 40 us after the ramp). At any other time in power-down the window starts again whenever vmid falls below 0.44 to 0.47
-vcc, or, once vmid has arrived, below 0.42 to 0.46 vcc. Outside CI, on the circuit of commit 78a7c63, 263 held
-power-ons were released. At ff_cold and ff_hot, ramps of 0.6 to 2 us in 50 ns steps, each released 5, 20 and
-100 ns after it, gave at most 1.499 V, with vmid between 0.495 and 0.522 vcc at the release. Ramps of 10 ns to
-45 us at every corner gave at most 1.562 V (ff_hot, 20 ns ramp, released 5 ns after it), with one exception: a
-release 5 ns after a 10 ns ramp falls inside that ramp's own excursion, in which idle steering units reach 2.59 V
-carrying leakage only (Known limits); released 10 ns after it, the largest Vce is 1.561 V. pd asserted 10 ns after a release, in a
-shortened run at ff_hot on the circuit of commit a2cbf5e, took the mixer's RF pair to 1.63 V. A host should leave at
-least 40 ns between releasing pd and asserting it again, which is the shortest interval that was run.
+then falls to the power-down current (0.61 to 0.82 uA from 35 to 40 us after the ramp). At any other time in
+power-down the window starts again whenever vmid falls below 0.44 to 0.47 vcc, or, once vmid has arrived, below 0.42
+to 0.46 vcc. Outside CI, on the circuit of commit 0c88c7e, 263 held power-ons were released. At ff_cold and ff_hot,
+ramps of 0.6 to 2 us in 50 ns steps, each released 5, 20 and 100 ns after it, gave at most 1.499 V, with vmid between
+0.495 and 0.522 vcc at the release. Ramps of 10 ns to 45 us at every corner gave at most 1.562 V (ff_hot, a 20 ns ramp
+released 5 ns after it and a 10 ns ramp released 10 ns after it), with one exception: a release 5 ns after a 10 ns
+ramp falls inside that ramp's own excursion, in which idle steering units reach 2.59 V carrying leakage only (Known
+limits); released 10 ns after it, the largest Vce is 1.562 V. pd asserted 10 ns after a release, in a shortened run at
+ff_hot on the circuit of commit a2cbf5e, took the mixer's RF pair to 1.63 V. A host should leave at least 40 ns
+between releasing pd and asserting it again, which is the shortest interval that was run.
 
 Model
 ~~~~~

@@ -346,35 +346,46 @@ Held power-on released while vmid lagged the ramp
    carried the channels of the 0.5/30 um NMOS and, through the hysteresis switch, of the 0.5/150 um NMOS, and it was
    charged by 0.1 to 0.2 uA. The node between that switch and the long NMOS floated while the switch was off, and the
    kit's quasi-static MOS model put it at up to 15.75 V in that run: the long device's channel charge landed on a
-   drain with a few femtofarads of its own. The held row took one timing, and 24 releases outside CI after 0.7, 1
-   and 1.5 us ramps had stepped over the failing band. A second held row now takes this timing. Attempts, each
-   first run in the failing case:
+   drain with a few femtofarads of its own. The held row took one timing, and 24 releases outside CI after 0.7, 1 and
+   1.5 us ramps had stepped over the failing band. A second held row now takes this timing. Attempts, each first run
+   in the failing case:
 
    - 4 and 8 pF from vcc to vmid, so that vmid would follow the ramp. The case read 1.517 and 1.561 V. vmid first
      followed 59 and 74 % of the ramp, and only 17 to 41 % once the keepers had joined the lines to it, so the share
      could not be set to a half. Not pursued.
-   - 2 pF from vcc with 2.5 Mohm to ground (5 us), on a 4 um NMOS that holds the entry delay at zero while the
-     supply rises. With the NMOS hysteresis the case read 1.430 V. With a 0.5/6 um PMOS hysteresis below the
-     detector's 0.5/20 um PMOS, 174 releases at ff_cold and ff_hot gave at most 1.500 V: ramps of 0.6 to 2 us,
-     each released 5, 20 and 100 ns after it. Ramps of 19 to 30 us were too slow for the 5 us hold. The window
-     ran for only 5 to 7 % of such a ramp at ff_hot. During a 20 us ramp at ff_cold, vmid fell to 0.34 vcc when
-     the window closed at 1.5 V of supply.
-   - 6 pF with the same 2.5 Mohm (15 us), a 10 um NMOS and a 0.5/5 um PMOS below the 0.5/20 um. The node
-     between the PMOS, the long device's drain, went to -5.9 V during a 10 ns ramp at tt.
+   - 2 pF from vcc with 2.5 Mohm to ground (5 us), on a 4 um NMOS that holds the entry delay at zero while the supply
+     rises. With the NMOS hysteresis the case read 1.430 V. With a 0.5/6 um PMOS hysteresis below the detector's
+     0.5/20 um PMOS, 174 releases at ff_cold and ff_hot gave at most 1.500 V: ramps of 0.6 to 2 us, each released 5,
+     20 and 100 ns after it. Ramps of 19 to 30 us were too slow for the 5 us hold. The window ran for only 5 to 7 % of
+     such a ramp at ff_hot. During a 20 us ramp at ff_cold, vmid fell to 0.34 vcc when the window closed at 1.5 V of
+     supply.
+   - 6 pF with the same 2.5 Mohm (15 us), a 10 um NMOS and a 0.5/5 um PMOS below the 0.5/20 um. The node between the
+     PMOS, the long device's drain, went to -5.9 V during a 10 ns ramp at tt.
    - The same hold with the 0.5/5 um PMOS above the 0.5/20 um, so that the long device's source is on the inner node
-     lowp. The 252 releases passed, but with pd held 40 us after a 1 us ramp the hold let go over about a
-     microsecond, 16 to 22 us after the ramp. entry_ramp crossed the first driver's threshold twice, and the
-     window's close took vmid to 0.86 vcc at ff_cold and 0.90 vcc at ff_hot for a few nanoseconds.
+     lowp. The 252 releases passed, but with pd held 40 us after a 1 us ramp the hold let go over about a microsecond,
+     16 to 22 us after the ramp. entry_ramp crossed the first driver's threshold twice, and the window's close took
+     vmid to 0.86 vcc at ff_cold and 0.90 vcc at ff_hot for a few nanoseconds.
    - The design now: the same, with two inverters between rising and MDLYS. The first is a 0.5/10 um PMOS against a
-     2 um NMOS and trips at 0.5 to 0.7 V, so the hold ends at one edge and entry_ramp rises through its RC. The close
-     then moves vmid as an entry's does: within 0.450 to 0.570 vcc for a few ns. Two switches short the 5 um device
-     while vmid is low (vmid_ok) and in operation (pdx). The trips are 0.439 to 0.466 vcc as vmid rises and 0.424 to
-     0.457 vcc as it falls, from DC sweeps of the detector alone at the five corners. In 263 held releases outside CI
-     (ramps of 10 ns to 45 us), no node of the detector or of the hold went more than 0.21 V past a rail. lowp goes
-     farthest, 0.206 V above vcc at ss_hot early in a ramp, where its devices are below threshold.
+     2 um NMOS and trips at 0.5 to 0.7 V, so the hold ends at one edge and entry_ramp rises through its RC. MDLYS, now
+     driven at full swing, is 1 um like MDLYM (see Power-down operating point after the hold's inverters, under
+     Benches). The close then moves vmid as an entry's does: within 0.450 to 0.570 vcc for a few ns. Two switches
+     short the 5 um device while vmid is low (vmid_ok) and in operation (pdx). The trips are 0.439 to 0.466 vcc as
+     vmid rises and 0.424 to 0.457 vcc as it falls, from DC sweeps of the detector alone at the five corners. In 263
+     held releases outside CI (ramps of 10 ns to 45 us), no node of the detector or of the hold went more than 0.26 V
+     past a rail. lowp goes farthest, 0.252 V above vcc at ss_cold early in a 10 us ramp, at about 1 V of supply,
+     where its devices are below threshold.
 
 Benches
 -------
+
+Power-down operating point after the hold's inverters
+   With the two inverters driving a 10 um MDLYS, a clean-clone CI run (commit 0c3c4a1) lost the power-down operating
+   point at ss_hot in the powerdown and wakeup benches: gmin stepping met a singular matrix at an emitter of the bias
+   cell and then the self-heating NaN. Starting guesses for the three new nodes did not help. The operating points of
+   the powerdown, wakeup, entry and transition benches (28 decks, every corner and supply case) were then solved on
+   their own for each of five small changes. MRSP 4 or 8 um long, MRSN 1 um wide, MDLYS 8 um or MDLYS 1 um each
+   solved all 28, while MRHP 2 um wide failed as the design had. MDLYS went to 1 um, since its gate now swings from
+   rail to rail and MDLYM does the same work at that size. The solver's path, not the circuit, decides these cases.
 
 Operating point of the lna and noise benches
    Once the bias cell had its second revision, the operating point failed at some codes, corners and mismatch samples:

@@ -253,17 +253,17 @@ timing found vmid at 0.359 vcc at ff_hot and read 1.709 V: the vmid detector had
 0.365 vcc, about 180 ns after vmid had passed its trip. Before the vmid detector, the release 100 ns after a 1 us
 ramp gave 2.10 V at tt and 2.42 V at ff_cold.
 
-Outside CI, the held_power_on bench's deck was run on the circuit of commit 78a7c63 with 263 other ramp and release
+Outside CI, the held_power_on bench's deck was run on the circuit of commit 0c88c7e with 263 other ramp and release
 timings (`signoff sim signoff/pegrin.toml held_power_on --at ramp_ns=R --at hold_ns=H` writes the same deck for any
 one of them). At ff_cold and ff_hot, ramps of 0.6 to 2 us in 50 ns steps were each released 5, 20 and 100 ns after
 the ramp (174 runs). The worst was 1.499 V (ff_cold, 0.6 us ramp, 5 ns), with vmid between 0.495 and 0.522 vcc at
 every release. At ff_cold and ff_hot, ramps of 10, 20, 50, 100 and 300 ns and of 3, 5, 10, 20 and 30 us were each
 released 5, 20 and 100 ns after. At tt, ss_cold and ss_hot, ramps of 10 ns, 1, 1.35, 10 and 30 us were released
-20 ns after (and 100 ns after the 1 us ramp). These gave at most 1.562 V (ff_hot, 20 ns ramp, released 5 ns
-after it), with one exception: a 10 ns ramp released 5 ns after it. That run reads 2.33 V at ff_hot at the release
+20 ns after (and 100 ns after the 1 us ramp). These gave at most 1.562 V (ff_hot, a 20 ns ramp released 5 ns
+after it and a 10 ns ramp released 10 ns after it), with one exception: a 10 ns ramp released 5 ns after it. That run reads 2.33 V at ff_hot at the release
 itself, and the figure comes from the ramp, not the wake-up. An idle steering unit reaches 2.591 V 2.7 ns after the
 end of the ramp whether or not pd is released, which is the excursion that startup_vce_fast_ramp reports and that is
-listed in signoff/pending. Released 10 ns after a 10 ns ramp, the same corner gives 1.561 V. Ramps of 45 us,
+listed in signoff/pending. Released 10 ns after a 10 ns ramp, the same corner gives 1.562 V. Ramps of 45 us,
 released 5 ns after, gave at most 1.470 V at ss_cold, ss_hot, ff_cold and ff_hot, with the window held through the
 ramp. A 1 us ramp released 40 us after, past the end of the hold, gave at most 1.470 V at every corner; where the
 hold ended, vmid moved within 0.450 to 0.570 vcc for a few ns, as at the close after an entry (0.449 to 0.570 vcc).
