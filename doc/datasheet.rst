@@ -68,7 +68,7 @@ The code selects how many of the 15 steering units send the CE current to the ou
 each lower code steers more current to the dump load, which feeds the second feedback branch. The gain follows
 (k/15 g_m - 1/R_f) R_L', where the last term is the feedforward of the feedback resistor, so the low codes fall
 faster than the code. Every step from code 1 to 15 is positive at every corner and in every mismatch sample, by at
-least 0.43 dB, and the range from code 1 to 15 is at least 24.9 dB. At tt and 7 GHz the channel gives:
+least 0.51 dB, and the range from code 1 to 15 is at least 24.9 dB. At tt and 7 GHz the channel gives:
 
 ====  =====  ====  =====  ====  =====  ====  =====
 Code  dB     Code  dB     Code  dB     Code  dB
@@ -157,14 +157,14 @@ LO leakage
 ~~~~~~~~~~
 
 The LO at the IF output is held at -45 dBm or less in each of ten mismatch samples at tt and 7 GHz (the project row
-lo_leakage_gate). The samples read -67.4 to -53.3 dBm, at least 35 dB below the IF at -40 dBm in. Without mismatch
+lo_leakage_gate). The samples read -67.0 to -55.8 dBm, at least 37 dB below the IF at -40 dBm in. Without mismatch
 the bench reads -79.5 dBm over its 1 ns window. With mismatch it comes from the DC imbalance of the mixer's RF pair,
 which the quad commutes to the LO frequency, and from unequal quad devices. The kit draws a 10 % area sigma for
 every npn13G2 instance, whatever its size, so the RF devices are eight one-emitter units a side on their own tails
 of 64 resistor units, with the RF degeneration coupled through 5 pF, and 0.2 pF across the mixer loads puts a pole
 near 1.2 GHz. The conversion bench prints three parts for every sample: the LO at the mixer output, the DC offset
-between the RF emitters and the LO at the quad emitters. In the worst sample (sample 2) they read 1.26 mV, 2.29 mV
-and 19.0 mV.
+between the RF emitters and the LO at the quad emitters. In the worst sample (sample 2) they read 0.89 mV, 2.07 mV
+and 3.2 mV.
 
 Power-down and wake-up
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -296,7 +296,7 @@ Source of the figures
 ---------------------
 
 The table and the plots were made by `make datasheet` (doc/plots.py) from the records of the `signoff run` of both
-configurations that `.ci/run` made in a clean clone of commit 982e101 on 2026-12-21, with the locked files beside it:
+configurations that `.ci/run` made in a clean clone of commit 0b8ad4a on 2026-12-21, with the locked files beside it:
 signoff/pegrin.toml gave SIGNOFF PASS and signoff/lna_core.toml SIGNOFF PASS. Every channel figure comes from the
 transistors with lna_core from its extraction (capacitance only) and the other blocks as schematics; model figures say
 so. The code table and the LO leakage parts are read from the same run's folders (the model bench's gains.csv at tt,

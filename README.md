@@ -25,7 +25,7 @@ schematics.
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the ports and pin levels, the operating conditions, every
 row with its limit, worst figure, place and view, and the main curves. Its figures come from the `signoff run` that
-`.ci/run` made in a clean clone of commit 982e101 on 2026-12-21, with the locked files beside it:
+`.ci/run` made in a clean clone of commit 0b8ad4a on 2026-12-21, with the locked files beside it:
 `signoff/pegrin.toml` gave SIGNOFF PASS and `signoff/lna_core.toml` SIGNOFF PASS. Every channel bench simulates
 lna_core, with its input capacitors, from its extraction and the other blocks as schematics. The main figures of that
 run:
@@ -39,8 +39,8 @@ run:
 | stability (mu, whole run to 398 GHz) | at least 1 | 1.018 | ss_hot, at 398 GHz |
 | model_agreement | at most 1 dB | 0.18 dB | ss_hot |
 | power | at most 120 mW | 97.4 mW | tt |
-| op1db (stretch) | at least 0 dBm | -3.50 dBm | ss_hot; missed at four of five corners |
-| lo_leakage_gate (project) | at most -45 dBm | -53.3 dBm | worst of ten mismatch samples at tt, 7 GHz |
+| op1db (stretch) | at least 0 dBm | -3.49 dBm | ss_hot; missed at four of five corners |
+| lo_leakage_gate (project) | at most -45 dBm | -55.8 dBm | worst of ten mismatch samples at tt, 7 GHz |
 | vce_wakeup | at most 1.6 V | 1.454 V | ff_hot |
 | vce_transition (project) | at most 1.6 V | 1.529 V | ff_cold |
 | terminal_transition (project) | at least -0.2 V | -0.116 V | ff_hot |
@@ -74,7 +74,7 @@ as one npn13G2 with Nx=4, while the units of bits 0, 1 and 3 stay separate as dr
 device draws one mismatch sample where the layout has four. This stands as a `tool:` item in `signoff/pending`. In its
 place `make mismatch-schematic` runs the lna bench's ten samples on the schematic, where every unit draws its own
 sample. Its smallest gain step was 0.541 dB (tt, sample 4; ten samples from 0.541 to 0.628 dB), in a run of commit
-37c08f7, against 0.427 dB in the extracted run. Both stay well above zero.
+37c08f7, against 0.514 dB in the extracted run. Both stay well above zero.
 
 ## Layout
 
