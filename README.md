@@ -62,9 +62,8 @@ the dump node, in schematic and layout alike, passes LVS and fails s11_code_shif
 against 0.05). A bit 0 unit with its base on the bit 1 line, in schematic and layout alike, passes LVS and fails
 model_agreement at every corner (3.5 to 4.2 dB against 1 dB). The channel has no logic, so there is no logic fault.
 
-The whole of that `.ci/run` took 24 min 19 s of wall time and 165.1 min of CPU (163 min 51 s user, 1 min 17 s
-system) on an 8-core machine (Xeon at 2.0 GHz), beside the project with an empty HOME. That is over the budget of CI,
-as "CPU time" below explains. The tests gave 122 Tcl passes and 107 Python tests, of which 106 pass and one is a
+The whole of that `.ci/run` took 7 min 43 s of wall time and 53.1 min of CPU (52 min 32 s user, 36 s system) on an
+8-core machine (AMD EPYC), beside the project with an empty HOME, within the budget of CI ("CPU time" below). The tests gave 122 Tcl passes and 107 Python tests, of which 106 pass and one is a
 listed miss (below).
 
 ### Bit 2 in the extraction
@@ -311,8 +310,8 @@ from the operating point with the KLU solver. The linearity and kick benches kee
 waveforms and the sub-millivolt kicks need it. The reasons and figures for each choice are in the decks and in
 `signoff/pegrin.toml`.
 
-In a clean-clone run of commit 5b0adfd, the CPU time of every process, sampled once a second, adds up to about 143
-minutes:
+In a clean-clone run of commit 5b0adfd, on the Xeon machine of the first runs below, the CPU time of every process,
+sampled once a second, adds up to about 143 minutes:
 
 | Bench | Runs | CPU minutes |
 |---|---|---|
@@ -330,7 +329,7 @@ minutes:
 | fb2_from_output fault (lna bench) | 5 | 4.1 |
 | powerdown | 10 | 3.2 |
 | held_power_on | 5 | 1.7 |
-| entry (added since, steps of up to 20 ns, timed alone with `signoff sim` on the present circuit) | 8 | 1.6 |
+| entry (added since, steps of up to 20 ns, timed alone with `signoff sim` at commit 515db9e) | 8 | 1.6 |
 | core (lna_core.toml) | 5 | 0.9 |
 | noise | 5 | 0.7 |
 | lna_core DRC, LVS and extraction | | 0.7 |
@@ -343,33 +342,33 @@ by 0.02 to 0.1 dB, while reltol=1e-3 halved the time but moved the gain by 0.3 d
 slower (an operating point of the lna bench at tt took 1.9 to 2.8 s of CPU against 1.4 s before, in runs of that
 operating point alone), which shows in every bench.
 
-Clean-clone runs of `.ci/run`, beside the project with an empty HOME on this 8-core machine (Xeon at 2.0 GHz),
-took:
+Clean-clone runs of `.ci/run`, beside the project with an empty HOME on 8-core machines, took:
 
-| Commit | Wall time | CPU minutes |
-|---|---|---|
-| 9f684bc | 21 min 27 s | 144.1 |
-| 5b0adfd (documents only) | 21 min 16 s | 142.8 |
-| 5b0adfd, run again | 19 min 41 s | 132.4 |
-| 483e56d, with the entry bench at steps of up to 2 ns | 24 min 19 s | 165.1 |
-| 6131bc6 (documents only) | 23 min 18 s | 160.5 |
+| Commit | Machine | Wall time | CPU minutes |
+|---|---|---|---|
+| 9f684bc | Xeon at 2.0 GHz | 21 min 27 s | 144.1 |
+| 5b0adfd (documents only) | Xeon at 2.0 GHz | 21 min 16 s | 142.8 |
+| 5b0adfd, run again | Xeon at 2.0 GHz | 19 min 41 s | 132.4 |
+| 483e56d, with the entry bench at steps of up to 2 ns | Xeon at 2.0 GHz | 24 min 19 s | 165.1 |
+| 6131bc6 (documents only) | Xeon at 2.0 GHz | 23 min 18 s | 160.5 |
+| 982e101, with four held runs outside CI beside it | AMD EPYC | 9 min 40 s | 54.6 |
+| 0c3c4a1, SIGNOFF FAIL (the power-down operating point at ss_hot) | AMD EPYC | 7 min 57 s | 54.6 |
+| 0b8ad4a | AMD EPYC | 7 min 43 s | 53.1 |
+| fd99b4c (documents only) | AMD EPYC | 8 min 15 s | 56.9 |
+| fd99b4c, run again | AMD EPYC | 7 min 20 s | 50.3 |
 
-The median of the first three, 142.8 CPU-minutes and 21 min 16 s, and the two runs with the entry bench are over the
-budget that CI is held to: at most 100 CPU-minutes and 20 minutes of wall time, so that a 2-core machine still
-finishes in under an hour. It stands in `signoff/pending`. This
-machine is about twice as slow as the one that recorded the earlier runs, where the same benches without
-held_power_on took 68.2 to 78.2 CPU-minutes in three clean-clone runs: the wakeup bench took 190 s of CPU at tt here,
-run alone from commit c3659fb, against 98 s a run there in the figures of commit 40fb386, and both commits have the
-same circuits and wakeup bench.
-The entry bench then ran with steps of up to 2 ns (5.9 CPU-minutes timed alone); since, it takes steps of up to
-20 ns, with the same figures to 0.002 uA, which saves about 4 CPU-minutes. No other bench has been shortened to fit
-this machine yet. Looser solver settings were tried on the wakeup and transition
-benches at tt, run side by side with up to seven ngspice runs at once. Steps of up to 0.1 or 0.2 of an LO period made
+The machine that CI runs on now is an 8-core AMD EPYC. There the median of the last three runs, 53.1 CPU-minutes and
+7 min 43 s, is within the budget that CI is held to: at most 100 CPU-minutes and 20 minutes of wall time, so that a
+2-core machine still finishes in under an hour. The Xeon machine of the first five runs took 132 to 165 CPU-minutes
+for much the same benches, about 2.7 times as long, and was over the budget. Since the per-bench table above, the
+entry bench (8 runs) and a second held_power_on row (5 runs, about 13 s of CPU each on the EPYC machine) were added.
+The entry bench takes steps of up to 20 ns: with steps of up to 2 ns it took 5.9 CPU-minutes on the Xeon machine and
+gave the same figures to 0.002 uA. On the Xeon machine, looser solver settings were also tried on the wakeup and
+transition benches at tt, with up to seven ngspice runs side by side. Steps of up to 0.1 or 0.2 of an LO period made
 the wakeup run slower (282 s against 236 s): it took a tenth fewer time points, but each took more work.
 reltol=2e-4 took the wakeup run from 223 to 181 s and the transition run from 352 to 277 s, reltol=5e-4 the wakeup
 run to 162 s and the transition run to 273 s, and trtol=40 saved a tenth or less. The gains moved by 0.02 dB or less,
-Vce by under 0.2 mV and the settling time not at all. Even the largest of these savings, about a quarter of the two
-largest benches, would leave CI well over 100 CPU-minutes on this machine, so none went in.
+Vce by under 0.2 mV and the settling time not at all. None of them went in.
 
 The specification's ranges also allow crossings that the locked corners leave out: slow devices at the high supply,
 fast ones at the low supply, and passives on the other side of the bipolars. `make crossed` runs every bench but
@@ -380,8 +379,7 @@ was not run again on the present circuit. The figures and the cases that they st
 
 `signoff/pending` holds the bit 2 note above, a `tool:` item, the unmet stretch row op1db with its figures at every
 corner, the design review cases B2 and B7, whose covers are not built yet, and the Vce of idle steering units during
-a 10 ns supply ramp, which the reported row startup_vce_fast_ramp prints. It also holds the CI time on this
-machine, over its budget as above. None of them gates the verdict.
+a 10 ns supply ramp, which the reported row startup_vce_fast_ramp prints. None of them gates the verdict.
 
 ## Repository
 
