@@ -233,12 +233,12 @@ then falls to the power-down current (0.61 to 0.82 uA from 35 to 40 us after the
 power-down the window starts again whenever vmid falls below 0.44 to 0.47 vcc, or, once vmid has arrived, below 0.42
 to 0.46 vcc. Outside CI, on the circuit of commit 0c88c7e, 263 held power-ons were released. At ff_cold and ff_hot,
 ramps of 0.6 to 2 us in 50 ns steps, each released 5, 20 and 100 ns after it, gave at most 1.499 V, with vmid between
-0.495 and 0.522 vcc at the release. Ramps of 10 ns to 45 us at every corner gave at most 1.562 V (ff_hot, a 20 ns ramp
-released 5 ns after it and a 10 ns ramp released 10 ns after it), with one exception: a release 5 ns after a 10 ns
-ramp falls inside that ramp's own excursion, in which idle steering units reach 2.59 V carrying leakage only (Known
-limits); released 10 ns after it, the largest Vce is 1.562 V. pd asserted 10 ns after a release, in a shortened run at
-ff_hot on the circuit of commit a2cbf5e, took the mixer's RF pair to 1.63 V. A host should leave at least 40 ns
-between releasing pd and asserting it again, which is the shortest interval that was run.
+0.495 and 0.522 vcc at the release. Ramps of 10 ns to 45 us at every corner (the README lists them) gave at most 1.562
+V (ff_hot, a 20 ns ramp released 5 ns after it and a 10 ns ramp released 10 ns after it), with one exception: a
+release 5 ns after a 10 ns ramp falls inside that ramp's own excursion, in which idle steering units reach 2.59 V
+carrying leakage only (Known limits); released 10 ns after it, the largest Vce is 1.562 V. pd asserted 10 ns after a
+release, in a shortened run at ff_hot on the circuit of commit a2cbf5e, took the mixer's RF pair to 1.63 V. A host
+should leave at least 40 ns between releasing pd and asserting it again, which is the shortest interval that was run.
 
 Model
 ~~~~~

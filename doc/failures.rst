@@ -383,7 +383,7 @@ Power-down operating point after the hold's inverters
    point at ss_hot in the powerdown and wakeup benches: gmin stepping met a singular matrix at an emitter of the bias
    cell and then the self-heating NaN. Starting guesses for the three new nodes did not help. The operating points of
    the powerdown, wakeup, entry and transition benches (28 decks, every corner and supply case) were then solved on
-   their own for each of five small changes. MRSP 4 or 8 um long, MRSN 1 um wide, MDLYS 8 um or MDLYS 1 um each
+   their own for each of six small changes. MRSP 4 or 8 um long, MRSN 1 um wide, MDLYS 8 um or MDLYS 1 um each
    solved all 28, while MRHP 2 um wide failed as the design had. MDLYS went to 1 um, since its gate now swings from
    rail to rail and MDLYM does the same work at that size. The solver's path, not the circuit, decides these cases.
 

@@ -760,7 +760,7 @@ C {lab_pin.sym} 4690 1225 0 0 {name=l154 lab=entry_shut}
 N 4750 1180 4750 1270 {lab=entry_open}
 C {lab_wire.sym} 4750 1240 0 0 {name=l155 lab=entry_open}
 T {12 um: both halves open together,} 4770 1335 0 0 0.2 0.2 {}
-T {vmid steps 0.014 vcc at most} 4770 1355 0 0 0.2 0.2 {}
+T {vmid steps 0.013 vcc at most} 4770 1355 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 5030 820 0 0 {name=MPDL l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {local pd, fast edges} 5060 780 0 0 0.2 0.2 {}
 N 5050 700 5050 790 {lab=vcc}
@@ -843,7 +843,7 @@ N 6050 810 6050 850 {lab=lowp}
 C {lab_wire.sym} 6050 830 0 0 {name=l166 lab=lowp}
 C {sg13g2_pr/sg13_hv_pmos.sym} 6030 880 0 0 {name=MLOWP l=20u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {long pair trips at 0.44 to 0.47 vcc as vmid rises,} 6070 790 0 0 0.2 0.2 {}
-T {0.1 to 0.2 uA at vcc/2; its source on lowp} 6070 810 0 0 0.2 0.2 {}
+T {0.07 to 0.18 uA at vcc/2; its source on lowp} 6070 810 0 0 0.2 0.2 {}
 N 6050 880 6090 880 {lab=vcc}
 C {lab_pin.sym} 6090 880 0 1 {name=l167 lab=vcc}
 C {sg13g2_pr/sg13_hv_nmos.sym} 6030 1000 0 0 {name=MLOWN l=30u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}

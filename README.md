@@ -166,7 +166,7 @@ supply has gone, or whose parked nodes move, puts more than 1.6 V across some de
 | pd rises | A PMOS on pdn switches the fast rail's header off at once. The holds of the cascode bases and of their emitters wait for the rail to collapse, through a NOR of pdn and vswf. For at least 70 ns (100 kohm and 1 pF; from settled conversion about 120 to 340 ns, while the vmid detector holds it) a 400 ohm divider holds vmid at vcc/2 while the steering lines, v_on, v_off and the quad bases discharge onto it. The quad emitters follow through 15 kohm keepers. |
 | pd falls | The fast rail rises through its gate RC, the slow rail about 5 ns later, and the tails ramp through their RC networks. The follower footers ramp on through 60 kohm and 1 pF (about 75 ns), so the follower outputs fall only once vb_mix is rising, because their edge reaches the mixer's RF bases through the RF coupling capacitors. |
 | Power-on | 1 pF from vcc with 30 kohm to ground feeds the pd input NOR. A fast supply ramp lifts that node, which holds the channel in power-down until 36 to 47 ns after the start of a 10 ns ramp (vb_ce in the startup runs), so power-on ends as a wake-up. The node sits at ground in operation, and a 1 us ramp lifts it by less than 0.1 V, so a slow ramp powers up as before. The slow rail's gate capacitor goes to vcc, so its header stays off while the supply rises. |
-| Power-on with pd high | With pd high and the window closed, vmid is held only by the 5 Mohm divider, so it falls as a fraction of vcc while the supply rises. 6 pF from vcc with 2.5 Mohm to ground (15 us) drives, through two inverters whose first trips at 0.5 to 0.7 V, an NMOS that holds the entry delay at zero while the supply rises faster than about 0.05 V/us, so the 400 ohm divider holds vmid at vcc/2 through the whole of any ramp up to 45 us once vcc is over 2 V (held runs at ss_cold, ss_hot, ff_cold and ff_hot), and for 17 to 25 us after a 1 us ramp, drawing 1.6 to 2.6 mA; the hold then ends at one edge and the window closes as after an entry. A long-channel inverter on vmid trips at 0.44 to 0.47 vcc at every corner and also holds the entry delay at zero while vmid is below that, so the window runs until vmid is back and for 70 ns after. It acts in any power-down in which vmid falls that far, and so in every entry from operation, where vmid sits at the quad emitters' level (about 0.4 vcc). Once vmid has arrived, a 0.5/5 um PMOS in series with the inverter's 0.5/20 um PMOS stops being shorted and the trip falls by 0.009 to 0.015 vcc, to 0.42 to 0.46 vcc (DC sweeps of the detector alone at the five corners), while the close of the window moves vmid by -0.011 to +0.014 vcc (entry runs at every corner); so the window does not start again once it has closed. In operation the 5 um PMOS stays shorted, so that every entry starts with the detector armed. |
+| Power-on with pd high | With pd high and the window closed, vmid is held only by the 5 Mohm divider, so it falls as a fraction of vcc while the supply rises. 6 pF from vcc with 2.5 Mohm to ground (15 us) drives, through two inverters whose first trips at 0.5 to 0.7 V, an NMOS that holds the entry delay at zero while the supply rises faster than about 0.05 V/us, so the 400 ohm divider holds vmid at vcc/2 through the whole of any ramp up to 45 us once vcc is over 2 V (held runs at ss_cold, ss_hot, ff_cold and ff_hot), and for 17 to 25 us after a 1 us ramp, drawing 1.6 to 2.6 mA; the hold then ends at one edge and the window closes as after an entry. A long-channel inverter on vmid trips at 0.44 to 0.47 vcc at every corner and also holds the entry delay at zero while vmid is below that, so the window runs until vmid is back and for 70 ns after. It acts in any power-down in which vmid falls that far, and so in every entry from operation, where vmid sits at the quad emitters' level (about 0.4 vcc). Once vmid has arrived, a 0.5/5 um PMOS in series with the inverter's 0.5/20 um PMOS stops being shorted and the trip falls by 0.009 to 0.015 vcc, to 0.42 to 0.46 vcc (DC sweeps of the detector alone at the five corners), while the close of the window moves vmid by -0.011 to +0.013 vcc (entry runs at every corner); so the window does not start again once it has closed. In operation the 5 um PMOS stays shorted, so that every entry starts with the detector armed. |
 
 With pd asserted 80 ns after a release, as in the transition bench, the supply current at tt falls from 39 mA to
 about 10 mA within 10 ns, to 5 mA after 60 ns and under 0.1 mA after 100 ns, because the entry window's divider and
@@ -360,8 +360,9 @@ Clean-clone runs of `.ci/run`, beside the project with an empty HOME on 8-core m
 The machine that CI runs on now is an 8-core AMD EPYC. There the median of the last three runs, 53.1 CPU-minutes and
 7 min 43 s, is within the budget that CI is held to: at most 100 CPU-minutes and 20 minutes of wall time, so that a
 2-core machine still finishes in under an hour. The Xeon machine of the first five runs took 132 to 165 CPU-minutes
-for much the same benches, about 2.7 times as long, and was over the budget. Since the per-bench table above, the
-entry bench (8 runs) and a second held_power_on row (5 runs, about 13 s of CPU each on the EPYC machine) were added.
+for much the same benches, about 2.7 times as long, and was over the budget. Since the run of the per-bench table above, a
+second held_power_on row was added: its five runs took 34 s of CPU together, timed alone with `signoff sim` on the
+EPYC machine.
 The entry bench takes steps of up to 20 ns: with steps of up to 2 ns it took 5.9 CPU-minutes on the Xeon machine and
 gave the same figures to 0.002 uA. On the Xeon machine, looser solver settings were also tried on the wakeup and
 transition benches at tt, with up to seven ngspice runs side by side. Steps of up to 0.1 or 0.2 of an LO period made
